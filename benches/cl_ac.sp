@@ -1,0 +1,36 @@
+wealdamp cl_ac: closed-loop response at the pins
+.include spice/wealdamp.spice
+.include spice/adc_load.spice
+
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vref vcmsrc 0 {vdd/2}
+rref vcmsrc vcm 100
+vinp sp 0 dc {vdd/2} ac 0.5
+vinn sn 0 dc {vdd/2} ac -0.5
+rsp sp inp 100
+rsn sn inn 100
+
+xdut vdd 0 inp inn outp outn vcm wealdamp
+xload outp outn 0 adc_load
+
+.control
+op
+let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
+let tail_v = v(xdut.xota.tail)
+print vocm_err_mv tail_v
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
+  ac dec 40 1k 1g
+  let g = (v(outp)-v(outn))/(v(inp)-v(inn))
+  let gdb = db(g)
+  meas ac gain_db find gdb at=10k
+  meas ac peak_db max gdb
+  let g3 = gain_db - 3
+  meas ac bw when gdb=g3 fall=1
+  let bw_mhz = bw/1e6
+  print gain_db peak_db bw_mhz
+else
+  echo operating point outside its window: no figures
+end
+.endc
+.end

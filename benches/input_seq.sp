@@ -1,0 +1,23 @@
+wealdamp input_seq: inputs held at 0 v through start-up, then raised to the bottom of their range
+.include spice/wealdamp.spice
+.include spice/adc_load.spice
+
+vsup vsrc 0 pwl(0 0 10u {vdd})
+rsup vsrc vdd 0.5
+vref vcmsrc 0 pwl(0 0 10u {vdd/2})
+rref vcmsrc vcm 100
+
+* a sensor bridge that powers up late: 0 v until 30 us, then vcm - 0.2 v after a 10 us rise
+vinp sp 0 pwl(0 0 30u 0 40u {vdd/2-0.2})
+vinn sn 0 pwl(0 0 30u 0 40u {vdd/2-0.2})
+rsp sp inp 100
+rsn sn inn 100
+
+xdut vdd 0 inp inn outp outn vcm wealdamp
+xload outp outn 0 adc_load
+
+.tran 10n 80u 0 50n
+.meas tran cm_at_30u find par('(v(outp)+v(outn))/2-v(vcm)') at=29u
+.meas tran cm_err max par('abs((v(outp)+v(outn))/2-v(vcm))') from=60u to=80u
+.meas tran vocm_err_mv param='1000*cm_err'
+.end

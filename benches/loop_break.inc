@@ -1,0 +1,73 @@
+* wealdamp with its loops broken at the ota outputs for tian's injection
+* the including deck sets inj_phase: 180 measures the differential loop, 0 the common-mode loop
+
+xbias vdd 0 ibn ibp ibc bias
+xota vdd 0 vip vin op on cmc clp ibn ibp ota
+xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
+xsense outp outn vcms 0 cm_sense
+xfb inp inn vip vin outp outn 0 fbnet
+xload outp outn 0 adc_load
+
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vref vcmsrc 0 {vdd/2}
+rref vcmsrc vcm 100
+vinp sp 0 {vdd/2}
+vinn sn 0 {vdd/2}
+rsp sp inp 100
+rsn sn inn 100
+
+vinjp outp op dc 0 ac 0
+vinjn outn on dc 0 ac 0
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
+
+.control
+op
+let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
+let tail_v = v(xota.tail)
+print vocm_err_mv tail_v
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
+  * voltage injection
+  alter @vinjp[acmag] = 0.5
+  alter @vinjn[acmag] = 0.5
+  alter @vinjn[acphase] = $inj_phase
+  ac dec 40 1k 1g
+  let sign = cos($inj_phase*pi/180)
+  let tv = -(v(op) + sign*v(on))/(v(outp) + sign*v(outn))
+
+  * current injection
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @iinjp[acmag] = 0.5
+  alter @iinjn[acmag] = 0.5
+  alter @iinjn[acphase] = $inj_phase
+  ac dec 40 1k 1g
+  let sign = cos($inj_phase*pi/180)
+  let returned = -(vinjp#branch + sign*vinjn#branch)
+  let ti = -returned/(returned + 1)
+  let tv = ac1.tv
+
+  * middlebrook's combination of the two
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac t_dc_db find tdb at=1k
+  meas ac ugf when tdb=0
+  meas ac phase_ugf find tph when tdb=0
+  let pm_deg = 180 + phase_ugf
+  let ugf_mhz = ugf/1e6
+  print t_dc_db ugf_mhz pm_deg
+  let f180 = -1
+  meas ac f180 when tph=-180
+  if f180 > 0
+    meas ac t180_db find tdb at=f180
+    let gm_db = -t180_db
+    print gm_db
+  else
+    echo no phase crossing below 1 ghz: gain margin not printed
+  end
+else
+  echo operating point outside its window: no figures
+end
+.endc

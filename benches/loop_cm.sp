@@ -1,0 +1,7 @@
+wealdamp loop_cm: common-mode loop gain, broken at the ota outputs
+.include spice/adc_load.spice
+.control
+set inj_phase = 0
+.endc
+.include benches/loop_break.inc
+.end

@@ -1,0 +1,39 @@
+wealdamp noise: input-referred noise at the pins
+.include spice/wealdamp.spice
+.include spice/adc_load.spice
+
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vref vcmsrc 0 {vdd/2}
+rref vcmsrc vcm 100
+vinp sp 0 dc {vdd/2} ac 0.5
+vinn sn 0 dc {vdd/2} ac -0.5
+* source resistors kept out of the noise, so that the figure is the driver's own
+rsp sp inp 100 noisy=0
+rsn sn inn 100 noisy=0
+
+xdut vdd 0 inp inn outp outn vcm wealdamp
+xload outp outn 0 adc_load
+
+.control
+op
+let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
+let tail_v = v(xdut.xota.tail)
+print vocm_err_mv tail_v
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
+  ac dec 1 1k 100k
+  let gpin = abs((v(outp)-v(outn))/(v(inp)-v(inn)))
+  let g1k = gpin[0]
+  let g100k = gpin[2]
+  noise v(outp,outn) vinp dec 1 1k 100k 1
+  setplot noise1
+  let vn_1k_nv = 1e9*onoise_spectrum[0]/ac1.g1k
+  let vn_100k_nv = 1e9*onoise_spectrum[2]/ac1.g100k
+  print vn_100k_nv vn_1k_nv
+  set filetype=ascii
+  write noise_parts.raw
+else
+  echo operating point outside its window: no figures
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+wealdamp offset: input-referred offset at the pins, one mismatch sample a run
+.include spice/wealdamp.spice
+.include spice/adc_load.spice
+
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vref vcmsrc 0 {vdd/2}
+rref vcmsrc vcm 100
+vinp sp 0 {vdd/2}
+vinn sn 0 {vdd/2}
+rsp sp inp 100
+rsn sn inn 100
+
+xdut vdd 0 inp inn outp outn vcm wealdamp
+xload outp outn 0 adc_load
+
+.control
+op
+let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
+let tail_v = v(xdut.xota.tail)
+print vocm_err_mv tail_v
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
+  * outputs = -4 (pins + offset), so the offset is what the outputs say less what the pins carry
+  let vos_mv = -1000*((v(outp)-v(outn))/4 + v(inp)-v(inn))
+  print vos_mv
+else
+  echo operating point outside its window: no figures
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+wealdamp supply: supply current at idle after a supply ramp
+.include spice/wealdamp.spice
+.include spice/adc_load.spice
+
+vsup vsrc 0 pwl(0 0 10u {vdd})
+rsup vsrc vdd 0.5
+vref vcmsrc 0 pwl(0 0 10u {vdd/2})
+rref vcmsrc vcm 100
+vinp sp 0 pwl(0 0 10u {vdd/2})
+vinn sn 0 pwl(0 0 10u {vdd/2})
+rsp sp inp 100
+rsn sn inn 100
+
+xdut vdd 0 inp inn outp outn vcm wealdamp
+xload outp outn 0 adc_load
+
+.tran 10n 30u 0 50n
+.meas tran isup avg i(vsup) from=20u to=30u
+.meas tran idd_ma param='-1000*isup'
+.end
