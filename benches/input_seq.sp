@@ -18,6 +18,13 @@ xload outp outn 0 adc_load
 
 .tran 10n 80u 0 50n
 .meas tran cm_at_30u find par('(v(outp)+v(outn))/2-v(vcm)') at=29u
+.meas tran cm_max_held max par('(v(outp)+v(outn))/2') from=20u to=30u
+.meas tran cm_min_held min par('(v(outp)+v(outn))/2') from=20u to=30u
+.meas tran cm_pp_held_mv param='1000*(cm_max_held-cm_min_held)'
+.meas tran cm_max_end max par('(v(outp)+v(outn))/2') from=60u to=80u
+.meas tran cm_min_end min par('(v(outp)+v(outn))/2') from=60u to=80u
+.meas tran cm_pp_end_mv param='1000*(cm_max_end-cm_min_end)'
+.meas tran clp_max_end max v(xdut.clp) from=60u to=80u
 .meas tran cm_err max par('abs((v(outp)+v(outn))/2-v(vcm))') from=60u to=80u
 .meas tran vocm_err_mv param='1000*cm_err'
 .end

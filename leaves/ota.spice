@@ -7,60 +7,60 @@ XMNREF IBP IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2
 XMPREF IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * 10 uA into the plain nfet diode that the tail copies
 XMPTF ntref IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* tail reference, 1/13 of the tail
-XMNTREF ntref ntref VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=36.3 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail reference, 1/16 of the tail
+XMNTREF ntref ntref VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=59 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * 10 uA into the degenerated reference of the top sources' input currents
 XMPDR ndref IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* 0.75 V across five 15 kohm units: the top sources' input sinks copy it through one unit each
+* 0.5 V across five 10 kohm units; more would starve its pfet feed at ss_hot, 1.62 V
 XMNDREF ndref ndref ndr0 VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRDR1 ndr0 ndr1 VSS sky130_fd_pr__res_high_po W=0.69 L=31.8 mult=1 m=1
-XRDR2 ndr1 ndr2 VSS sky130_fd_pr__res_high_po W=0.69 L=31.8 mult=1 m=1
-XRDR3 ndr2 ndr3 VSS sky130_fd_pr__res_high_po W=0.69 L=31.8 mult=1 m=1
-XRDR4 ndr3 ndr4 VSS sky130_fd_pr__res_high_po W=0.69 L=31.8 mult=1 m=1
-XRDR5 ndr4 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=31.8 mult=1 m=1
+XRDR1 ndr0 ndr1 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
+XRDR2 ndr1 ndr2 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
+XRDR3 ndr2 ndr3 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
+XRDR4 ndr3 ndr4 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
+XRDR5 ndr4 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
 * 10 uA into the degenerated pfet reference of the sinks' input currents
 XMNDP pdref IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* wide (IC ~ 0.5) with three 10 kohm units, 0.3 V: VSG + IR stays under 1.45 V at ss_cold, 1.62 V
+* wide (IC ~ 0.5) with three 6.7 kohm units, 0.2 V: leaves its feed 0.15 V at ss_cold, 1.62 V
 XMPDREF pdref pdref pdr0 VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRDP1 pdr0 pdr1 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
-XRDP2 pdr1 pdr2 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
-XRDP3 pdr2 VDD VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
+XRDP1 pdr0 pdr1 VSS sky130_fd_pr__res_high_po W=0.69 L=14.15 mult=1 m=1
+XRDP2 pdr1 pdr2 VSS sky130_fd_pr__res_high_po W=0.69 L=14.15 mult=1 m=1
+XRDP3 pdr2 VDD VSS sky130_fd_pr__res_high_po W=0.69 L=14.15 mult=1 m=1
 
 * input pair and tail
-* 65 uA a side at 0.27 uA/sq, gm ~1.4 mS (IC ~ 0.2); WL = 240 um2 for 1/f and sigma(dVT) ~ 0.5 mV
-XMINA fa VIP tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMINB fb VIN tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* 130 uA at IC ~ 0.3 (0.28 uA/sq), weak inversion: keeps its current with 0.1 V across it at the low input common mode
-XMTAIL tail ntref VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=472 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* 80 uA a side at 0.2 uA/sq (IC ~ 0.28 at tt), gm ~1.6 mS for the 100 kHz noise; WL = 400 um2 for 1/f and sigma(dVT) ~ 0.4 mV
+XMINA fa VIP tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMINB fb VIN tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* 160 uA at IC ~ 0.35 (0.34 uA/sq), near weak inversion: keeps its current with 0.1 V across it at the low input common mode
+XMTAIL tail ntref VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=944 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * top source, side a
-* low-voltage super-Wilson, K = 1, 50 uA; M1 M2 M4 M5 at IC ~ 7 (VDSsat ~0.2 V); WL kept to 38 um2 so that node G is fast enough for the mirror's own loop
+* low-voltage super-Wilson, K = 1, 65 uA; M1 M2 M4 M5 at IC ~ 7 (VDSsat ~0.2 V); WL kept to 38 um2 so that node G is fast enough for the mirror's own loop
 XMTA1 bta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTA4 ata gta bta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTA2 xta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTA5 gta gta xta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * wide and short so that VSG3 stays near VT and node A keeps room over its sink at 1.62 V
-XMTA3 fa ata xta VDD sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTA3 fa ata xta VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * 1 pF makes node A dominant in the mirror's own loop: overshoot of an input step ~7 % (sw_step)
 XCKTA ata VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
-* input current, 5x the degenerated reference: 15 kohm cuts its noise current ~3x, node B has the room
-XMTAI bta ndref sta VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRTAS sta VSS VSS sky130_fd_pr__res_high_po W=0.69 L=30.5 mult=1 m=1
-* IbA = IbG = 4 uA: enough gm in M5 for node G; their noise reaches the output x2; Iin/IbA = 15
-XMTAA ata IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTAG gta IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* input current, 6.5x the degenerated reference through 7.7 kohm: cuts its noise current ~2.5x, node B has the room
+XMTAI bta ndref sta VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRTAS sta VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3 mult=1 m=1
+* IbA = IbG = 2.75 uA: enough gm in M5 for node G, little noise (it reaches the output x2); Iin/IbA = 24
+XMTAA ata IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTAG gta IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * top source, side b
 XMTB1 btb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTB4 atb gtb btb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTB2 xtb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTB5 gtb gtb xtb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTB3 fb atb xtb VDD sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTB3 fb atb xtb VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCKTB atb VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
-XMTBI btb ndref stb VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRTBS stb VSS VSS sky130_fd_pr__res_high_po W=0.69 L=30.5 mult=1 m=1
-XMTBA atb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTBG gtb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTBI btb ndref stb VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRTBS stb VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3 mult=1 m=1
+XMTBA atb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTBG gtb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * common-mode control
 * 6x the cmfb_amp diode, 30 uA at balance: CM error ~ nUT x (current misfit / 30 uA)
@@ -85,9 +85,9 @@ XMSA5 gsa gsa xsa VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/
 XMSA3 o1a asa xsa VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * 2 pF on node A: overshoot of an input step under 2 % (sw_step)
 XCKSA asa VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
-* 1.5x the degenerated pfet reference through two 10 kohm units
+* 1.5x the degenerated pfet reference through two 6.7 kohm units
 XMSAI bsa pdref ssa VDD sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRSAS ssa VDD VSS sky130_fd_pr__res_high_po W=0.69 L=42.4 mult=1 m=1
+XRSAS ssa VDD VSS sky130_fd_pr__res_high_po W=0.69 L=28.3 mult=1 m=1
 * IbA = IbG = 1 uA, kept small for their x2 noise gain
 XMSAA asa IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMSAG gsa IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -100,14 +100,15 @@ XMSB5 gsb gsb xsb VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/
 XMSB3 o1b asb xsb VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCKSB asb VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 XMSBI bsb pdref ssb VDD sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRSBS ssb VDD VSS sky130_fd_pr__res_high_po W=0.69 L=42.4 mult=1 m=1
+XRSBS ssb VDD VSS sky130_fd_pr__res_high_po W=0.69 L=28.3 mult=1 m=1
 XMSBA asb IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMSBG gsb IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * start-up clamps
-* off (CLP near VSS) in operation; pull the first stage down when the outputs sit far below VCM
-XMCLA o1a CLP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCLB o1b CLP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* 12x the detector's diode, up to 30 uA: off in operation, pull the first stage down when the outputs sit far below VCM;
+* 4x was too weak and stayed latched at ss_cold (input_seq)
+XMCLA o1a CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMCLB o1b CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * output stage, side a
 * 90 uA class A: 22 uA into Rf at the peak plus the input-range offset current, p2 ~ 40 MHz into 2 pF
