@@ -30,7 +30,8 @@ XRDP3 pdr2 VDD VSS sky130_fd_pr__res_high_po W=0.69 L=14.15 mult=1 m=1
 * 80 uA a side at 0.2 uA/sq (IC ~ 0.28 at tt), gm ~1.6 mS for the 100 kHz noise; WL = 400 um2 for 1/f and sigma(dVT) ~ 0.4 mV
 XMINA fa VIP tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMINB fb VIN tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* 160 uA at IC ~ 0.35 (0.34 uA/sq), near weak inversion: keeps its current with 0.1 V across it at the low input common mode
+* 160 uA at 0.68 uA/sq (IC ~ 0.7): keeps its current with 0.1 V across it at the low input common mode;
+* L = 4 so that its current moves under 2 % over the input range (L = 1 moved 6 %)
 XMTAIL tail ntref VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=944 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * top source, side a
@@ -39,10 +40,12 @@ XMTA1 bta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) 
 XMTA4 ata gta bta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTA2 xta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTA5 gta gta xta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* wide and short so that VSG3 stays near VT and node A keeps room over its sink at 1.62 V
+* wide and short so that VSG3 stays near VT and node A keeps 0.2 V over its sink at ss_cold
 XMTA3 fa ata xta VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* 1 pF makes node A dominant in the mirror's own loop: overshoot of an input step ~7 % (sw_step)
-XCKTA ata VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+* 1 pF behind 20 kohm makes node A dominant in the mirror's own loop, and its zero keeps the step
+* response monotonic (10 to 13 % overshoot with the capacitor alone, sw_step)
+XRKTA ata kta VSS sky130_fd_pr__res_high_po W=0.35 L=21.5 mult=1 m=1
+XCKTA kta VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 * input current, 6.5x the degenerated reference through 7.7 kohm: cuts its noise current ~2.5x, node B has the room
 XMTAI bta ndref sta VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRTAS sta VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3 mult=1 m=1
@@ -56,7 +59,8 @@ XMTB4 atb gtb btb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) 
 XMTB2 xtb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTB5 gtb gtb xtb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTB3 fb atb xtb VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCKTB atb VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XRKTB atb ktb VSS sky130_fd_pr__res_high_po W=0.35 L=21.5 mult=1 m=1
+XCKTB ktb VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 XMTBI btb ndref stb VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRTBS stb VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3 mult=1 m=1
 XMTBA atb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -111,11 +115,11 @@ XMCLA o1a CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * 
 XMCLB o1b CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * output stage, side a
-* 90 uA class A: 22 uA into Rf at the peak plus the input-range offset current, p2 ~ 40 MHz into 2 pF
+* 90 uA class A: 22 uA into Rf at the peak plus the input-range offset current; p2 ~ 80 to 115 MHz into 2 pF
 XMOA VOP o1a VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * Rz ~ 1/gm2 puts the Miller zero near p2
 XRZA o1a za VSS sky130_fd_pr__res_high_po W=1.41 L=8.7 mult=1 m=1
-* Cc 5 pF: GBW ~ 38 MHz at tt, 15 MHz left at ss_hot
+* Cc 5 pF: GBW ~ 49 MHz at tt, 37 MHz at ss_hot
 XCCA za VOP sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 * low-voltage super-Wilson load, K = 4: Iin 20 uA, out 80 uA; 2 VDSsat ~0.35 V of headroom at the top
 XMLA1 bla gla VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
