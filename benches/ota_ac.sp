@@ -37,13 +37,14 @@ if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
   let adb = db(a)
   let aph = 180/pi*cph(a)
   meas ac a0_db find adb at=1
+  meas ac a1k_db find adb at=1e3
   * gbw as |a| x f at 1 mhz, in the -20 db/decade region; gm1 as 2 pi gbw cc with cc at its nominal 5 pf
   meas ac a1m find adb at=1e6
   let gbw_mhz = 10^(a1m/20)
   let gm1_ms = 1e3*2*pi*gbw_mhz*1e6*5e-12
   meas ac p2 when aph=-135
   let p2_mhz = p2/1e6
-  print a0_db gbw_mhz p2_mhz gm1_ms
+  print a0_db a1k_db gbw_mhz p2_mhz gm1_ms
 else
   echo operating point outside its window: no figures
 end
