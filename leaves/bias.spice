@@ -2,87 +2,87 @@
 
 * constant-gm core
 * core nfet 1:4, L = 2 for matching, moderate inversion (IC ~ 2 at 27 C, gm/id 14.5)
-XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1
 * core nfet 4x of XMN1 over RS, gm of XMN1 ~ 1/RS
-XMN2 B VN RSN VSS sky130_fd_pr__nfet_01v8 L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN2 B VN RSN VSS sky130_fd_pr__nfet_01v8 L=2 W=20 nf=4
 * rs sets 5 uA at 27 C
-XRS RSN VSS VSS sky130_fd_pr__res_high_po W=1.41 L=61 mult=1 m=1
+XRS RSN VSS VSS sky130_fd_pr__res_high_po W=1.41 L=61
 * iba ~ icore/6 (0.83 uA at tt), narrow so the core keeps its current
-XMNA A VN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNA A VN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 * ibg = iba
-XMNG G VN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNG G VN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 
 * core super-wilson
 * input, icore + iba at 0.24 uA/um (IC ~ 2): vsg ~1.16 V, G ~0.45 V at ss_cold
-XMP1 B G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP1 B G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=24 nf=4
 * equal to XMP1, so XMP1 sees IF/IR = 2 + icore/iba ~ 8 and B sits ~0.1 V below VDD
-XMP4 A G B VDD sky130_fd_pr__pfet_01v8 L=1 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP4 A G B VDD sky130_fd_pr__pfet_01v8 L=1 W=24 nf=4
 * output, matched to XMP1
-XMP2 X G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP2 X G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=24 nf=4
 * equal to XMP4, diode
-XMP5 G G X VDD sky130_fd_pr__pfet_01v8 L=1 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP5 G G X VDD sky130_fd_pr__pfet_01v8 L=1 W=24 nf=4
 * wide and short, vsg near vt (IC ~ 1): A ~0.41 V over XMNA at ss_cold
-XMP3 VN A X VDD sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP3 VN A X VDD sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4
 * lead-lag on A, the loop's dominant node: gate area alone rang (node G gets no extra capacitance)
-XRA A AZ VSS sky130_fd_pr__res_high_po W=0.35 L=80 mult=1 m=1
+XRA A AZ VSS sky130_fd_pr__res_high_po W=0.35 L=80
 * 2 pF, 80 kohm puts the zero near the second pole at G
-XCA AZ VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
+XCA AZ VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * start-up
 * sense: on while G - VN > vt, only in the zero-current state
-XMSS SUH VN G VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSS SUH VN G VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1
 * injection into the core nfet, 4 to 8 uA peak while SU is low
-XMSI VN SU VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSI VN SU VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1
 * copy of the injection, 1/4, holds SU low
-XMSM SUH SU VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSM SUH SU VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1
 * hold mirror diode, about injection/4
-XMSD SUH SUH VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSD SUH SUH VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 * hold, 1/4 of XMSD
-XMSH SU SUH VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSH SU SUH VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1
 * release: 1/6 copy of the core output, beats the hold as the core comes up
-XMSR SUX G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSR SUX G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
 * cascode at A as XMP3, so XMSR sees X's vsd
-XMSC SU A SUX VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSC SU A SUX VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
 
 * ibp and ibc
 * 10 uA at tt: XMP2 density times 40 um
-XMP2P XP G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP2P XP G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8
 * XMP3 density, so XP sits at X
-XMP3P IBP A XP VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP3P IBP A XP VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8
 * as XMP2P
-XMP2C XC G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP2C XC G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8
 * as XMP3P
-XMP3C IBC A XC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP3C IBC A XC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8
 
 * ibn super-wilson currents
 * input, 5 uA less 5 % for the k = 2 mirror's systematic gain (BN below XN)
-XMP2I XI G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=19 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP2I XI G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=19 nf=4
 * XMP3 density
-XMP3I BN A XI VDD sky130_fd_pr__pfet_01v8 L=0.5 W=19 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP3I BN A XI VDD sky130_fd_pr__pfet_01v8 L=0.5 W=19 nf=4
 * iba, 1.1 uA
-XMP2A XA G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP2A XA G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
 * XMP3 density
-XMP3A AN A XA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP3A AN A XA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
 * ibg = 2 iba for k = 2, 2.1 uA
-XMP2G XG G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP2G XG G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2
 * XMP3 density
-XMP3G GN A XG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP3G GN A XG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
 
 * ibn super-wilson, k = 2
 * lvt for flicker noise, L = 2 for matching, 6 uA
-XMN1N BN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN1N BN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1
 * equal to XMN1N: IF/IR = 2 + 4.8 uA / 1.1 uA ~ 6
-XMN4N AN GN BN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN4N AN GN BN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1
 * 2x XMN1N
-XMN2N XN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN2N XN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=2
 * 2x XMN4N, diode
-XMN5N GN GN XN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN5N GN GN XN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=2
 * output, L = 1 (IC ~ 1): IBN at 0.30 V with the pfet diode load at ss_cold still leaves 0.16 V over vdsat
-XMN3N IBN AN XN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN3N IBN AN XN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=12 nf=2
 * lead-lag on AN
-XRAN AN ANZ VSS sky130_fd_pr__res_high_po W=0.35 L=80 mult=1 m=1
+XRAN AN ANZ VSS sky130_fd_pr__res_high_po W=0.35 L=80
 * 1 pF, AN's gate load is a third of A's
-XCAN ANZ VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=23 MF=1 m=1
+XCAN ANZ VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=23
 
 * wire load estimate
 C1 IBN VSS 50f

@@ -2,24 +2,24 @@
 
 * tail
 * plain nfet diode for IBC, 10 uA at 1.25 uA/sq
-XMTD IBC IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTD IBC IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
 * 10 uA; the pair's sources at ~0.2 V at ss_cold leave it in saturation
-XMT tc IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT tc IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
 
 * pair and diode loads
 * lvt at IC ~ 0.9: gm ~ 100 uS a side, VGS ~0.6 V at ss_cold
-XMPA CMC VCMS tc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMPB dvcm VCM tc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPA CMC VCMS tc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1
+XMPB dvcm VCM tc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1
 * CMC is the VCMS side's diode, wide (IC ~ 1) so that the pair keeps ~0.2 V at ss_cold; the CMC devices in the ota copy it x6
-XMLA CMC CMC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLB dvcm dvcm VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMLA CMC CMC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
+XMLB dvcm dvcm VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
 
 * start-up detector
 * copies the VCM side (5 uA at balance, 10 uA with VCMS far below VCM) against 7.5 uA: CLP stays low in operation
-XMCP CLP dvcm VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCN CLP IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMCP CLP dvcm VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
+XMCN CLP IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1
 * takes only the excess, up to 2.5 uA: CLP is a diode node, so the clamps add no second integrator (the high-impedance form oscillated)
-XMDN CLP CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMDN CLP CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 
 * wire load estimate
 C1 CLP VSS 20f

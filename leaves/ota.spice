@@ -2,150 +2,150 @@
 
 * references
 * lvt diode for every nfet current sink, 10 uA from IBP; 5 uA/sq, L = 2 to track the L = 2 sinks
-XMNREF IBP IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNREF IBP IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
 * pfet diode for every pfet current source, 10 uA into IBN; wide (IC ~ 0.5) to leave the bias's IBN sink 0.4 V at ss_cold
-XMPREF IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPREF IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2
 * 10 uA into the plain nfet diode that the tail copies
-XMPTF ntref IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPTF ntref IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2
 * tail reference, 1/16 of the tail
-XMNTREF ntref ntref VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=59 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNTREF ntref ntref VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=59 nf=8
 * 10 uA into the degenerated reference of the top sources' input currents
-XMPDR ndref IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPDR ndref IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2
 * 0.5 V across five 10 kohm units; more would starve its pfet feed at ss_hot, 1.62 V
-XMNDREF ndref ndref ndr0 VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRDR1 ndr0 ndr1 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
-XRDR2 ndr1 ndr2 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
-XRDR3 ndr2 ndr3 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
-XRDR4 ndr3 ndr4 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
-XRDR5 ndr4 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=21.2 mult=1 m=1
+XMNDREF ndref ndref ndr0 VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
+XRDR1 ndr0 ndr1 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2
+XRDR2 ndr1 ndr2 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2
+XRDR3 ndr2 ndr3 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2
+XRDR4 ndr3 ndr4 VSS sky130_fd_pr__res_high_po W=0.69 L=21.2
+XRDR5 ndr4 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=21.2
 * 10 uA into the degenerated pfet reference of the sinks' input currents
-XMNDP pdref IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNDP pdref IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
 * wide (IC ~ 0.5) with three 6.7 kohm units, 0.2 V: leaves its feed 0.15 V at ss_cold, 1.62 V
-XMPDREF pdref pdref pdr0 VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRDP1 pdr0 pdr1 VSS sky130_fd_pr__res_high_po W=0.69 L=14.15 mult=1 m=1
-XRDP2 pdr1 pdr2 VSS sky130_fd_pr__res_high_po W=0.69 L=14.15 mult=1 m=1
-XRDP3 pdr2 VDD VSS sky130_fd_pr__res_high_po W=0.69 L=14.15 mult=1 m=1
+XMPDREF pdref pdref pdr0 VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2
+XRDP1 pdr0 pdr1 VSS sky130_fd_pr__res_high_po W=0.69 L=14.15
+XRDP2 pdr1 pdr2 VSS sky130_fd_pr__res_high_po W=0.69 L=14.15
+XRDP3 pdr2 VDD VSS sky130_fd_pr__res_high_po W=0.69 L=14.15
 
 * input pair and tail
 * 80 uA a side at 0.2 uA/sq (IC ~ 0.28 at tt), gm ~1.6 mS for the 100 kHz noise; WL = 400 um2 for 1/f and sigma(dVT) ~ 0.4 mV
-XMINA fa VIP tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMINB fb VIN tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMINA fa VIP tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40
+XMINB fb VIN tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40
 * 160 uA at 0.68 uA/sq (IC ~ 0.7): keeps its current with 0.1 V across it at the low input common mode;
 * L = 4 so that its current moves under 2 % over the input range (L = 1 moved 6 %)
-XMTAIL tail ntref VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=944 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTAIL tail ntref VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=944 nf=80
 
 * top source, side a
 * low-voltage super-Wilson, K = 1, 65 uA; M1 M2 M4 M5 at IC ~ 7 (VDSsat ~0.2 V); WL kept to 38 um2 so that node G is fast enough for the mirror's own loop
-XMTA1 bta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTA4 ata gta bta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTA2 xta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTA5 gta gta xta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTA1 bta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
+XMTA4 ata gta bta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
+XMTA2 xta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
+XMTA5 gta gta xta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
 * wide and short so that VSG3 stays near VT and node A keeps 0.2 V over its sink at ss_cold
-XMTA3 fa ata xta VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTA3 fa ata xta VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12
 * 1 pF behind 20 kohm makes node A dominant in the mirror's own loop, and its zero keeps the step
 * response monotonic (10 to 13 % overshoot with the capacitor alone, sw_step)
-XRKTA ata kta VSS sky130_fd_pr__res_high_po W=0.35 L=21.5 mult=1 m=1
-XCKTA kta VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XRKTA ata kta VSS sky130_fd_pr__res_high_po W=0.35 L=21.5
+XCKTA kta VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 * input current, 6.5x the degenerated reference through 7.7 kohm: cuts its noise current ~2.5x, node B has the room
-XMTAI bta ndref sta VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRTAS sta VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3 mult=1 m=1
+XMTAI bta ndref sta VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2
+XRTAS sta VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3
 * IbA = IbG = 2.75 uA: enough gm in M5 for node G, little noise (it reaches the output x2); Iin/IbA = 24
-XMTAA ata IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTAG gta IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTAA ata IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1
+XMTAG gta IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1
 
 * top source, side b
-XMTB1 btb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTB4 atb gtb btb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTB2 xtb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTB5 gtb gtb xtb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTB3 fb atb xtb VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRKTB atb ktb VSS sky130_fd_pr__res_high_po W=0.35 L=21.5 mult=1 m=1
-XCKTB ktb VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
-XMTBI btb ndref stb VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRTBS stb VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3 mult=1 m=1
-XMTBA atb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTBG gtb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTB1 btb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
+XMTB4 atb gtb btb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
+XMTB2 xtb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
+XMTB5 gtb gtb xtb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
+XMTB3 fb atb xtb VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12
+XRKTB atb ktb VSS sky130_fd_pr__res_high_po W=0.35 L=21.5
+XCKTB ktb VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XMTBI btb ndref stb VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2
+XRTBS stb VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3
+XMTBA atb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1
+XMTBG gtb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1
 
 * common-mode control
 * 6x the cmfb_amp diode, 30 uA at balance: CM error ~ nUT x (current misfit / 30 uA)
-XMCMA fa CMC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCMB fb CMC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMCMA fa CMC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6
+XMCMB fb CMC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6
 
 * cascodes and their bias
 * 15 uA in 80 sq: weak inversion, VSG near VT; own n-well tied to source
-XMCSA o1a vcasp fa fa sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCSB o1b vcasp fb fb sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMCSA o1a vcasp fa fa sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4
+XMCSB o1b vcasp fb fb sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4
 * triode replica of the top source's 2 VDSsat under a cascode replica at the cascode's density
-XMCBT ncb vcasp VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCBC vcasp vcasp ncb ncb sky130_fd_pr__pfet_01v8 L=0.5 W=27 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCBI vcasp IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMCBT ncb vcasp VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1
+XMCBC vcasp vcasp ncb ncb sky130_fd_pr__pfet_01v8 L=0.5 W=27 nf=3
+XMCBI vcasp IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
 
 * sinks, side a
 * low-voltage super-Wilson, K = 1, 15 uA at IC ~ 30 (VDSsat ~0.25 V) for low gm; small gates keep node G fast for the mirror's own loop
-XMSA1 bsa gsa VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSA4 asa gsa bsa VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSA2 xsa gsa VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSA5 gsa gsa xsa VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSA3 o1a asa xsa VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSA1 bsa gsa VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
+XMSA4 asa gsa bsa VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
+XMSA2 xsa gsa VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
+XMSA5 gsa gsa xsa VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
+XMSA3 o1a asa xsa VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2
 * 2 pF on node A: overshoot of an input step under 2 % (sw_step)
-XCKSA asa VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+XCKSA asa VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 * 1.5x the degenerated pfet reference through two 6.7 kohm units
-XMSAI bsa pdref ssa VDD sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRSAS ssa VDD VSS sky130_fd_pr__res_high_po W=0.69 L=28.3 mult=1 m=1
+XMSAI bsa pdref ssa VDD sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2
+XRSAS ssa VDD VSS sky130_fd_pr__res_high_po W=0.69 L=28.3
 * IbA = IbG = 1 uA, kept small for their x2 noise gain
-XMSAA asa IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSAG gsa IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSAA asa IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1
+XMSAG gsa IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1
 
 * sinks, side b
-XMSB1 bsb gsb VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSB4 asb gsb bsb VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSB2 xsb gsb VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSB5 gsb gsb xsb VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSB3 o1b asb xsb VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCKSB asb VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
-XMSBI bsb pdref ssb VDD sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRSBS ssb VDD VSS sky130_fd_pr__res_high_po W=0.69 L=28.3 mult=1 m=1
-XMSBA asb IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMSBG gsb IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSB1 bsb gsb VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
+XMSB4 asb gsb bsb VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
+XMSB2 xsb gsb VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
+XMSB5 gsb gsb xsb VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
+XMSB3 o1b asb xsb VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2
+XCKSB asb VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XMSBI bsb pdref ssb VDD sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2
+XRSBS ssb VDD VSS sky130_fd_pr__res_high_po W=0.69 L=28.3
+XMSBA asb IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1
+XMSBG gsb IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1
 
 * start-up clamps
 * 12x the detector's diode, up to 30 uA: off in operation, pull the first stage down when the outputs sit far below VCM;
 * 4x was too weak and stayed latched at ss_cold (input_seq)
-XMCLA o1a CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCLB o1b CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMCLA o1a CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2
+XMCLB o1b CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2
 
 * output stage, side a
 * 90 uA class A: 22 uA into Rf at the peak plus the input-range offset current; p2 ~ 80 to 115 MHz into 2 pF
-XMOA VOP o1a VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMOA VOP o1a VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4
 * Rz ~ 1/gm2 puts the Miller zero near p2
-XRZA o1a za VSS sky130_fd_pr__res_high_po W=1.41 L=8.7 mult=1 m=1
+XRZA o1a za VSS sky130_fd_pr__res_high_po W=1.41 L=8.7
 * Cc 5 pF: GBW ~ 49 MHz at tt, 37 MHz at ss_hot
-XCCA za VOP sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
+XCCA za VOP sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * low-voltage super-Wilson load, K = 4: Iin 20 uA, out 80 uA; 2 VDSsat ~0.35 V of headroom at the top
-XMLA1 bla gla VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLA4 ala gla bla VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLA2 xla gla VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLA5 gla gla xla VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLA3 VOP ala xla VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMLA1 bla gla VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1
+XMLA4 ala gla bla VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1
+XMLA2 xla gla VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4
+XMLA5 gla gla xla VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4
+XMLA3 VOP ala xla VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4
 * 0.5 pF on node A for the mirror's own loop
-XCKLA ala VDD sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
-XMLAI bla IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLAA ala IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLAG gla IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XCKLA ala VDD sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XMLAI bla IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=1
+XMLAA ala IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1
+XMLAG gla IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
 
 * output stage, side b
-XMOB VON o1b VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRZB o1b zb VSS sky130_fd_pr__res_high_po W=1.41 L=8.7 mult=1 m=1
-XCCB zb VON sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XMLB1 blb glb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLB4 alb glb blb VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLB2 xlb glb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLB5 glb glb xlb VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLB3 VON alb xlb VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCKLB alb VDD sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
-XMLBI blb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLBA alb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMLBG glb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMOB VON o1b VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4
+XRZB o1b zb VSS sky130_fd_pr__res_high_po W=1.41 L=8.7
+XCCB zb VON sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XMLB1 blb glb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1
+XMLB4 alb glb blb VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1
+XMLB2 xlb glb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4
+XMLB5 glb glb xlb VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4
+XMLB3 VON alb xlb VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4
+XCKLB alb VDD sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XMLBI blb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=1
+XMLBA alb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1
+XMLBG glb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
 
 * wire load estimate
 C1 VIP VSS 20f

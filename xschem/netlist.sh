@@ -1,8 +1,4 @@
 #!/usr/bin/env bash
-# xschem/netlist.sh CELL...: regenerates xschem/CELL.sch and .sym from
-# leaves/CELL.spice and netlists them into build/xschem/CELL.spice (the
-# top .subckt commented, as xschem writes it) and CELL.sub.spice (plain).
-# Run from the project root. LEAVES, SCHDIR and OUT move the three folders.
 set -euo pipefail
 
 leaves=${LEAVES:-leaves}

@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 """Flat xschem schematic and symbol of a hand-written leaf subcircuit.
 
-    sch_from_spice.py LEAF.spice OUTDIR        writes OUTDIR/CELL.sch, OUTDIR/CELL.sym
-    sch_from_spice.py --check LEAF.spice NETLIST
-                                                compares xschem's netlist with the leaf
-
 The leaf is one flat .subckt of kit devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8,
 res_high_po, cap_mim_m3_1) and wire-load capacitors, one device a line. Blank
 lines separate groups. A run of comment lines directly above a device is its
