@@ -39,11 +39,10 @@ First review of the plan
      - serious
      - Wide pfets near VT in every mirror, cascode gate from a triode replica
        that may reach VSS, references with their degeneration sized for 1.62 V.
-     - headroom at ss_cold, pins at VCM - 0.2 V: fold node 1.245 V; top source
-       M2 VSD 0.218 V, M3 VSD 0.156 V (0.078 V over VDSsat); cascode gate
-       0.120 V; every current source's VDS and its margin over VDSsat are
-       printed. M2 of each super-Wilson runs at its VDSsat (IF/IR ~ 10), as the
-       mirror intends. ota_ac passes at ss_cold.
+     - headroom at ss_cold, pins at VCM - 0.2 V (recorded below): fold node
+       1.245 V; top source M2 VSD 0.218 V, M3 VSD 0.156 V (0.078 V over
+       VDSsat); cascode gate 0.120 V; the VDS of each current source and its
+       margin over VDSsat. ota_ac passes at ss_cold.
    * - DR3
      - Current-source noise over budget.
      - serious
@@ -71,7 +70,7 @@ First review of the plan
      - minor
      - Every bench that starts from an operating point prints the output
        common-mode error and the tail node, and prints no figure outside its
-       window (|error| < 50 mV, 0.03 V < tail < 1.2 V). Benches that need the
+       window (error under 50 mV either way, tail node between 0.03 and 1.2 V). Benches that need the
        start-up itself (tran, thd, supply, input_seq) start from a supply ramp.
      - The planted start-up fault fails the startup row (faults check of the
        sign-off run).
@@ -224,3 +223,49 @@ Review of the changed plan
        show as their own line in the noise bench's parts (1.8 % each at
        ss_hot).
      - noise at every corner.
+
+Recorded run: headroom at ss_cold
+---------------------------------
+
+The operating point of the ota's current sources and mirrors (side a; side b is
+its copy), the cmfb_amp tail and pair, and the voltages across the bias outputs,
+at ss_cold (ss, 1.62 V, -40 C, high resistors) with the pins at VCM - 0.2 V,
+printed by ``signoff sim signoff/wealdamp.toml headroom --corner
+ss_cold`` on the schematic (``make checks``). The M2 devices of the
+super-Wilson mirrors sit at their VDSsat by design (IF/IR of 10 to 26), and the
+cascode bias sink is in triode because the replica puts the cascode gate near
+VSS at this corner, as planned.
+
+::
+
+   vocm_err_mv = -9.615
+   fold_v = 1.245
+   first_stage_v = 0.759
+   vcasp_v = 0.120
+   top_node_a_v = 0.200
+   ibn_v = 0.342
+   ibp_vsd = 0.959
+   ibc_vsd = 0.850
+   tail: vds = 0.120 V, over vdsat = 0.062 V
+   top_in_a: vds = 1.000 V, over vdsat = 0.886 V
+   top_iba_a: vds = 0.200 V, over vdsat = 0.090 V
+   top_ibg_a: vds = 0.202 V, over vdsat = 0.091 V
+   casc_bias: vds = 0.120 V, over vdsat = 0.004 V
+   load_in_a: vds = 1.459 V, over vdsat = 1.342 V
+   load_iba_a: vds = 0.201 V, over vdsat = 0.091 V
+   load_ibg_a: vds = 0.273 V, over vdsat = 0.157 V
+   ref_sink: vds = 0.158 V, over vdsat = 0.043 V
+   sink_in_a: vds = 1.263 V, over vdsat = 1.134 V
+   sink_iba_a: vds = 0.772 V, over vdsat = 0.606 V
+   sink_ibg_a: vds = 0.775 V, over vdsat = 0.609 V
+   tail_ref_feed: vds = 0.982 V, over vdsat = 0.853 V
+   top_ref_feed: vds = 0.507 V, over vdsat = 0.377 V
+   top_m2_a: vds = 0.218 V, over vdsat = -0.023 V
+   top_m3_a: vds = 0.156 V, over vdsat = 0.078 V
+   cascode_a: vds = 0.487 V, over vdsat = 0.421 V
+   sink_m2_a: vds = 0.207 V, over vdsat = -0.066 V
+   sink_m3_a: vds = 0.551 V, over vdsat = 0.493 V
+   load_m2_a: vds = 0.148 V, over vdsat = -0.050 V
+   load_m3_a: vds = 0.672 V, over vdsat = 0.536 V
+   cmfb_tail: vds = 0.204 V, over vdsat = 0.080 V
+   cmfb_pair_a: vds = 0.212 V, over vdsat = 0.158 V
