@@ -1,4 +1,4 @@
-"""xschem leaves: each generated schematic netlists back to its hand-written leaf."""
+"""xschem leaves: each generated schematic netlists back to its leaf netlist."""
 
 import filecmp
 import glob

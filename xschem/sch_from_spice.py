@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Flat xschem schematic and symbol of a hand-written leaf subcircuit.
+"""Flat xschem schematic and symbol of a leaf subcircuit.
 
 The leaf is one flat .subckt of kit devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8,
 res_high_po, cap_mim_m3_1) and wire-load capacitors, one device a line. Blank

@@ -28,7 +28,7 @@ doc/design_review.rst the review of the plan.
 ## Results
 
 Figures of the sign-off run `signoff run signoff/wealdamp.toml` at commit
-6d6bb44, on the schematic (no layout is drawn yet), worst over the corners tt
+6587b03, on the schematic (no layout is drawn yet), worst over the corners tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors), ss_hot (1.62 V, 85 C,
 high resistors) and ff_hot (1.98 V, 85 C, low resistors).
 

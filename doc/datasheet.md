@@ -11,7 +11,7 @@ low-voltage super-Wilson mirrors): it needs VGS + 2 VDSsat of supply and leaves
 
 All figures below are on the schematic, with the kit's junction areas and
 estimated wire loads, from the sign-off run `signoff run signoff/wealdamp.toml`
-at commit 6d6bb44 unless a line names another run. No layout is drawn yet.
+at commit 6587b03 unless a line names another run. No layout is drawn yet.
 
 ## Pins
 
