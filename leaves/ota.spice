@@ -3,7 +3,7 @@
 * references
 * lvt diode for every nfet current sink, 10 uA from IBP; 5 uA/sq, L = 2 to track the L = 2 sinks
 XMNREF IBP IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
-* pfet diode for every pfet current source, 10 uA into IBN; wide (IC ~ 0.5) to leave the bias's IBN sink 0.4 V at ss_cold
+* pfet diode for every pfet current source, 10 uA into IBN; wide (IC ~ 0.5) to leave the bias's IBN sink 0.34 V at ss_cold
 XMPREF IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2
 * 10 uA into the plain nfet diode that the tail copies
 XMPTF ntref IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2
