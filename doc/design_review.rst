@@ -40,7 +40,7 @@ First review of the plan
      - Wide pfets near VT in every mirror, cascode gate from a triode replica
        that may reach VSS, references with their degeneration sized for 1.62 V.
      - headroom at ss_cold, pins at VCM - 0.2 V (recorded below): fold node
-       1.245 V; top source M2 VSD 0.218 V, M3 VSD 0.156 V (0.078 V over
+       1.245 V; top source M2 VSD 0.217 V, M3 VSD 0.156 V (0.077 V over
        VDSsat); cascode gate 0.120 V; the VDS of each current source and its
        margin over VDSsat. ota_ac passes at ss_cold.
    * - DR3
@@ -182,7 +182,7 @@ Review of the changed plan
      - Confirmed (sinks at 10 instead of 15 uA at ss_cold, the top sources'
        feed 10 % low at ss_hot). Degeneration cut to 0.2 V (pfet) and 0.5 V
        (nfet), pfet reference widened.
-     - headroom at ss_cold: feeds 0.043 and 0.377 V over VDSsat.
+     - headroom at ss_cold: feeds 0.042 and 0.377 V over VDSsat.
    * - R3-2
      - The start-up detector trips in normal operation at ss_cold with the pins
        at VCM - 0.2 V, since the CMC current needed sits near the trip point.
@@ -234,7 +234,9 @@ printed by ``signoff sim signoff/wealdamp.toml headroom --corner
 ss_cold`` on the schematic (``make checks``). The M2 devices of the
 super-Wilson mirrors sit at their VDSsat by design (IF/IR of 10 to 26), and the
 cascode bias sink is in triode because the replica puts the cascode gate near
-VSS at this corner, as planned.
+VSS at this corner, as planned. Devices carry their names in leaves/ota.spice
+(xmta2 and xmta3 are M2 and M3 of the top source, xmsa* the sink, xmla* the
+output load, xmcbi the cascode bias sink, xmndp the feed of the pfet reference).
 
 ::
 
@@ -246,26 +248,26 @@ VSS at this corner, as planned.
    ibn_v = 0.342
    ibp_vsd = 0.959
    ibc_vsd = 0.850
-   tail: vds = 0.120 V, over vdsat = 0.062 V
-   top_in_a: vds = 1.000 V, over vdsat = 0.886 V
-   top_iba_a: vds = 0.200 V, over vdsat = 0.090 V
-   top_ibg_a: vds = 0.202 V, over vdsat = 0.091 V
-   casc_bias: vds = 0.120 V, over vdsat = 0.004 V
-   load_in_a: vds = 1.459 V, over vdsat = 1.342 V
-   load_iba_a: vds = 0.201 V, over vdsat = 0.091 V
-   load_ibg_a: vds = 0.273 V, over vdsat = 0.157 V
-   ref_sink: vds = 0.158 V, over vdsat = 0.043 V
-   sink_in_a: vds = 1.263 V, over vdsat = 1.134 V
-   sink_iba_a: vds = 0.772 V, over vdsat = 0.606 V
-   sink_ibg_a: vds = 0.775 V, over vdsat = 0.609 V
-   tail_ref_feed: vds = 0.982 V, over vdsat = 0.853 V
-   top_ref_feed: vds = 0.507 V, over vdsat = 0.377 V
-   top_m2_a: vds = 0.218 V, over vdsat = -0.023 V
-   top_m3_a: vds = 0.156 V, over vdsat = 0.078 V
-   cascode_a: vds = 0.487 V, over vdsat = 0.421 V
-   sink_m2_a: vds = 0.207 V, over vdsat = -0.066 V
-   sink_m3_a: vds = 0.551 V, over vdsat = 0.493 V
-   load_m2_a: vds = 0.148 V, over vdsat = -0.050 V
-   load_m3_a: vds = 0.672 V, over vdsat = 0.536 V
-   cmfb_tail: vds = 0.204 V, over vdsat = 0.080 V
-   cmfb_pair_a: vds = 0.212 V, over vdsat = 0.158 V
+   xmsa2: vds = 0.206 V, over vdsat = -0.067 V
+   xmsa3: vds = 0.551 V, over vdsat = 0.493 V
+   xmtai: vds = 1.000 V, over vdsat = 0.885 V
+   xmtaa: vds = 0.200 V, over vdsat = 0.089 V
+   xmtag: vds = 0.201 V, over vdsat = 0.091 V
+   xmcbi: vds = 0.119 V, over vdsat = 0.004 V
+   xmlai: vds = 1.458 V, over vdsat = 1.341 V
+   xmlaa: vds = 0.201 V, over vdsat = 0.091 V
+   xmlag: vds = 0.272 V, over vdsat = 0.157 V
+   xmndp: vds = 0.158 V, over vdsat = 0.042 V
+   xmta2: vds = 0.217 V, over vdsat = -0.025 V
+   xmta3: vds = 0.156 V, over vdsat = 0.077 V
+   xmcsa: vds = 0.487 V, over vdsat = 0.421 V
+   xmla2: vds = 0.146 V, over vdsat = -0.052 V
+   xmla3: vds = 0.670 V, over vdsat = 0.534 V
+   xmsai: vds = 1.262 V, over vdsat = 1.133 V
+   xmsaa: vds = 0.772 V, over vdsat = 0.606 V
+   xmsag: vds = 0.775 V, over vdsat = 0.609 V
+   xmptf: vds = 0.982 V, over vdsat = 0.852 V
+   xmpdr: vds = 0.507 V, over vdsat = 0.377 V
+   tail: vds = 0.119 V, over vdsat = 0.062 V
+   cmfb_tail: vds = 0.204 V, over vdsat = 0.079 V
+   cmfb_pair: vds = 0.212 V, over vdsat = 0.158 V

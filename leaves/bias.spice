@@ -77,7 +77,7 @@ XMN4N AN GN BN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1
 XMN2N XN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=2
 * 2x XMN4N, diode
 XMN5N GN GN XN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=2
-* output, L = 1 (IC ~ 1): IBN at 0.30 V with the pfet diode load at ss_cold still leaves 0.16 V over vdsat
+* output, L = 1 (IC ~ 1): IBN sits at 0.34 V on the ota's pfet reference at ss_cold (headroom run)
 XMN3N IBN AN XN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=12 nf=2
 * lead-lag on AN
 XRAN AN ANZ VSS sky130_fd_pr__res_high_po W=0.35 L=80
