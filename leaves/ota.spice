@@ -27,42 +27,44 @@ XRDP2 pdr1 pdr2 VSS sky130_fd_pr__res_high_po W=0.69 L=14.15
 XRDP3 pdr2 VDD VSS sky130_fd_pr__res_high_po W=0.69 L=14.15
 
 * input pair and tail
-* 80 uA a side at 0.2 uA/sq (IC ~ 0.28 at tt), gm ~1.6 mS for the 100 kHz noise; WL = 400 um2 for 1/f and sigma(dVT) ~ 0.4 mV
+* 88 uA a side at 0.22 uA/sq (IC ~ 0.3 at tt), gm ~1.7 mS for the 100 kHz noise; WL = 400 um2 for 1/f and sigma(dVT) ~ 0.4 mV;
+* 600 um2 cut the noise less than 10 % more current did and cost 10 degrees of pm_dm at ff_hot (its capacitance at the virtual ground)
 XMINA fa VIP tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40
 XMINB fb VIN tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=40
-* 160 uA at 0.68 uA/sq (IC ~ 0.7): keeps its current with 0.1 V across it at the low input common mode;
+* 176 uA at 0.68 uA/sq (IC ~ 0.7), 17.6x its reference: keeps its current with 0.1 V across it at the low input common mode;
 * L = 4 so that its current moves under 2 % over the input range (L = 1 moved 6 %)
-XMTAIL tail ntref VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=944 nf=80
+XMTAIL tail ntref VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1038.4 nf=88
 
 * top source, side a
-* low-voltage super-Wilson, K = 1, 65 uA; M1 M2 M4 M5 at IC ~ 7 (VDSsat ~0.2 V); WL kept to 38 um2 so that node G is fast enough for the mirror's own loop
-XMTA1 bta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
-XMTA4 ata gta bta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
-XMTA2 xta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
-XMTA5 gta gta xta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
+* low-voltage super-Wilson, K = 1, 73 uA; M1 M2 M4 M5 at IC ~ 7 (VDSsat ~0.2 V); WL kept to 42 um2 so that node G is fast enough for the mirror's own loop
+XMTA1 bta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=26.4 nf=2
+XMTA4 ata gta bta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=26.4 nf=2
+XMTA2 xta gta VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=26.4 nf=2
+XMTA5 gta gta xta VDD sky130_fd_pr__pfet_01v8 L=1.6 W=26.4 nf=2
 * wide and short so that VSG3 stays near VT and node A keeps 0.2 V over its sink at ss_cold
 XMTA3 fa ata xta VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12
 * 1 pF behind 20 kohm makes node A dominant in the mirror's own loop, and its zero keeps the step
 * response monotonic (10 to 13 % overshoot with the capacitor alone, sw_step)
 XRKTA ata kta VSS sky130_fd_pr__res_high_po W=0.35 L=21.5
 XCKTA kta VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-* input current, 6.5x the degenerated reference through 7.7 kohm: cuts its noise current ~2.5x, node B has the room
-XMTAI bta ndref sta VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2
-XRTAS sta VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3
-* IbA = IbG = 2.75 uA: enough gm in M5 for node G, little noise (it reaches the output x2); Iin/IbA = 24
+* input current, 7.3x the degenerated reference through 6.6 kohm: cuts its noise current ~2.5x, node B has the room;
+* the 6.6 kohm sets the fold balance (pair 88 + cascode 15 = top 73 + CMC 30 uA), which sets the output common-mode error
+XMTAI bta ndref sta VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=28.6 nf=2
+XRTAS sta VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.9
+* IbA = IbG = 2.75 uA: enough gm in M5 for node G, little noise (it reaches the output x2); Iin/IbA = 27
 XMTAA ata IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1
 XMTAG gta IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1
 
 * top source, side b
-XMTB1 btb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
-XMTB4 atb gtb btb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
-XMTB2 xtb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
-XMTB5 gtb gtb xtb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=24 nf=2
+XMTB1 btb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=26.4 nf=2
+XMTB4 atb gtb btb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=26.4 nf=2
+XMTB2 xtb gtb VDD VDD sky130_fd_pr__pfet_01v8 L=1.6 W=26.4 nf=2
+XMTB5 gtb gtb xtb VDD sky130_fd_pr__pfet_01v8 L=1.6 W=26.4 nf=2
 XMTB3 fb atb xtb VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=12
 XRKTB atb ktb VSS sky130_fd_pr__res_high_po W=0.35 L=21.5
 XCKTB ktb VDD sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XMTBI btb ndref stb VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=26 nf=2
-XRTBS stb VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.3
+XMTBI btb ndref stb VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=28.6 nf=2
+XRTBS stb VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.9
 XMTBA atb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1
 XMTBG gtb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1.1 nf=1
 
