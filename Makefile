@@ -4,9 +4,10 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 DRAWN = cmfb_amp ota
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout sim test ekv checks clean
+.PHONY: all netlist layout placement plots sim test ekv checks crossings clean
 
 all: netlist layout
 
@@ -25,12 +26,21 @@ build/layout/%.gds: layout/%.tcl
 		|| { cat $*.log >&2; echo "layout: magic failed on $*" >&2; exit 1; }
 	@[ -s $@ ] || { cat build/layout/$*.log >&2; echo "layout: no $@ written" >&2; exit 1; }
 
+# the input pair's common centroid, the tail's balance and the end dummies, read from the GDS
+placement: build/layout/ota.gds
+	$(PYTHON_EXE) layout/centroid.py build/layout/ota.gds --cell ota
+
+# doc/plots/*_layout.png from the drawn leaves (committed; written by this script only)
+plots: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py
+
 # closed-loop transient at typical: start-up, gain and output common mode
 sim: netlist
 	signoff sim signoff/wealdamp.toml tran --corner tt
 
 test: netlist layout
 	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory placement
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -49,6 +59,19 @@ checks: netlist
 		signoff sim signoff/wealdamp.toml bias_sw_step --corner $$corner || exit 1; \
 	done
 	signoff sim signoff/wealdamp.toml headroom --corner ss_cold
+	signoff sim signoff/wealdamp.toml headroom_vdsat --corner ss_cold --schematic
+
+# the crossings beyond the signed-off corners, once, outside CI; figures go to doc/design_review.rst
+CROSSINGS = ss_cold_low ff_hot_1v62 ff_cold ss_hot_1v98
+CROSSING_BENCHES = ota_ac cl_ac noise loop_dm loop_cm thd input_seq bias_sw_step
+crossings: netlist
+	mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		signoff sim crossings/wealdamp.toml tran --corner $$corner --at icm_shift=-0.2,0,0.5 || exit 1; \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim crossings/wealdamp.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done >build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
-wealdamp headroom: operating point of every current source, with its margin over vdsat
+wealdamp headroom: operating point of every current source, as node voltages
+.include spice/wealdamp.spice
 .include spice/adc_load.spice
 
 * the pins at the bottom of their input range; run at ss_cold for the record of the design review
@@ -8,6 +9,7 @@ xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense outp outn vcms 0 cm_sense
 xfb inp inn vip vin outp outn 0 fbnet
 xload outp outn 0 adc_load
+xwires vip vin outp outn cmc clp 0 wires
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
@@ -31,25 +33,33 @@ let ibp_vsd = v(vdd) - v(ibp)
 let ibc_vsd = v(vdd) - v(ibc)
 print vocm_err_mv fold_v first_stage_v vcasp_v top_node_a_v ibn_v ibp_vsd ibc_vsd
 
-* each current source and mirror device of side a: |vds| and its margin over vdsat
-foreach dev xmsa2 xmsa3 xmtai xmtaa xmtag xmcbi xmlai xmlaa xmlag xmndp
-  let vds = abs(@m.xota.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds])
-  let margin = vds - abs(@m.xota.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  echo {$dev}_vds = $&vds
-  echo {$dev}_margin = $&margin
-end
-foreach dev xmta2 xmta3 xmcsa xmla2 xmla3 xmsai xmsaa xmsag xmptf xmpdr
-  let vds = abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds])
-  let margin = vds - abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
-  echo {$dev}_vds = $&vds
-  echo {$dev}_margin = $&margin
-end
-let tail_vds = abs(@m.xota.xmtail.msky130_fd_pr__nfet_01v8[vds])
-let tail_margin = tail_vds - abs(@m.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
-let cmfb_tail_vds = abs(@m.xcmfb.xmt.msky130_fd_pr__nfet_01v8[vds])
-let cmfb_tail_margin = cmfb_tail_vds - abs(@m.xcmfb.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-let cmfb_pair_vds = abs(@m.xcmfb.xmpa.msky130_fd_pr__nfet_01v8_lvt[vds])
-let cmfb_pair_margin = cmfb_pair_vds - abs(@m.xcmfb.xmpa.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-print tail_vds tail_margin cmfb_tail_vds cmfb_tail_margin cmfb_pair_vds cmfb_pair_margin
+* |vds| of each current source and mirror device of side a, from its nodes: extraction renumbers
+* devices, so this runs on the drawn ota too; headroom_vdsat gives the schematic's margins over vdsat
+let xmsa2_vds = v(xota.xsa)
+let xmsa3_vds = v(xota.o1a) - v(xota.xsa)
+let xmtai_vds = v(xota.bta) - v(xota.sta)
+let xmtaa_vds = v(xota.ata)
+let xmtag_vds = v(xota.gta)
+let xmcbi_vds = v(xota.vcasp)
+let xmlai_vds = v(xota.bla)
+let xmlaa_vds = v(xota.ala)
+let xmlag_vds = v(xota.gla)
+let xmndp_vds = v(xota.pdref)
+print xmsa2_vds xmsa3_vds xmtai_vds xmtaa_vds xmtag_vds xmcbi_vds xmlai_vds xmlaa_vds xmlag_vds xmndp_vds
+let xmta2_vsd = v(vdd) - v(xota.xta)
+let xmta3_vsd = v(xota.xta) - v(xota.fa)
+let xmcsa_vsd = v(xota.fa) - v(xota.o1a)
+let xmla2_vsd = v(vdd) - v(xota.xla)
+let xmla3_vsd = v(xota.xla) - v(outp)
+let xmsai_vsd = v(xota.ssa) - v(xota.bsa)
+let xmsaa_vsd = v(vdd) - v(xota.asa)
+let xmsag_vsd = v(vdd) - v(xota.gsa)
+let xmptf_vsd = v(vdd) - v(xota.ntref)
+let xmpdr_vsd = v(vdd) - v(xota.ndref)
+print xmta2_vsd xmta3_vsd xmcsa_vsd xmla2_vsd xmla3_vsd xmsai_vsd xmsaa_vsd xmsag_vsd xmptf_vsd xmpdr_vsd
+let tail_vds = v(xota.tail)
+let cmfb_tail_vds = v(xcmfb.tc)
+let cmfb_pair_vds = v(cmc) - v(xcmfb.tc)
+print tail_vds cmfb_tail_vds cmfb_pair_vds
 .endc
 .end

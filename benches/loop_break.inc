@@ -7,6 +7,7 @@ xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense outp outn vcms 0 cm_sense
 xfb inp inn vip vin outp outn 0 fbnet
 xload outp outn 0 adc_load
+xwires vip vin outp outn cmc clp 0 wires
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5

@@ -1,4 +1,5 @@
 wealdamp loop_cm: common-mode loop gain, broken at the ota outputs
+.include spice/wealdamp.spice
 .include spice/adc_load.spice
 .control
 set inj_phase = 0

@@ -1,4 +1,5 @@
 wealdamp ota_ac: open-loop gain of the ota with its own bias and cm loop
+.include spice/wealdamp.spice
 .include spice/adc_load.spice
 
 * the blocks of wealdamp; the feedback network closes the loop at dc only
@@ -8,6 +9,7 @@ xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense vop von vcms 0 cm_sense
 xfb inp inn vip vin fop fon 0 fbnet
 xload vop von 0 adc_load
+xwires vip vin vop von cmc clp 0 wires
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5

@@ -1,4 +1,5 @@
-wealdamp sw_step: each low-voltage super-wilson of the ota answers a step of its input current
+wealdamp sw_step: each low-voltage super-wilson of the ota answers a step of its input current, seen at its nodes
+.include spice/wealdamp.spice
 .include spice/adc_load.spice
 
 xbias vdd 0 ibn ibp ibc bias
@@ -7,6 +8,7 @@ xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense outp outn vcms 0 cm_sense
 xfb inp inn vip vin outp outn 0 fbnet
 xload outp outn 0 adc_load
+xwires vip vin outp outn cmc clp 0 wires
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
@@ -24,24 +26,28 @@ vkp kp 0 pwl(0 {vdd/2} 2u {vdd/2} 2.001u {vdd/2+1})
 rkp kp ibp 1meg
 
 .control
-save @m.xota.xmta3.msky130_fd_pr__pfet_01v8[id] @m.xota.xmsa3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xota.xmla3.msky130_fd_pr__pfet_01v8[id]
+* node voltages only: extraction renumbers devices, so the mirrors' own loops are seen at their
+* nodes G (the M1/M2 gates, which set the copied current) and A (the M3 gate); side a of each
+save v(xota.gta) v(xota.ata) v(xota.gsa) v(xota.asa) v(xota.gla) v(xota.ala)
 tran 2n 10u 0 5n
-meas tran top0 find @m.xota.xmta3.msky130_fd_pr__pfet_01v8[id] at=1.9u
-meas tran top1 find @m.xota.xmta3.msky130_fd_pr__pfet_01v8[id] at=9.9u
-meas tran toppk max @m.xota.xmta3.msky130_fd_pr__pfet_01v8[id] from=2u to=9.9u
-meas tran topmin min @m.xota.xmta3.msky130_fd_pr__pfet_01v8[id] from=2u to=9.9u
-meas tran sink0 find @m.xota.xmsa3.msky130_fd_pr__nfet_01v8_lvt[id] at=1.9u
-meas tran sink1 find @m.xota.xmsa3.msky130_fd_pr__nfet_01v8_lvt[id] at=9.9u
-meas tran sinkpk max @m.xota.xmsa3.msky130_fd_pr__nfet_01v8_lvt[id] from=2u to=9.9u
-meas tran sinkmin min @m.xota.xmsa3.msky130_fd_pr__nfet_01v8_lvt[id] from=2u to=9.9u
-meas tran load0 find @m.xota.xmla3.msky130_fd_pr__pfet_01v8[id] at=1.9u
-meas tran load1 find @m.xota.xmla3.msky130_fd_pr__pfet_01v8[id] at=9.9u
-meas tran loadpk max @m.xota.xmla3.msky130_fd_pr__pfet_01v8[id] from=2u to=9.9u
-meas tran loadmin min @m.xota.xmla3.msky130_fd_pr__pfet_01v8[id] from=2u to=9.9u
-* overshoot in the direction of the step, as a share of the step
-let top_overshoot_pct = 100*(top1 > top0 ? (toppk-top1)/(top1-top0) : (topmin-top1)/(top1-top0))
-let sink_overshoot_pct = 100*(sink1 > sink0 ? (sinkpk-sink1)/(sink1-sink0) : (sinkmin-sink1)/(sink1-sink0))
-let load_overshoot_pct = 100*(load1 > load0 ? (loadpk-load1)/(load1-load0) : (loadmin-load1)/(load1-load0))
-print top_overshoot_pct sink_overshoot_pct load_overshoot_pct
+foreach node gta ata gsa asa gla ala
+  meas tran {$node}_v0 find v(xota.{$node}) at=1.9u
+  meas tran {$node}_v1 find v(xota.{$node}) at=9.9u
+  meas tran {$node}_vmax max v(xota.{$node}) from=2u to=9.9u
+  meas tran {$node}_vmin min v(xota.{$node}) from=2u to=9.9u
+  let n0 = {$node}_v0
+  let n1 = {$node}_v1
+  let nmax = {$node}_vmax
+  let nmin = {$node}_vmin
+  * overshoot in the direction of the step, as a share of the step
+  if n1 > n0
+    let ov = 100*(nmax-n1)/(n1-n0)
+  else
+    let ov = 100*(nmin-n1)/(n1-n0)
+  end
+  let step_mv = 1000*(n1-n0)
+  echo {$node}_step_mv = $&step_mv
+  echo {$node}_overshoot_pct = $&ov
+end
 .endc
 .end

@@ -22,5 +22,11 @@ xload outp outn 0 adc_load
 tran 50n 820u 0 100n
 let vdiff = v(outp)-v(outn)
 wrdata thd_out.txt vdiff
+* the output load's M3 and M2 at the positive peak of outp, over the last four periods (DR8)
+let load3_vsd = v(xdut.xota.xla) - v(outp)
+let load2_vsd = v(vdd) - v(xdut.xota.xla)
+meas tran outp_peak_v max v(outp) from=420u to=820u
+meas tran load3_vsd_min min load3_vsd from=420u to=820u
+meas tran load2_vsd_min min load2_vsd from=420u to=820u
 .endc
 .end

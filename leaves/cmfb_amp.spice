@@ -7,9 +7,9 @@ XMTD IBC IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
 XMT tc IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
 
 * pair and diode loads
-* lvt at IC ~ 0.9: gm ~ 100 uS a side, VGS ~0.6 V at ss_cold
-XMPA CMC VCMS tc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1
-XMPB dvcm VCM tc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1
+* lvt at IC ~ 0.9: gm ~ 100 uS a side, VGS ~0.6 V at ss_cold; two 4 um fingers each, drawn as a common-centroid quad
+XMPA CMC VCMS tc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2
+XMPB dvcm VCM tc VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2
 * CMC is the VCMS side's diode, wide (IC ~ 1) so that the pair keeps ~0.2 V at ss_cold; the CMC devices in the ota copy it x6
 XMLA CMC CMC VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
 XMLB dvcm dvcm VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
@@ -21,6 +21,4 @@ XMCN CLP IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1
 * takes only the excess, up to 2.5 uA: CLP is a diode node, so the clamps add no second integrator (the high-impedance form oscillated)
 XMDN CLP CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 
-* wire load estimate
-C1 CLP VSS 20f
 .ends

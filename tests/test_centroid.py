@@ -1,0 +1,121 @@
+"""layout/centroid.py on synthetic layouts written by tests/cases/centroid_gds.py.
+
+Both run under $PYTHON_EXE (the Python with the klayout module), as subprocesses,
+so these tests run under any python3; a missing $PYTHON_EXE is a failure.
+"""
+import os
+import random
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+def run(*arguments):
+    assert Path(PYTHON_EXE).is_file(), f"no {PYTHON_EXE}: set PYTHON_EXE to a Python with klayout"
+    return subprocess.run([PYTHON_EXE, *map(str, arguments)], capture_output=True, text=True, cwd=ROOT)
+
+
+def check(gds):
+    result = run(ROOT / "layout" / "centroid.py", gds)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and not name.startswith("#"):
+            figures[name] = float(value)
+    return result, figures
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    out = tmp_path_factory.mktemp("centroid")
+    result = run(CASES / "centroid_gds.py", out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def assert_fails(result, words):
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "centroid:" in lines[0] and words in lines[0], result.stderr
+
+
+@pytest.mark.parametrize("case", ["good", "rotated"])
+def test_common_centroid_passes(cases, case):
+    result, figures = check(cases / f"{case}.gds")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.rstrip().endswith("centroid: pass")
+    assert figures["centroid_dx_um"] == 0 and figures["centroid_dy_um"] == 0
+    assert figures["spread_dx_um"] == 0 and figures["spread_dy_um"] == 0
+    assert figures["pair_gates_vip"] == 12 and figures["pair_gates_vin"] == 12
+    assert figures["tail_gates"] == 4 and figures["tail_area_um2"] == 80
+    assert figures["tail_left_frac"] == 0.5 and figures["tail_imbalance_um"] == 0
+    assert figures["pair_rows"] == 2 and figures["pair_dummies"] == 4
+    assert figures["rows_missing_dummy"] == 0 and figures["placement_failures"] == 0
+    assert figures["rows_along_x"] == (1 if case == "good" else 0)
+    # the pair's axis: group centres 3.5, 13.5, 23.5, 33.5 um; rows at y 2.5 and 12.5 um
+    axis = (figures["pair_centroid_x_um"], figures["pair_centroid_y_um"])
+    assert axis == ((18.5, 7.5) if case == "good" else (-7.5, 18.5))
+
+
+@pytest.mark.parametrize("case", ["swap_top", "swap_bottom"])
+def test_swapped_group_fails(cases, case):
+    # A and B groups 10 um apart trade places: the centroids part by 10 um x 2 / 4 groups
+    result, figures = check(cases / f"{case}.gds")
+    assert_fails(result, "VIP/VIN centroids 5.000 um apart")
+    assert abs(figures["centroid_dx_um"]) == 5 and figures["centroid_dy_um"] == 0
+
+
+def test_rows_in_the_same_order_fail(cases):
+    # A B B A over A B B A: centroids coincide, but A lies outside and B inside
+    result, figures = check(cases / "bottom_abba.gds")
+    assert_fails(result, "spread in x")
+    assert figures["centroid_dx_um"] == 0 and figures["spread_dx_um"] > 5
+
+
+def test_tail_on_one_side_fails(cases):
+    result, figures = check(cases / "tail_one_side.gds")
+    assert_fails(result, "tail centroid")
+    assert figures["tail_left_frac"] == 1 and figures["tail_imbalance_um"] == -22
+
+
+def test_row_without_end_dummy_fails(cases):
+    result, figures = check(cases / "no_dummy.gds")
+    assert_fails(result, "no end dummy at row2_right")
+    assert figures["pair_dummies"] == 3 and figures["row2_dummies_right"] == 0
+    assert figures["placement_failures"] == 1
+
+
+def test_missing_file_fails(tmp_path):
+    result, figures = check(tmp_path / "ota.gds")
+    assert_fails(result, "no such file")
+    assert not figures
+
+
+def test_garbled_files_fail(tmp_path, cases):
+    noise = tmp_path / "noise.gds"
+    noise.write_bytes(random.Random(4).randbytes(4096))
+    text = tmp_path / "text.gds"
+    text.write_text("VIP VIN tail\n")
+    cut = tmp_path / "cut.gds"  # a GDS header with the rest cut off
+    cut.write_bytes((cases / "good.gds").read_bytes()[:300])
+    for path in (noise, text, cut):
+        result, figures = check(path)
+        assert_fails(result, "cannot decide")
+        assert not figures
+
+
+def test_no_vip_label_fails(cases):
+    result, figures = check(cases / "no_vip_label.gds")
+    assert_fails(result, "no VIP label")
+    assert not figures
+
+
+def test_no_tail_fails(cases):
+    result, figures = check(cases / "no_tail.gds")
+    assert_fails(result, "no tail gate")
+    assert not figures
