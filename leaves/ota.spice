@@ -89,8 +89,9 @@ XMSA4 asa gsa bsa VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
 XMSA2 xsa gsa VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
 XMSA5 gsa gsa xsa VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
 XMSA3 o1a asa xsa VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2
-* 2 pF on node A: overshoot of an input step under 2 % (sw_step)
-XCKSA asa VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+* 2 pF on node A: overshoot of an input step under 2 % (sw_step); two 22.4 x 22.4 um units, as drawn
+XCKSA1 asa VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCKSA2 asa VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 * 1.5x the degenerated pfet reference through two 6.7 kohm units
 XMSAI bsa pdref ssa VDD sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2
 XRSAS ssa VDD VSS sky130_fd_pr__res_high_po W=0.69 L=28.3
@@ -104,7 +105,8 @@ XMSB4 asb gsb bsb VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
 XMSB2 xsb gsb VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
 XMSB5 gsb gsb xsb VSS sky130_fd_pr__nfet_01v8_lvt L=4.5 W=3 nf=1
 XMSB3 o1b asb xsb VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2
-XCKSB asb VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XCKSB1 asb VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCKSB2 asb VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XMSBI bsb pdref ssb VDD sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2
 XRSBS ssb VDD VSS sky130_fd_pr__res_high_po W=0.69 L=28.3
 XMSBA asb IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1
@@ -121,8 +123,12 @@ XMCLB o1b CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2
 XMOA VOP o1a VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4
 * Rz ~ 1/gm2 puts the Miller zero near p2
 XRZA o1a za VSS sky130_fd_pr__res_high_po W=1.41 L=8.7
-* Cc 5 pF: GBW ~ 49 MHz at tt, 37 MHz at ss_hot
-XCCA za VOP sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* Cc 5 pF: GBW ~ 49 MHz at tt, 37 MHz at ss_hot; four 25 x 25 um units: the kit's generator draws at most 30 um a side
+* top plate on the Rz side, bottom plate (and its parasitic) on the output
+XCCA1 za VOP sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCCA2 za VOP sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCCA3 za VOP sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCCA4 za VOP sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 * low-voltage super-Wilson load, K = 4: Iin 20 uA, out 80 uA; 2 VDSsat ~0.35 V of headroom at the top
 XMLA1 bla gla VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1
 XMLA4 ala gla bla VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1
@@ -138,7 +144,10 @@ XMLAG gla IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
 * output stage, side b
 XMOB VON o1b VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4
 XRZB o1b zb VSS sky130_fd_pr__res_high_po W=1.41 L=8.7
-XCCB zb VON sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCCB1 zb VON sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCCB2 zb VON sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCCB3 zb VON sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCCB4 zb VON sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XMLB1 blb glb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1
 XMLB4 alb glb blb VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1
 XMLB2 xlb glb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4
@@ -148,15 +157,4 @@ XCKLB alb VDD sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 XMLBI blb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=1
 XMLBA alb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1
 XMLBG glb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
-
-* wire load estimate
-C1 VIP VSS 20f
-* wire load estimate
-C2 VIN VSS 20f
-* wire load estimate
-C3 VOP VSS 30f
-* wire load estimate
-C4 VON VSS 30f
-* wire load estimate
-C5 CMC VSS 20f
 .ends

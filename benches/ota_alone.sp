@@ -1,0 +1,49 @@
+wealdamp ota_alone: open-loop gain of the ota alone, fed from the bias leaf, its common-mode loop closed
+.include spice/adc_load.spice
+* the blocks round the ota are not cells of this configuration: their schematic netlists come in
+* from build/xschem (make netlist)
+.include build/xschem/bias.sub.spice
+.include build/xschem/cmfb_amp.sub.spice
+.include build/xschem/cm_sense.sub.spice
+.include build/xschem/fbnet.sub.spice
+
+* the ota under test, its bias, and the cm loop that sets its output common mode;
+* the feedback network closes the differential loop at dc only, through 1 MH
+xbias vdd 0 ibn ibp ibc bias
+xota vdd 0 vip vin vop von cmc clp ibn ibp ota
+xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
+xsense vop von vcms 0 cm_sense
+xfb inp inn vip vin fop fon 0 fbnet
+xload vop von 0 adc_load
+
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vref vcmsrc 0 {vdd/2}
+rref vcmsrc vcm 100
+vinp sp 0 {vdd/2}
+vinn sn 0 {vdd/2}
+rsp sp inp 100
+rsn sn inn 100
+
+lfp vop fop 1e6
+lfn von fon 1e6
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac -0.5
+cacp acp fop 1
+cacn acn fon 1
+
+.control
+op
+let vocm_err_mv = 1000*((v(vop)+v(von))/2 - v(vcm))
+let tail_v = v(xota.tail)
+print vocm_err_mv tail_v
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
+  ac dec 10 100 10e3
+  let adb = db((v(vop)-v(von))/(v(vip)-v(vin)))
+  meas ac a1k_db find adb at=1e3
+  print a1k_db
+else
+  echo operating point outside its window: no figures
+end
+.endc
+.end

@@ -1,0 +1,530 @@
+# ota layout: the folded-cascode ota of wealdamp (leaves/ota.spice).
+# Kit devices from magic::gencell, this cell's own wires. Run from build/layout by
+# `make build/layout/ota.gds`; writes ota.gds in the current folder.
+#
+# Floorplan (y down the page), mirror-symmetric about the pair's axis x = 0:
+#   MIM band   Cc of side a (four 25 um units) | Cc of side b
+#   band 0     references, bias of the cascodes, their resistors
+#   band 1..6  centre: tail (22 fingers) twice, the pair's two rows, tail twice;
+#              either side: output loads, top sources, CMC and cascodes, sinks,
+#              the nfets that feed the mirrors, the resistors
+#   MIM band   the mirrors' node-A capacitors
+# Every device row has a wiring channel below it: each pin (a source/drain strip, a
+# gate run, the guard ring) drops on metal2 to its net's metal3 track in that channel;
+# a net in several channels joins its tracks with one metal4 column. The MIMs reach
+# the channel next to them on metal4. Side b is side a drawn through x -> -x.
+# Resistors are straight pieces in series (doc/notes/ota-layout-snake-resistors.md).
+#
+# Matching: the pair is two rows A B B A over B A A B (10 fingers a group, w = 10),
+# a VSS dummy finger at each row end; the tail's four 22-finger rows are centred on
+# the axis; the super-Wilsons' M1 and M2 share one diffusion (top source M1 M2 M2 M1,
+# load M2 M2 M1 M2 M2, sink M1 M2), M4 and M5 stand beside them, M3 next.
+
+set cell ota
+file delete -force $cell.mag
+load $cell -force
+snap internal
+drc off
+
+# ---------------------------------------------------------------- drawing helpers (um)
+proc g5 {v} { expr {round($v * 200.0) / 200.0} }
+set dry 0  ;# a dry pass finds the pins' places and draws nothing
+proc rect {layer x0 y0 x1 y1} {
+    if {$::dry} return
+    set a [g5 [expr {min($x0,$x1)}]]; set b [g5 [expr {min($y0,$y1)}]]
+    set c [g5 [expr {max($x0,$x1)}]]; set d [g5 [expr {max($y0,$y1)}]]
+    box values ${a}um ${b}um ${c}um ${d}um
+    paint $layer
+}
+proc sq {layer x y hx hy} { set x [g5 $x]; set y [g5 $y]; rect $layer [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}] }
+# via1 with its metal1 pad long in x (on a gate bar) or in y (on a strip)
+proc v1 {x y {dir y}} {
+    if {$dir eq "x"} { sq m1 $x $y 0.16 0.13 } else { sq m1 $x $y 0.13 0.16 }
+    sq m2 $x $y 0.13 0.16
+    sq via1 $x $y 0.13 0.13
+}
+proc v2 {x y} { sq m2 $x $y 0.14 0.19; sq m3 $x $y 0.19 0.19; sq via2 $x $y 0.14 0.14 }
+proc v3 {x y} { sq m3 $x $y 0.19 0.19; sq m4 $x $y 0.19 0.19; sq via3 $x $y 0.16 0.16 }
+# contact from a tap ring's local interconnect up to metal2
+proc tapv {x y} { rect li [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.3}]; sq mcon $x $y 0.085 0.085; v1 $x $y }
+
+# ---------------------------------------------------------------- side b's names
+set bmap {kta1 ktb1 sta1 stb1 ssa1 ssb1 ssa2 ssb2 fa fb o1a o1b za zb VOP VON xta xtb ata atb gta gtb bta btb kta ktb sta stb
+    bsa bsb gsa gsb asa asb xsa xsb ssa ssb bla blb gla glb ala alb xla xlb}
+proc bname {n} { if {[dict exists $::bmap $n]} { return [dict get $::bmap $n] } ; return $n }
+
+# ---------------------------------------------------------------- devices
+# gen: draw a kit device at the origin and measure it (um, relative to its cell's
+# lower-left corner). Returns a dict: width, height, ring (contact bbox), gate bbox,
+# polycont bbox, xpolycontact bbox, metal4 and via3 bboxes (MIM).
+proc bbox_of {layer} {
+    select top cell
+    select area $layer
+    set r [select bbox]
+    select clear
+    lassign $r a b c d
+    if {$c - $a < 4} { return {} }
+    return [list [magic::i2u $a] [magic::i2u $b] [magic::i2u $c] [magic::i2u $d]]
+}
+proc gen {name dev params} {
+    # each new device stands apart until it is placed: two equal ones may not overlap
+    incr ::ngen
+    set p [magic::u2i [expr {$::ngen * 40}]]
+    box values $p [magic::u2i 3000] $p [magic::u2i 3000]
+    magic::gencell sky130::sky130_fd_pr__$dev $name {*}$params
+    set def [instance list celldef $name]
+    load $def
+    select top cell
+    lassign [box values] lx ly ux uy
+    set ox [magic::i2u $lx]; set oy [magic::i2u $ly]
+    set m [dict create name $name w [expr {[magic::i2u $ux] - $ox}] h [expr {[magic::i2u $uy] - $oy}]]
+    foreach {key layers} {gate {nmos nmoslvt pmos} pc {polycont} ring {psubdiffcont nsubdiffcont}
+            xpc {xpolycontact} m4 {metal4} v3 {via3} m3 {metal3}} {
+        foreach l $layers {
+            set b [bbox_of $l]
+            if {$b ne {}} {
+                lassign $b a b2 c d
+                dict set m $key [list [expr {$a-$ox}] [expr {$b2-$oy}] [expr {$c-$ox}] [expr {$d-$oy}]]
+                break
+            }
+        }
+    }
+    load $::cell
+    return $m
+}
+proc put {m x0 y0} {
+    if {$::dry} return
+    select cell [dict get $m name]
+    move to [magic::u2i [g5 $x0]] [magic::u2i [g5 $y0]]
+    select clear
+}
+
+
+# ---------------------------------------------------------------- items
+# An item: {kind dev params gates strips bulk}
+#   mos: gates = one net, or one net a finger; strips = one net a source/drain strip,
+#        left to right as drawn on side a
+#   res: strips = its two ends (left, right: an even number of segments puts both
+#        at the bottom)
+#   mim: strips = {top bottom}
+# An item is drawn with x -> s*x about its own centre. It returns its pins as
+# {x y net layer dir}: a drop (dir -1) or rise (+1) on metal2 (layer 2) or metal4 (4).
+
+# reference point of an item in its cell: x centre and bottom (ring or MIM plate)
+proc refpt {m kind} {
+    foreach key {m3 ring} {
+        if {[dict exists $m $key] && ($key eq "ring" || $kind eq "mim")} {
+            lassign [dict get $m $key] a b c d
+            return [list [expr {($a+$c)/2.0}] $b]
+        }
+    }
+    lassign [dict get $m gate] a b c d
+    return [list [expr {($a+$c)/2.0}] [expr {$b - 0.56}]]
+}
+
+proc ringpin {m ox oy s bulk} {
+    lassign [dict get $m ring] a b c d
+    set xr [expr {$s > 0 ? $ox + $a + 0.085 : $ox + $c - 0.085}]
+    set yr [expr {$oy + $b + 0.085}]
+    if {!$::dry} { tapv $xr $yr }
+    return [list $xr $yr $bulk 2 -1]
+}
+
+proc draw_item {it m cx yb s dir} {
+    lassign $it kind dev params gates strips bulk
+    lassign [refpt $m $kind] rx ry
+    set ox [expr {$cx - $rx}]; set oy [expr {$yb - $ry}]
+    put $m $ox $oy
+    set pins {}
+    if {$kind eq "mim"} {
+        lassign [dict get $m m4] a b c d
+        lassign [dict get $m v3] va vb vc vd
+        set xs [expr {$ox + ($va+$vc)/2.0}]
+        set xt [expr {$ox + ($a+$va)/2.0 - 0.7}]
+        set y [expr {$dir < 0 ? $oy + $b + 0.4 : $oy + $d - 0.4}]
+        lassign $strips nt nb
+        return [list [list $xt $y $nt 4 $dir] [list $xs $y $nb 4 $dir]]
+    }
+    if {$kind eq "res"} {
+        # one straight piece: its bottom end drops where it is, its top end beside the body
+        lassign [dict get $m xpc] a b c d
+        set w [dict get $params w]
+        set xc [expr {$ox + ($a + $c) / 2.0}]
+        set xt [expr {$xc + $s * ($w / 2.0 + 0.5)}]
+        set y0 [expr {$oy + $b + 0.3}]; set y1 [expr {$oy + $d - 0.3}]
+        lassign $strips n1 n2
+        if {!$::dry} {
+            v1 $xc $y0
+            rect m1 $xc [expr {$y1 - 0.13}] $xt [expr {$y1 + 0.13}]
+            v1 $xt $y1
+        }
+        lappend pins [list $xc $y0 $n1 2 -1] [list $xt $y1 $n2 2 -1]
+        lappend pins [ringpin $m $ox $oy $s $bulk]
+        return $pins
+    }
+    lassign [dict get $m gate] ga gb gc gd
+    set nf [dict get $params nf]
+    set l [dict get $params l]
+    set p [expr {$l + 0.29}]
+    set gx0 [expr {$ox + $ga}]; set gy0 [expr {$oy + $gb}]
+    set c0 [expr {$ox + ($ga + $gc) / 2.0}]
+    set sx {}; set fx {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend sx [expr {$c0 + $s * ($k - $nf/2.0) * $p}] }
+    for {set k 0} {$k < $nf} {incr k} { lappend fx [expr {$c0 + $s * ($k + 0.5 - $nf/2.0) * $p}] }
+    # source/drain strips: a via at the strip's bottom
+    set y [expr {$gy0 + 0.16}]
+    foreach x $sx n $strips {
+        if {!$::dry} { v1 $x $y }
+        lappend pins [list $x $y $n 2 -1]
+    }
+    # gates: a metal1 bar over each run of fingers on one net, its via on the run's
+    # first finger (L >= 1) or beyond the last strip, over the ring (short gates)
+    lassign [dict get $m pc] pa pb pc pd
+    set yg0 [expr {$oy + $pb - 0.03}]; set yg1 [expr {$oy + $pd + 0.03}]
+    set yg [expr {($yg0 + $yg1) / 2.0}]
+    if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
+    set k 0
+    while {$k < $nf} {
+        set n [lindex $gates $k]
+        set j $k
+        while {$j + 1 < $nf && [lindex $gates [expr {$j+1}]] eq $n} { incr j }
+        set xa [expr {[lindex $fx $k] - $s * ($l/2.0 - 0.02)}]
+        set xb [expr {[lindex $fx $j] + $s * ($l/2.0 - 0.02)}]
+        if {$l >= 0.99} {
+            set xg [lindex $fx $k]
+        } else {
+            set xg [expr {[lindex $sx end] + $s * 0.57}]
+            set xb [expr {$xg + $s * 0.16}]
+        }
+        if {!$::dry} { rect m1 $xa $yg0 $xb $yg1; v1 $xg $yg x }
+        lappend pins [list $xg $yg $n 2 -1]
+        set k [expr {$j + 1}]
+    }
+    if {[dict exists $m ring]} { lappend pins [ringpin $m $ox $oy $s $bulk] }
+    return $pins
+}
+
+# ---------------------------------------------------------------- the devices
+proc nch {w l nf {guard 1}} { list w $w l $l nf $nf topc 1 botc 0 guard $guard }
+# a resistor as straight pieces in series (Magic's extraction adds a bend's length
+# in its own way): nets from one end to the other, one piece between each two; the
+# schematic's inner nodes (ndr1.., pdr1..) keep their names where two pieces make one unit
+proc rchain {dev w l nets} {
+    set r {}
+    foreach a [lrange $nets 0 end-1] b [lrange $nets 1 end] {
+        lappend r [list res $dev [list w $w l $l nx 1 guard 1] {} [list $a $b] VSS]
+    }
+    return $r
+}
+set lvt nfet_01v8_lvt
+set nmos nfet_01v8
+set pmos pfet_01v8
+
+# the pair: one row of 40 fingers (four groups of 10), gates and drains by group
+proc pairrow {groups} {
+    set g {}; set st {}
+    foreach d $groups { lappend g {*}[lrepeat 10 [expr {$d eq "A" ? "VIP" : "VIN"}]] }
+    for {set k 0} {$k <= 40} {incr k} {
+        if {$k % 2 == 0} { lappend st tail } else {
+            lappend st [expr {[lindex $groups [expr {$k / 10}]] eq "A" ? "fa" : "fb"}]
+        }
+    }
+    list mos $::lvt [nch 10 1 40 0] $g $st VSS
+}
+set dummy [list mos $lvt [nch 10 1 1 0] VSS {VSS VSS} VSS]
+set tailrow [list mos $nmos [nch 11.8 4 22] ntref \
+    [lrange [string repeat "VSS tail " 12] 0 22] VSS]
+proc alt {a b n} { set r {}; for {set k 0} {$k <= $n} {incr k} { lappend r [expr {$k % 2 ? $b : $a}] }; return $r }
+
+# bands, top to bottom: {dir centre-items side-a-items}; centre items {x item},
+# side items packed outwards from the centre, nearest first; dir -1: pins drop to
+# the channel below, +1: they rise to the channel above
+set bands [list \
+  [list -1 {} [list \
+    {mim cap_mim_m3_1 {w 25 l 25} {} {za VOP} {}} \
+    {mim cap_mim_m3_1 {w 25 l 25} {} {za VOP} {}} \
+    {mim cap_mim_m3_1 {w 25 l 25} {} {za VOP} {}} \
+    {mim cap_mim_m3_1 {w 25 l 25} {} {za VOP} {}}]] \
+  [list -1 [list \
+    [list p [list mos $pmos [nch 8 2 6] IBN {VDD IBN VDD ntref VDD ndref VDD} VDD]] \
+    [list p [list mos $pmos [nch 8 2 2] pdref {pdr0 pdref pdr0} VDD]] \
+    [list p [list mos $pmos [nch 2 2 1] vcasp {VDD ncb} VDD]] \
+    [list p [list mos $pmos [nch 9 0.5 3] vcasp {ncb vcasp ncb vcasp} ncb]] \
+    [list p [list mos $nmos [nch 7.375 4 8] ntref [alt VSS ntref 8] VSS]] \
+    [list p [list mos $lvt [nch 4 2 1] ndref {ndr0 ndref} VSS]] \
+    [list p [list mos $lvt [nch 4 2 2] IBP {IBP VSS pdref} VSS]] \
+    [list p [list mos $lvt [nch 4 2 1] IBP {VSS vcasp} VSS]] \
+    {*}[lmap r [rchain res_high_po_0p69 0.69 10.6 {ndr0 rd1 ndr1 rd3 ndr2 rd5 ndr3 rd7 ndr4 rd9 VSS}] {list p $r}] \
+    {*}[lmap r [rchain res_high_po_0p69 0.69 7.075 {pdr0 rp1 pdr1 rp3 pdr2 rp5 VDD}] {list p $r}]] {}] \
+  [list -1 [list [list 0 $tailrow]] [list \
+    [list mos $pmos [nch 5 1 10] gla {VDD xla VDD xla VDD bla VDD xla VDD xla VDD} VDD] \
+    [list mos $pmos [nch 10 1 1] gla {bla ala} VDD] \
+    [list mos $pmos [nch 10 1 4] gla {xla gla xla gla xla} VDD] \
+    [list mos $pmos [nch 10 0.5 4] ala {xla VOP xla VOP xla} VDD]]] \
+  [list -1 [list [list 0 $tailrow]] [list \
+    [list mos $pmos [nch 6.6 1.6 8] gta {VDD bta VDD xta VDD xta VDD bta VDD} VDD] \
+    [list mos $pmos [nch 13.2 1.6 2] gta {bta ata bta} VDD] \
+    [list mos $pmos [nch 13.2 1.6 2] gta {xta gta xta} VDD] \
+    [list mos $pmos [nch 10 0.5 12] ata [alt xta fa 12] VDD]]] \
+  [list -1 [list [list 0 [pairrow {A B B A}]] [list -27.345 $dummy] [list 27.345 $dummy]] [list \
+    [list mos $pmos [nch 8 1 6] CMC [alt VDD fa 6] VDD] \
+    [list mos $pmos [nch 10 0.5 4] vcasp {fa o1a fa o1a fa} fa] \
+    [list mos $pmos [nch 12 2 2] pdref {ssa bsa ssa} VDD] \
+    [list mos $pmos [nch 1.6 2 2] IBN {asa VDD gsa} VDD]]] \
+  [list -1 [list [list 0 [pairrow {B A A B}]] [list -27.345 $dummy] [list 27.345 $dummy]] [list \
+    [list mos $lvt [nch 3 4.5 2] gsa {bsa VSS xsa} VSS] \
+    [list mos $lvt [nch 3 4.5 1] gsa {bsa asa} VSS] \
+    [list mos $lvt [nch 3 4.5 1] gsa {xsa gsa} VSS] \
+    [list mos $lvt [nch 5 0.5 2] asa {xsa o1a xsa} VSS] \
+    [list mos $nmos [nch 12 2 2] CLP {VSS o1a VSS} VSS] \
+    [list mos $nmos [nch 6 1 4] o1a [alt VSS VOP 4] VSS]]] \
+  [list -1 [list [list 0 $tailrow]] [list \
+    [list mos $lvt [nch 14.3 2 2] ndref {sta bta sta} VSS] \
+    [list mos $lvt [nch 1.1 2 2] IBP {ata VSS gta} VSS] \
+    [list mos $lvt [nch 8 2 1] IBP {VSS bla} VSS] \
+    [list mos $lvt [nch 1 2 1] IBP {VSS ala} VSS] \
+    [list mos $lvt [nch 4 2 1] IBP {VSS gla} VSS]]] \
+  [list -1 [list [list 0 $tailrow]] [list \
+    {*}[rchain res_high_po_0p35 0.35 10.75 {ata kta1 kta}] \
+    {*}[rchain res_high_po_0p69 0.69 6.95 {sta sta1 VSS}] \
+    {*}[rchain res_high_po_0p69 0.69 9.435 {ssa ssa1 ssa2 VDD}] \
+    {*}[rchain res_high_po_1p41 1.41 8.7 {o1a za}]]] \
+  [list 1 {} [list \
+    {mim cap_mim_m3_1 {w 22.4 l 22.4} {} {asa VSS} {}} \
+    {mim cap_mim_m3_1 {w 22.4 l 22.4} {} {asa VSS} {}} \
+    {mim cap_mim_m3_1 {w 22.4 l 22.4} {} {kta VDD} {}} \
+    {mim cap_mim_m3_1 {w 15.8 l 15.8} {} {ala VDD} {}}]] \
+]
+
+# ---------------------------------------------------------------- placement
+set gap 1.5
+set nb [llength $bands]
+set n 0
+set placed {}   ;# {band item measure cx s}
+for {set b 0} {$b < $nb} {incr b} {
+    lassign [lindex $bands $b] dir centre side
+    set top 0.0; set depth 0.0; set half 0.0
+    set cl {}
+    foreach ci $centre {
+        lassign $ci x it
+        set m [gen d[incr n] [lindex $it 1] [lindex $it 2]]
+        lappend cl [list $x $it $m]
+    }
+    # packed centre items: left to right about x = 0
+    set tw 0.0
+    foreach c $cl { if {[lindex $c 0] eq "p"} { set tw [expr {$tw + [dict get [lindex $c 2] w] + $gap}] } }
+    set xp [expr {-($tw - $gap) / 2.0}]
+    foreach c $cl {
+        lassign $c x it m
+        lassign [refpt $m [lindex $it 0]] rx ry
+        if {$x eq "p"} { set x [expr {$xp + $rx}]; set xp [expr {$xp + [dict get $m w] + $gap}] }
+        lappend placed [list $b $it $m $x 1]
+        set half [expr {max($half, abs($x) + max($rx, [dict get $m w] - $rx))}]
+        set top [expr {max($top, [dict get $m h] - $ry)}]; set depth [expr {max($depth, $ry)}]
+    }
+    # the pair's rows get a ring of their own
+    if {[llength $centre] == 3} { set half [expr {$half + 1.0}]; set top [expr {$top + 1.2}] }
+    set xa [expr {$half + ($half > 0 ? $gap : 1.5)}]
+    foreach it $side {
+        set ma [gen d[incr n] [lindex $it 1] [lindex $it 2]]
+        lassign $it kind dev params gates strips bulk
+        set itb [list $kind $dev $params [lmap g $gates {bname $g}] [lmap g $strips {bname $g}] [bname $bulk]]
+        set mb [gen d[incr n] $dev $params]
+        lassign [refpt $ma $kind] rx ry
+        set w [dict get $ma w]
+        set x [expr {$xa + ($w - $rx)}]
+        lappend placed [list $b $it $ma [expr {-$x}] 1] [list $b $itb $mb $x -1]
+        set xa [expr {$xa + $w + ($kind eq "mim" ? 3.0 : $gap)}]
+        set top [expr {max($top, [dict get $ma h] - $ry)}]; set depth [expr {max($depth, $ry)}]
+    }
+    # MIMs keep 1 um more from the tracks (capm.11 in Magic's rules)
+    if {[lindex $side 0 0] eq "mim"} { set top [expr {$top + 1.0}]; set depth [expr {$depth + 1.0}] }
+    set btop($b) $top; set bdepth($b) $depth
+}
+
+# ---------------------------------------------------------------- channels and tracks
+# the channel of band b is below it (dir -1), or above it for a rising band: the
+# bottom MIM band shares the channel of the band above
+proc chan {b} { expr {[lindex $::bands $b 0] < 0 ? $b : $b - 1} }
+set dry 1
+set pins {}
+foreach p $placed {
+    lassign $p b it m x s
+    foreach q [draw_item $it $m $x 0.0 $s [lindex $bands $b 0]] { lappend pins [list [chan $b] {*}$q] }
+}
+set dry 0
+# nets by channel: the x of each pin
+foreach q $pins {
+    lassign $q c x y net
+    dict lappend netx $net $c $x
+}
+# a metal4 column for each net in more than one channel, at one of its pins' x,
+# clear of the other columns and of the MIMs' metal4 stubs
+set cols {}
+foreach q $pins {
+    lassign $q c x y net layer
+    if {$layer == 4} { lappend cols [list $x $c $c] }
+}
+set trunk [dict create]
+dict for {net cx} $netx {
+    set cs {}; set xs {}
+    foreach {c x} $cx { lappend cs $c; lappend xs $x }
+    set cs [lsort -integer -unique $cs]
+    if {[llength $cs] < 2} continue
+    set c0 [lindex $cs 0]; set c1 [lindex $cs end]
+    set xs [lsort -real $xs]
+    set mid [lindex $xs [expr {[llength $xs] / 2}]]
+    set found {}
+    foreach d {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 10 -10 12 -12 15 -15 20 -20} {
+        foreach x0 $xs {
+            set x [expr {$x0 + $d * 0.85}]
+            set ok 1
+            foreach col $cols {
+                lassign $col xc a z
+                if {$a <= $c1 && $z >= $c0 && abs($xc - $x) < 0.85} { set ok 0; break }
+            }
+            if {$ok} { set found $x; break }
+        }
+        if {$found ne {}} break
+    }
+    lappend cols [list $found $c0 $c1]
+    dict set trunk $net [list $found $cs]
+}
+# the interval of each net in each channel, then tracks packed left edge first
+set ivl [dict create]
+dict for {net cx} $netx {
+    foreach {c x} $cx {
+        if {[dict exists $ivl $c $net]} {
+            lassign [dict get $ivl $c $net] a z
+            dict set ivl $c $net [list [expr {min($a,$x)}] [expr {max($z,$x)}]]
+        } else { dict set ivl $c $net [list $x $x] }
+    }
+    if {[dict exists $trunk $net]} {
+        lassign [dict get $trunk $net] x cs
+        foreach c $cs {
+            lassign [dict get $ivl $c $net] a z
+            dict set ivl $c $net [list [expr {min($a,$x)}] [expr {max($z,$x)}]]
+        }
+    }
+}
+set nch [chan [expr {$nb - 1}]]
+for {set c 0} {$c <= $nch} {incr c} {
+    set ends {}
+    set order [lsort -real -index 1 [lmap {net iv} [dict get $ivl $c] {list $net [lindex $iv 0]}]]
+    foreach o $order {
+        set net [lindex $o 0]
+        lassign [dict get $ivl $c $net] a z
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] > $a - 1.5} { incr t }
+        if {$t == [llength $ends]} { lappend ends $z } else { lset ends $t $z }
+        dict set track $c $net $t
+    }
+    set ntr($c) [llength $ends]
+}
+
+# ---------------------------------------------------------------- bands' heights
+set y 0.0
+for {set b 0} {$b < $nb} {incr b} {
+    set yb($b) [expr {$y - $btop($b)}]
+    set y [expr {$yb($b) - $bdepth($b)}]
+    if {[lindex $bands $b 0] < 0} {
+        set c [chan $b]
+        set ytr($c) [expr {$y - 1.0}]
+        set y [expr {$ytr($c) - ($ntr($c) - 1) * 0.8 - 1.0}]
+    }
+}
+foreach b [array names yb] { puts "ota: band $b yb $yb($b) top $btop($b) depth $bdepth($b)" }
+foreach c [array names ytr] { puts "ota: channel $c y $ytr($c) tracks $ntr($c)" }
+proc tracky {c net} { expr {$::ytr($c) - [dict get $::track $c $net] * 0.8} }
+
+# ---------------------------------------------------------------- drawing
+set pins {}
+foreach p $placed {
+    lassign $p b it m x s
+    foreach q [draw_item $it $m $x $yb($b) $s [lindex $bands $b 0]] { lappend pins [list [chan $b] {*}$q] }
+    # ring round each row of the pair: p-taps to VSS
+    if {[lindex $it 2 9] == 0 && [lindex $it 2 5] == 40} {
+        lassign [dict get $m gate] ga gb gc gd
+        set h [expr {$gd - $gb}]
+        set y0 [expr {$yb($b) + 0.085}]
+        set y1 [expr {$yb($b) + 0.56 + $h + 0.785}]
+        set x1 [expr {27.345 + 0.645 + 0.62}]
+        set par [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
+        box values 0 [magic::u2i [g5 [expr {($y0 + $y1) / 2.0}]]] 0 [magic::u2i [g5 [expr {($y0 + $y1) / 2.0}]]]
+        sky130::guard_ring [g5 [expr {2 * $x1}]] [g5 [expr {$y1 - $y0}]] $par
+        tapv [expr {-$x1}] $y0
+        lappend pins [list [chan $b] [expr {-$x1}] $y0 VSS 2 -1]
+    }
+}
+property FIXED_BBOX {}
+# drops and rises to the tracks
+foreach q $pins {
+    lassign $q c x y net layer dir
+    set yt [tracky $c $net]
+    if {$layer == 2} {
+        rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $yt
+        v2 $x $yt
+    } else {
+        rect m4 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $yt
+        v3 $x $yt
+    }
+}
+# tracks
+dict for {c nets} $ivl {
+    dict for {net iv} $nets {
+        lassign $iv a z
+        set yt [tracky $c $net]
+        rect m3 [expr {$a - 0.5}] [expr {$yt - 0.19}] [expr {$z + 0.5}] [expr {$yt + 0.19}]
+    }
+}
+# columns
+dict for {net tv} $trunk {
+    lassign $tv x cs
+    set ys [lmap c $cs {tracky $c $net}]
+    rect m4 [expr {$x - 0.19}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.19}] [tcl::mathfunc::max {*}$ys]
+    foreach yt $ys { v3 $x $yt }
+}
+
+# ---------------------------------------------------------------- labels
+# every net on its first track; the ports in the schematic's order
+set ports {VDD VSS VIP VIN VOP VON CMC CLP IBN IBP}
+set labelled {}
+for {set c 0} {$c <= $nch} {incr c} {
+    dict for {net iv} [dict get $ivl $c] {
+        if {$net in $labelled} continue
+        lappend labelled $net
+        lassign $iv a z
+        set x [expr {($a + $z) / 2.0}]
+        set yt [tracky $c $net]
+        dict set lab $net [list $x $yt]
+    }
+}
+# a port that no device of this cell reaches still gets its pad and label, above the top left corner
+set xfree [expr {-[dict get [lindex $placed 0 2] w] * 4}]
+foreach net $ports {
+    if {![dict exists $lab $net]} {
+        rect m3 [expr {$xfree - 0.5}] 0.6 [expr {$xfree + 0.5}] 1.0
+        dict set lab $net [list $xfree 0.8]
+        set xfree [expr {$xfree + 2.0}]
+    }
+}
+foreach net [concat $ports [lsort [lmap n $labelled {expr {$n in $ports ? [continue] : $n}}]]] {
+    lassign [dict get $lab $net] x yt
+    box values [magic::u2i [g5 [expr {$x - 0.1}]]] [magic::u2i [g5 [expr {$yt - 0.1}]]] \
+        [magic::u2i [g5 [expr {$x + 0.1}]]] [magic::u2i [g5 [expr {$yt + 0.1}]]]
+    label $net c metal3
+    if {$net in $ports} { port make }
+}
+
+drc on
+select top cell
+puts "ota: size [box size]"
+drc check
+drc catchup
+puts "ota: magic drc count [drc listall count total]"
+foreach {why boxes} [drc listall why] {
+    puts "ota: drc: $why: [llength $boxes] at [lmap b [lrange $boxes 0 5] {lmap v $b {magic::i2u $v}}]"
+}
+save $cell
+gds write $cell.gds
+quit -noprompt
