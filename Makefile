@@ -67,9 +67,9 @@ CROSSING_BENCHES = ota_ac cl_ac noise loop_dm loop_cm thd input_seq bias_sw_step
 crossings: netlist
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-		signoff sim crossings/wealdamp.toml tran --corner $$corner --at icm_shift=-0.2,0,0.5 || exit 1; \
+		signoff sim signoff/crossings.toml tran --corner $$corner --at icm_shift=-0.2,0,0.5 || exit 1; \
 		for bench in $(CROSSING_BENCHES); do \
-			signoff sim crossings/wealdamp.toml $$bench --corner $$corner || exit 1; \
+			signoff sim signoff/crossings.toml $$bench --corner $$corner || exit 1; \
 		done; \
 	done >build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
 

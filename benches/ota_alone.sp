@@ -1,4 +1,5 @@
 wealdamp ota_alone: open-loop gain of the ota alone, fed from the bias leaf, its common-mode loop closed
+.include spice/wealdamp.spice
 .include spice/adc_load.spice
 * the blocks round the ota are not cells of this configuration: their schematic netlists come in
 * from build/xschem (make netlist)
@@ -15,6 +16,7 @@ xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense vop von vcms 0 cm_sense
 xfb inp inn vip vin fop fon 0 fbnet
 xload vop von 0 adc_load
+xwires vip vin vop von cmc clp 0 wires
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5

@@ -45,6 +45,11 @@ proc v1 {x y {dir y}} {
 }
 proc v2 {x y} { sq m2 $x $y 0.14 0.19; sq m3 $x $y 0.19 0.19; sq via2 $x $y 0.14 0.14 }
 proc v3 {x y} { sq m3 $x $y 0.19 0.19; sq m4 $x $y 0.19 0.19; sq via3 $x $y 0.16 0.16 }
+# via1 to via3 stacked, with metal3 drawn ext um on from the via (metal3's area)
+proc v14 {x y dir ext} {
+    v1 $x $y $dir; v2 $x $y; v3 $x $y
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19 * ($ext < 0 ? -1 : 1)}] [expr {$x + 0.19}] [expr {$y + $ext}]
+}
 # contact from a tap ring's local interconnect up to metal2
 proc tapv {x y} { rect li [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.3}]; sq mcon $x $y 0.085 0.085; v1 $x $y }
 
@@ -78,6 +83,7 @@ proc gen {name dev params} {
     lassign [box values] lx ly ux uy
     set ox [magic::i2u $lx]; set oy [magic::i2u $ly]
     set m [dict create name $name w [expr {[magic::i2u $ux] - $ox}] h [expr {[magic::i2u $uy] - $oy}]]
+    if {[dict exists $params botc]} { dict set m botc [dict get $params botc] }
     foreach {key layers} {gate {nmos nmoslvt pmos} pc {polycont} ring {psubdiffcont nsubdiffcont}
             xpc {xpolycontact} m4 {metal4} v3 {via3} m3 {metal3}} {
         foreach l $layers {
@@ -119,8 +125,10 @@ proc refpt {m kind} {
         }
     }
     lassign [dict get $m gate] a b c d
-    return [list [expr {($a+$c)/2.0}] [expr {$b - 0.56}]]
+    return [list [expr {($a+$c)/2.0}] [expr {$b - [botm $m]}]]
 }
+# space below the gate of a device without a ring of its own, to its row's ring
+proc botm {m} { expr {[dict exists $m botc] && [dict get $m botc] ? 0.87 : 0.56} }
 
 proc ringpin {m ox oy s bulk} {
     lassign [dict get $m ring] a b c d
@@ -171,11 +179,13 @@ proc draw_item {it m cx yb s dir} {
     set sx {}; set fx {}
     for {set k 0} {$k <= $nf} {incr k} { lappend sx [expr {$c0 + $s * ($k - $nf/2.0) * $p}] }
     for {set k 0} {$k < $nf} {incr k} { lappend fx [expr {$c0 + $s * ($k + 0.5 - $nf/2.0) * $p}] }
-    # source/drain strips: a via at the strip's bottom
-    set y [expr {$gy0 + 0.16}]
+    # source/drain strips: a via at the strip's end towards the item's channel; the
+    # pair's rising strips ride on metal4, past the tail row's drops into that channel
+    set y [expr {$dir < 0 ? $gy0 + 0.16 : $oy + $gd - 0.16}]
+    set lay [expr {$dir > 0 && $nf == 40 ? 4 : 2}]
     foreach x $sx n $strips {
-        if {!$::dry} { v1 $x $y }
-        lappend pins [list $x $y $n 2 -1]
+        if {!$::dry} { if {$lay == 4} { v14 $x $y y -0.5 } else { v1 $x $y } }
+        lappend pins [list $x $y $n $lay $dir]
     }
     # gates: a metal1 bar over each run of fingers on one net, its via on the run's
     # first finger (L >= 1) or beyond the last strip, over the ring (short gates)
@@ -196,8 +206,13 @@ proc draw_item {it m cx yb s dir} {
             set xg [expr {[lindex $sx end] + $s * 0.57}]
             set xb [expr {$xg + $s * 0.16}]
         }
-        if {!$::dry} { rect m1 $xa $yg0 $xb $yg1; v1 $xg $yg x }
-        lappend pins [list $xg $yg $n 2 -1]
+        if {$n in {VIP VIN}} {
+            # the pair's gates: their bars only; wired by pairgates
+            if {!$::dry} { rect m1 $xa $yg0 $xb $yg1; lappend ::pairbars [list $n $xa $xb $yg] }
+        } else {
+            if {!$::dry} { rect m1 $xa $yg0 $xb $yg1; v1 $xg $yg x }
+            lappend pins [list $xg $yg $n 2 $dir]
+        }
         set k [expr {$j + 1}]
     }
     if {[dict exists $m ring]} { lappend pins [ringpin $m $ox $oy $s $bulk] }
@@ -220,8 +235,9 @@ set lvt nfet_01v8_lvt
 set nmos nfet_01v8
 set pmos pfet_01v8
 
-# the pair: one row of 40 fingers (four groups of 10), gates and drains by group
-proc pairrow {groups} {
+# the pair: one row of 40 fingers (four groups of 10), gates and drains by group;
+# its gate contacts on the side towards the other row (top or bot)
+proc pairrow {groups {side top}} {
     set g {}; set st {}
     foreach d $groups { lappend g {*}[lrepeat 10 [expr {$d eq "A" ? "VIP" : "VIN"}]] }
     for {set k 0} {$k <= 40} {incr k} {
@@ -229,14 +245,17 @@ proc pairrow {groups} {
             lappend st [expr {[lindex $groups [expr {$k / 10}]] eq "A" ? "fa" : "fb"}]
         }
     }
-    list mos $::lvt [nch 10 1 40 0] $g $st VSS
+    list mos $::lvt [cside [nch 10 1 40 0] $side] $g $st VSS
 }
+proc ispair {it} { expr {[lindex $it 0] eq "mos" && [dict get [lindex $it 2] nf] == 40} }
+proc cside {par side} { if {$side eq "bot"} { dict set par topc 0; dict set par botc 1 }; return $par }
 set dummy [list mos $lvt [nch 10 1 1 0] VSS {VSS VSS} VSS]
+set dummyb [list mos $lvt [cside [nch 10 1 1 0] bot] VSS {VSS VSS} VSS]
 set tailrow [list mos $nmos [nch 11.8 4 22] ntref \
     [lrange [string repeat "VSS tail " 12] 0 22] VSS]
 proc alt {a b n} { set r {}; for {set k 0} {$k <= $n} {incr k} { lappend r [expr {$k % 2 ? $b : $a}] }; return $r }
 
-# bands, top to bottom: {dir centre-items side-a-items}; centre items {x item},
+# bands, top to bottom: {dir centre-items side-a-items}; centre items {x item ?dir?},
 # side items packed outwards from the centre, nearest first; dir -1: pins drop to
 # the channel below, +1: they rise to the channel above
 set bands [list \
@@ -258,25 +277,28 @@ set bands [list \
     {*}[lmap r [rchain res_high_po_0p69 0.69 7.075 {pdr0 rp1 pdr1 rp3 pdr2 rp5 VDD}] {list p $r}]] {}] \
   [list -1 [list [list 0 $tailrow]] [list \
     [list mos $pmos [nch 5 1 10] gla {VDD xla VDD xla VDD bla VDD xla VDD xla VDD} VDD] \
+    [list mos $pmos [nch 10 1 2] gla {xla gla xla} VDD] \
     [list mos $pmos [nch 10 1 1] gla {bla ala} VDD] \
-    [list mos $pmos [nch 10 1 4] gla {xla gla xla gla xla} VDD] \
+    [list mos $pmos [nch 10 1 2] gla {xla gla xla} VDD] \
     [list mos $pmos [nch 10 0.5 4] ala {xla VOP xla VOP xla} VDD]]] \
   [list -1 [list [list 0 $tailrow]] [list \
     [list mos $pmos [nch 6.6 1.6 8] gta {VDD bta VDD xta VDD xta VDD bta VDD} VDD] \
-    [list mos $pmos [nch 13.2 1.6 2] gta {bta ata bta} VDD] \
+    [list mos $pmos [nch 13.2 1.6 1] gta {bta ata} VDD] \
     [list mos $pmos [nch 13.2 1.6 2] gta {xta gta xta} VDD] \
+    [list mos $pmos [nch 13.2 1.6 1] gta {ata bta} VDD] \
     [list mos $pmos [nch 10 0.5 12] ata [alt xta fa 12] VDD]]] \
-  [list -1 [list [list 0 [pairrow {A B B A}]] [list -27.345 $dummy] [list 27.345 $dummy]] [list \
+  [list -1 [list [list 0 [pairrow {A B B A} bot] 1] [list -27.345 $dummyb 1] [list 27.345 $dummyb 1]] [list \
     [list mos $pmos [nch 8 1 6] CMC [alt VDD fa 6] VDD] \
     [list mos $pmos [nch 10 0.5 4] vcasp {fa o1a fa o1a fa} fa] \
     [list mos $pmos [nch 12 2 2] pdref {ssa bsa ssa} VDD] \
     [list mos $pmos [nch 1.6 2 2] IBN {asa VDD gsa} VDD]]] \
   [list -1 [list [list 0 [pairrow {B A A B}]] [list -27.345 $dummy] [list 27.345 $dummy]] [list \
     [list mos $lvt [nch 3 4.5 2] gsa {bsa VSS xsa} VSS] \
-    [list mos $lvt [nch 3 4.5 1] gsa {bsa asa} VSS] \
-    [list mos $lvt [nch 3 4.5 1] gsa {xsa gsa} VSS] \
+    [list mos $lvt [nch 1.5 4.5 1] gsa {bsa asa} VSS] \
+    [list mos $lvt [nch 1.5 4.5 2] gsa {xsa gsa xsa} VSS] \
+    [list mos $lvt [nch 1.5 4.5 1] gsa {asa bsa} VSS] \
     [list mos $lvt [nch 5 0.5 2] asa {xsa o1a xsa} VSS] \
-    [list mos $nmos [nch 12 2 2] CLP {VSS o1a VSS} VSS] \
+    [list mos $nmos [nch 12 2 4] CLP {VSS o1a VSS o1a VSS} VSS] \
     [list mos $nmos [nch 6 1 4] o1a [alt VSS VOP 4] VSS]]] \
   [list -1 [list [list 0 $tailrow]] [list \
     [list mos $lvt [nch 14.3 2 2] ndref {sta bta sta} VSS] \
@@ -296,34 +318,90 @@ set bands [list \
     {mim cap_mim_m3_1 {w 15.8 l 15.8} {} {ala VDD} {}}]] \
 ]
 
+# ---------------------------------------------------------------- the pair's gate wires
+# Row 1 (A B B A) has its gate contacts at its bottom, row 2 (B A A B) at its top, so
+# both rows' gate bars face the gap between them. Each gate net has a metal2 run in
+# the gap: the net of row 1's outer bars (VIP) 0.9 um below row 1's ring, the other
+# (VIN) 0.9 um above row 2's ring, mirrored about the gap's middle. Each bar is
+# reached at its centre: from the near run on metal2, from the far run on metal1
+# (down) or metal4 (up), under or over the other run. Drawn A B B A over B A A B,
+# both wires are symmetric about x = 0 and of one length, and they cross once, at
+# x = 0, where VIP goes down to row 2 and VIN up to row 1. Labels sit on the axis.
+proc pairgates {} {
+    set ys [lsort -real -decreasing [lsort -unique [lmap q $::pairbars {lindex $q 3}]]]
+    lassign $ys y1 y2
+    set rings [lsort -real -decreasing -index 0 $::pairring]
+    set r1 [lindex $rings 0 0]; set r2 [lindex $rings 1 1]
+    set d [expr {$y1 - $r1 + 0.9}]
+    set tp [g5 [expr {$y1 - $d}]]; set tn [g5 [expr {$y2 + $d}]]
+    puts "ota: pair gates: bars $y1 $y2, runs $tp $tn, bar to ring [expr {$y1 - $r1}] [expr {$r2 - $y2}]"
+    # the run of each net: row 1's outer bar's net gets the upper one
+    set outer [lindex [lsort -real -index 1 [lmap q $::pairbars {expr {[lindex $q 3] == $y1 ? $q : [continue]}}]] 0 0]
+    foreach net {VIP VIN} { set run($net) [expr {$net eq $outer ? $tp : $tn}]; set xs($net) {} }
+    foreach q $::pairbars {
+        lassign $q net xa xb yb
+        set x [g5 [expr {($xa + $xb) / 2.0}]]
+        lappend xs($net) $x
+        set yr $run($net)
+        if {($yb == $y1) == ($yr == $tp)} {
+            # the near run: metal2
+            v1 $x $yb x
+            rect m2 [expr {$x - 0.14}] $yb [expr {$x + 0.14}] $yr
+        } elseif {$yb == $y2} {
+            # down from the upper run to row 2 on metal1, under the lower run
+            v1 $x $yr x
+            rect m1 [expr {$x - 0.13}] $yr [expr {$x + 0.13}] $yb
+        } else {
+            # up from the lower run to row 1 on metal4, over the upper run
+            v2 $x $yr; v3 $x $yr
+            rect m3 [expr {$x - 0.19}] [expr {$yr + 0.19}] [expr {$x + 0.19}] [expr {$yr - 0.5}]
+            rect m4 [expr {$x - 0.19}] $yr [expr {$x + 0.19}] $yb
+            v14 $x $yb x 0.5
+        }
+    }
+    foreach net {VIP VIN} {
+        set a [tcl::mathfunc::min {*}$xs($net)]; set z [tcl::mathfunc::max {*}$xs($net)]
+        rect m2 [expr {$a - 0.14}] [expr {$run($net) - 0.14}] [expr {$z + 0.14}] [expr {$run($net) + 0.14}]
+        dict set ::lab $net [list [g5 [expr {($a + $z) / 2.0}]] $run($net) metal2]
+    }
+}
+
 # ---------------------------------------------------------------- placement
 set gap 1.5
 set nb [llength $bands]
 set n 0
-set placed {}   ;# {band item measure cx s}
+set placed {}   ;# {band item measure cx s dir}
+set pairbars {} ;# the pair's gate bars {net x0 x1 y}
 for {set b 0} {$b < $nb} {incr b} {
     lassign [lindex $bands $b] dir centre side
     set top 0.0; set depth 0.0; set half 0.0
     set cl {}
     foreach ci $centre {
-        lassign $ci x it
+        lassign $ci x it idir
+        if {$idir eq ""} { set idir $dir }
         set m [gen d[incr n] [lindex $it 1] [lindex $it 2]]
-        lappend cl [list $x $it $m]
+        lappend cl [list $x $it $m $idir]
     }
     # packed centre items: left to right about x = 0
     set tw 0.0
     foreach c $cl { if {[lindex $c 0] eq "p"} { set tw [expr {$tw + [dict get [lindex $c 2] w] + $gap}] } }
     set xp [expr {-($tw - $gap) / 2.0}]
     foreach c $cl {
-        lassign $c x it m
+        lassign $c x it m idir
         lassign [refpt $m [lindex $it 0]] rx ry
         if {$x eq "p"} { set x [expr {$xp + $rx}]; set xp [expr {$xp + [dict get $m w] + $gap}] }
-        lappend placed [list $b $it $m $x 1]
+        lappend placed [list $b $it $m $x 1 $idir]
         set half [expr {max($half, abs($x) + max($rx, [dict get $m w] - $rx))}]
         set top [expr {max($top, [dict get $m h] - $ry)}]; set depth [expr {max($depth, $ry)}]
     }
-    # the pair's rows get a ring of their own
-    if {[llength $centre] == 3} { set half [expr {$half + 1.0}]; set top [expr {$top + 1.2}] }
+    # the pair's rows get a ring of their own; the gate wires run 0.9 um beyond it
+    # (pairgates), clear of the channel's tracks
+    if {[llength $centre] == 3} {
+        set half [expr {$half + 1.0}]; set top [expr {$top + 1.2}]
+        set m [lindex $cl 0 2]
+        lassign [dict get $m gate] ga gb gc gd
+        if {[botm $m] < 0.6} { set top [expr {max($top, [botm $m] + $gd - $gb + 0.785 + 0.9 - 0.3)}] }
+    }
     set xa [expr {$half + ($half > 0 ? $gap : 1.5)}]
     foreach it $side {
         set ma [gen d[incr n] [lindex $it 1] [lindex $it 2]]
@@ -333,7 +411,7 @@ for {set b 0} {$b < $nb} {incr b} {
         lassign [refpt $ma $kind] rx ry
         set w [dict get $ma w]
         set x [expr {$xa + ($w - $rx)}]
-        lappend placed [list $b $it $ma [expr {-$x}] 1] [list $b $itb $mb $x -1]
+        lappend placed [list $b $it $ma [expr {-$x}] 1 $dir] [list $b $itb $mb $x -1 $dir]
         set xa [expr {$xa + $w + ($kind eq "mim" ? 3.0 : $gap)}]
         set top [expr {max($top, [dict get $ma h] - $ry)}]; set depth [expr {max($depth, $ry)}]
     }
@@ -346,11 +424,13 @@ for {set b 0} {$b < $nb} {incr b} {
 # the channel of band b is below it (dir -1), or above it for a rising band: the
 # bottom MIM band shares the channel of the band above
 proc chan {b} { expr {[lindex $::bands $b 0] < 0 ? $b : $b - 1} }
+# a pin's channel: below its band when it drops, above when it rises
+proc pchan {b q} { expr {[lindex $q 4] < 0 ? $b : $b - 1} }
 set dry 1
 set pins {}
 foreach p $placed {
-    lassign $p b it m x s
-    foreach q [draw_item $it $m $x 0.0 $s [lindex $bands $b 0]] { lappend pins [list [chan $b] {*}$q] }
+    lassign $p b it m x s idir
+    foreach q [draw_item $it $m $x 0.0 $s $idir] { lappend pins [list [pchan $b $q] {*}$q] }
 }
 set dry 0
 # nets by channel: the x of each pin
@@ -364,6 +444,11 @@ set cols {}
 foreach q $pins {
     lassign $q c x y net layer
     if {$layer == 4} { lappend cols [list $x $c $c] }
+}
+# the axis between the pair's rows is kept for VIN's metal4 (pairgates)
+foreach p $placed {
+    lassign $p b it m x s idir
+    if {[ispair $it] && $idir > 0} { lappend cols [list 0.0 $b $b] }
 }
 set trunk [dict create]
 dict for {net cx} $netx {
@@ -440,22 +525,26 @@ proc tracky {c net} { expr {$::ytr($c) - [dict get $::track $c $net] * 0.8} }
 # ---------------------------------------------------------------- drawing
 set pins {}
 foreach p $placed {
-    lassign $p b it m x s
-    foreach q [draw_item $it $m $x $yb($b) $s [lindex $bands $b 0]] { lappend pins [list [chan $b] {*}$q] }
+    lassign $p b it m x s idir
+    foreach q [draw_item $it $m $x $yb($b) $s $idir] { lappend pins [list [pchan $b $q] {*}$q] }
     # ring round each row of the pair: p-taps to VSS
-    if {[lindex $it 2 9] == 0 && [lindex $it 2 5] == 40} {
+    if {[ispair $it]} {
         lassign [dict get $m gate] ga gb gc gd
         set h [expr {$gd - $gb}]
         set y0 [expr {$yb($b) + 0.085}]
-        set y1 [expr {$yb($b) + 0.56 + $h + 0.785}]
+        set y1 [expr {$yb($b) + [botm $m] + $h + ([botm $m] > 0.6 ? 0.475 : 0.785)}]
+        lappend pairring [list $y0 $y1]
         set x1 [expr {27.345 + 0.645 + 0.62}]
         set par [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
         box values 0 [magic::u2i [g5 [expr {($y0 + $y1) / 2.0}]]] 0 [magic::u2i [g5 [expr {($y0 + $y1) / 2.0}]]]
         sky130::guard_ring [g5 [expr {2 * $x1}]] [g5 [expr {$y1 - $y0}]] $par
-        tapv [expr {-$x1}] $y0
-        lappend pins [list [chan $b] [expr {-$x1}] $y0 VSS 2 -1]
+        # its tap on the corner towards the row's channel
+        set yr [expr {$idir < 0 ? $y0 : $y1}]
+        tapv [expr {-$x1}] $yr
+        lappend pins [list [pchan $b [list 0 0 0 0 $idir]] [expr {-$x1}] $yr VSS 2 $idir]
     }
 }
+pairgates
 property FIXED_BBOX {}
 # drops and rises to the tracks
 foreach q $pins {
@@ -496,7 +585,7 @@ for {set c 0} {$c <= $nch} {incr c} {
         lassign $iv a z
         set x [expr {($a + $z) / 2.0}]
         set yt [tracky $c $net]
-        dict set lab $net [list $x $yt]
+        dict set lab $net [list $x $yt metal3]
     }
 }
 # a port that no device of this cell reaches still gets its pad and label, above the top left corner
@@ -504,15 +593,15 @@ set xfree [expr {-[dict get [lindex $placed 0 2] w] * 4}]
 foreach net $ports {
     if {![dict exists $lab $net]} {
         rect m3 [expr {$xfree - 0.5}] 0.6 [expr {$xfree + 0.5}] 1.0
-        dict set lab $net [list $xfree 0.8]
+        dict set lab $net [list $xfree 0.8 metal3]
         set xfree [expr {$xfree + 2.0}]
     }
 }
 foreach net [concat $ports [lsort [lmap n $labelled {expr {$n in $ports ? [continue] : $n}}]]] {
-    lassign [dict get $lab $net] x yt
+    lassign [dict get $lab $net] x yt layer
     box values [magic::u2i [g5 [expr {$x - 0.1}]]] [magic::u2i [g5 [expr {$yt - 0.1}]]] \
         [magic::u2i [g5 [expr {$x + 0.1}]]] [magic::u2i [g5 [expr {$yt + 0.1}]]]
-    label $net c metal3
+    label $net c $layer
     if {$net in $ports} { port make }
 }
 
