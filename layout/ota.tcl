@@ -6,19 +6,29 @@
 #   MIM band   Cc of side a (four 25 um units) | Cc of side b
 #   band 0     references, bias of the cascodes, their resistors
 #   band 1..6  centre: tail (22 fingers) twice, the pair's two rows, tail twice;
-#              either side: output loads, top sources, CMC and cascodes, sinks,
-#              the nfets that feed the mirrors, the resistors
+#              either side: output loads; top sources with their degenerated input
+#              reference (nfet and resistor); CMC and cascodes; sinks with theirs
+#              (pfet and resistor), the clamp and the output nfet; the nfets that
+#              feed the mirrors; Rk and Rz
 #   MIM band   the mirrors' node-A capacitors
 # Every device row has a wiring channel below it: each pin (a source/drain strip, a
 # gate run, the guard ring) drops on metal2 to its net's metal3 track in that channel;
-# a net in several channels joins its tracks with one metal4 column. The MIMs reach
-# the channel next to them on metal4. Side b is side a drawn through x -> -x.
+# a net in several channels joins its tracks with one metal4 column. The pair's first
+# row is the exception: its strips, dummies and ring rise to the channel above (the
+# strips on metal4, past the tail row's drops), so that the gap between the rows
+# holds the gate wires (pairgates). The MIMs reach the channel next to them on
+# metal4. Side b is side a drawn through x -> -x.
 # Resistors are straight pieces in series (doc/notes/ota-layout-snake-resistors.md).
 #
 # Matching: the pair is two rows A B B A over B A A B (10 fingers a group, w = 10),
-# a VSS dummy finger at each row end; the tail's four 22-finger rows are centred on
-# the axis; the super-Wilsons' M1 and M2 share one diffusion (top source M1 M2 M2 M1,
-# load M2 M2 M1 M2 M2, sink M1 M2), M4 and M5 stand beside them, M3 next.
+# a dummy finger at each row end; the rows' gate contacts face each other, and the
+# VIP and VIN wires are of one length, symmetric about the axis and cross once on it;
+# the tail's four 22-finger rows are centred on the axis. The super-Wilsons' M1 and
+# M2 share one diffusion (top source M1 M2 M2 M1, load M2 M2 M1 M2 M2, sink M1 M2);
+# M4 and M5 are interdigitated in single-finger and two-finger cells (top source and
+# sink M4 M5 M5 M4, load M5 M5 M4 M5 M5); M3 next. The pair's dummies and tap rings
+# return to VSS on a net of their own (VSSP) that meets VSS only at the VSS label,
+# at the left edge of the lower pair row's channel.
 
 set cell ota
 file delete -force $cell.mag
@@ -249,8 +259,10 @@ proc pairrow {groups {side top}} {
 }
 proc ispair {it} { expr {[lindex $it 0] eq "mos" && [dict get [lindex $it 2] nf] == 40} }
 proc cside {par side} { if {$side eq "bot"} { dict set par topc 0; dict set par botc 1 }; return $par }
-set dummy [list mos $lvt [nch 10 1 1 0] VSS {VSS VSS} VSS]
-set dummyb [list mos $lvt [cside [nch 10 1 1 0] bot] VSS {VSS VSS} VSS]
+# the pair's dummies and rings are on VSSP, VSS's own return from the pair to the port
+set dummy [list mos $lvt [nch 10 1 1 0] VSSP {VSSP VSSP} VSSP]
+set dummyb [list mos $lvt [cside [nch 10 1 1 0] bot] VSSP {VSSP VSSP} VSSP]
+set pairx1 [expr {27.345 + 0.645 + 0.62}]   ;# the pair's ring, half its width
 set tailrow [list mos $nmos [nch 11.8 4 22] ntref \
     [lrange [string repeat "VSS tail " 12] 0 22] VSS]
 proc alt {a b n} { set r {}; for {set k 0} {$k <= $n} {incr k} { lappend r [expr {$k % 2 ? $b : $a}] }; return $r }
@@ -286,30 +298,30 @@ set bands [list \
     [list mos $pmos [nch 13.2 1.6 1] gta {bta ata} VDD] \
     [list mos $pmos [nch 13.2 1.6 2] gta {xta gta xta} VDD] \
     [list mos $pmos [nch 13.2 1.6 1] gta {ata bta} VDD] \
+    [list mos $lvt [nch 14.3 2 2] ndref {sta bta sta} VSS] \
+    {*}[rchain res_high_po_0p69 0.69 6.95 {sta sta1 VSS}] \
     [list mos $pmos [nch 10 0.5 12] ata [alt xta fa 12] VDD]]] \
   [list -1 [list [list 0 [pairrow {A B B A} bot] 1] [list -27.345 $dummyb 1] [list 27.345 $dummyb 1]] [list \
     [list mos $pmos [nch 8 1 6] CMC [alt VDD fa 6] VDD] \
     [list mos $pmos [nch 10 0.5 4] vcasp {fa o1a fa o1a fa} fa] \
-    [list mos $pmos [nch 12 2 2] pdref {ssa bsa ssa} VDD] \
     [list mos $pmos [nch 1.6 2 2] IBN {asa VDD gsa} VDD]]] \
   [list -1 [list [list 0 [pairrow {B A A B}]] [list -27.345 $dummy] [list 27.345 $dummy]] [list \
     [list mos $lvt [nch 3 4.5 2] gsa {bsa VSS xsa} VSS] \
     [list mos $lvt [nch 1.5 4.5 1] gsa {bsa asa} VSS] \
     [list mos $lvt [nch 1.5 4.5 2] gsa {xsa gsa xsa} VSS] \
     [list mos $lvt [nch 1.5 4.5 1] gsa {asa bsa} VSS] \
+    [list mos $pmos [nch 12 2 2] pdref {ssa bsa ssa} VDD] \
+    {*}[rchain res_high_po_0p69 0.69 9.435 {ssa ssa1 ssa2 VDD}] \
     [list mos $lvt [nch 5 0.5 2] asa {xsa o1a xsa} VSS] \
     [list mos $nmos [nch 12 2 4] CLP {VSS o1a VSS o1a VSS} VSS] \
     [list mos $nmos [nch 6 1 4] o1a [alt VSS VOP 4] VSS]]] \
   [list -1 [list [list 0 $tailrow]] [list \
-    [list mos $lvt [nch 14.3 2 2] ndref {sta bta sta} VSS] \
     [list mos $lvt [nch 1.1 2 2] IBP {ata VSS gta} VSS] \
     [list mos $lvt [nch 8 2 1] IBP {VSS bla} VSS] \
     [list mos $lvt [nch 1 2 1] IBP {VSS ala} VSS] \
     [list mos $lvt [nch 4 2 1] IBP {VSS gla} VSS]]] \
   [list -1 [list [list 0 $tailrow]] [list \
     {*}[rchain res_high_po_0p35 0.35 10.75 {ata kta1 kta}] \
-    {*}[rchain res_high_po_0p69 0.69 6.95 {sta sta1 VSS}] \
-    {*}[rchain res_high_po_0p69 0.69 9.435 {ssa ssa1 ssa2 VDD}] \
     {*}[rchain res_high_po_1p41 1.41 8.7 {o1a za}]]] \
   [list 1 {} [list \
     {mim cap_mim_m3_1 {w 22.4 l 22.4} {} {asa VSS} {}} \
@@ -431,6 +443,7 @@ set pins {}
 foreach p $placed {
     lassign $p b it m x s idir
     foreach q [draw_item $it $m $x 0.0 $s $idir] { lappend pins [list [pchan $b $q] {*}$q] }
+    if {[ispair $it]} { lappend pins [list [pchan $b [list 0 0 0 0 $idir]] -$pairx1 0.0 VSSP 2 $idir] }
 }
 set dry 0
 # nets by channel: the x of each pin
@@ -492,6 +505,16 @@ dict for {net cx} $netx {
         }
     }
 }
+# VSSP meets VSS at the port: both tracks of the lower pair row's channel run on to
+# the left edge, where a metal2 link joins them under the VSS label
+set xs {}
+foreach q $pins { lappend xs [lindex $q 1] }
+set xj [expr {[tcl::mathfunc::min {*}$xs] - 2.0}]
+set cj [tcl::mathfunc::max {*}[dict keys [dict get $netx VSSP]]]
+foreach net {VSS VSSP} {
+    lassign [dict get $ivl $cj $net] a z
+    dict set ivl $cj $net [list $xj $z]
+}
 set nch [chan [expr {$nb - 1}]]
 for {set c 0} {$c <= $nch} {incr c} {
     set ends {}
@@ -534,14 +557,14 @@ foreach p $placed {
         set y0 [expr {$yb($b) + 0.085}]
         set y1 [expr {$yb($b) + [botm $m] + $h + ([botm $m] > 0.6 ? 0.475 : 0.785)}]
         lappend pairring [list $y0 $y1]
-        set x1 [expr {27.345 + 0.645 + 0.62}]
+        set x1 $pairx1
         set par [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
         box values 0 [magic::u2i [g5 [expr {($y0 + $y1) / 2.0}]]] 0 [magic::u2i [g5 [expr {($y0 + $y1) / 2.0}]]]
         sky130::guard_ring [g5 [expr {2 * $x1}]] [g5 [expr {$y1 - $y0}]] $par
         # its tap on the corner towards the row's channel
         set yr [expr {$idir < 0 ? $y0 : $y1}]
         tapv [expr {-$x1}] $yr
-        lappend pins [list [pchan $b [list 0 0 0 0 $idir]] [expr {-$x1}] $yr VSS 2 $idir]
+        lappend pins [list [pchan $b [list 0 0 0 0 $idir]] [expr {-$x1}] $yr VSSP 2 $idir]
     }
 }
 pairgates
@@ -566,6 +589,10 @@ dict for {c nets} $ivl {
         rect m3 [expr {$a - 0.5}] [expr {$yt - 0.19}] [expr {$z + 0.5}] [expr {$yt + 0.19}]
     }
 }
+# the link of VSSP to VSS, under the VSS label
+set y0 [tracky $cj VSSP]; set y1 [tracky $cj VSS]
+rect m2 [expr {$xj - 0.14}] $y0 [expr {$xj + 0.14}] $y1
+v2 $xj $y0; v2 $xj $y1
 # columns
 dict for {net tv} $trunk {
     lassign $tv x cs
@@ -580,7 +607,7 @@ set ports {VDD VSS VIP VIN VOP VON CMC CLP IBN IBP}
 set labelled {}
 for {set c 0} {$c <= $nch} {incr c} {
     dict for {net iv} [dict get $ivl $c] {
-        if {$net in $labelled} continue
+        if {$net in $labelled || $net eq "VSSP"} continue
         lappend labelled $net
         lassign $iv a z
         set x [expr {($a + $z) / 2.0}]
@@ -588,6 +615,7 @@ for {set c 0} {$c <= $nch} {incr c} {
         dict set lab $net [list $x $yt metal3]
     }
 }
+dict set lab VSS [list $xj [tracky $cj VSS] metal3]
 # a port that no device of this cell reaches still gets its pad and label, above the top left corner
 set xfree [expr {-[dict get [lindex $placed 0 2] w] * 4}]
 foreach net $ports {
