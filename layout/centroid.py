@@ -53,6 +53,8 @@ STACK = [("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li"),
          ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
          ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"),
          ("met4", "via4"), ("via4", "met5")]
+POLY_RES = (66, 13)      # poly.res: the body of a poly resistor
+CAPM = (89, 44)          # capm: a MIM capacitor's top plate
 LABELLED = {67: "li", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
 
 
@@ -114,6 +116,17 @@ def extract(layout, top, texts):
     diff = l2n.make_layer(layout.layer(65, 20), "diff")
     layers["sd"] = diff - layers["poly"]
     l2n.register(layers["sd"], "sd")
+    # a resistor's body is not a wire: poly under the poly-resistor marker joins nothing
+    layers["poly"] = layers["poly"] - l2n.make_layer(layout.layer(*POLY_RES), "polyres")
+    l2n.register(layers["poly"], "poly_wire")
+    # via3 on a MIM's top plate (capm) reaches metal4 only, not the bottom plate on metal3
+    capm = l2n.make_layer(layout.layer(*CAPM), "capm")
+    via3_plate = layers["via3"] & capm
+    layers["via3"] = layers["via3"] - capm
+    l2n.register(via3_plate, "via3_plate")
+    l2n.register(layers["via3"], "via3_wire")
+    l2n.connect(via3_plate)
+    l2n.connect(via3_plate, layers["met4"])
     for name in layers:
         l2n.connect(layers[name])
     for a, b in STACK:

@@ -62,6 +62,14 @@ def test_common_centroid_passes(cases, case):
     assert axis == ((18.5, 7.5) if case == "good" else (-7.5, 18.5))
 
 
+def test_resistor_and_mim_do_not_join_nets(cases):
+    # a poly resistor's body and a MIM's top plate are not wires: the dummy's gate net is VSS alone
+    result, figures = check(cases / "passives.gds")
+    assert result.returncode == 0, result.stderr
+    assert "# row2: 1xD(VSS) B3 A6 B3 1xD(VSS)" in result.stdout, result.stdout
+    assert "rnode" not in result.stdout and "mimtop" not in result.stdout
+
+
 @pytest.mark.parametrize("case", ["swap_top", "swap_bottom"])
 def test_swapped_group_fails(cases, case):
     # A and B groups 10 um apart trade places: the centroids part by 10 um x 2 / 4 groups

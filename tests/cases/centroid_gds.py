@@ -18,6 +18,8 @@ import klayout.db as kdb
 
 DIFF, POLY, LICON, LI, MCON = (65, 20), (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA, MET2, MET1_LABEL, MET2_LABEL = (68, 20), (68, 44), (69, 20), (68, 5), (69, 5)
+VIA2, MET3, VIA3, MET4, MET4_LABEL = (69, 44), (70, 20), (70, 44), (71, 20), (71, 5)
+POLY_RES, CAPM = (66, 13), (89, 44)
 
 GOOD = ("ABBA", "BAAB")
 VARIANTS = {
@@ -30,6 +32,9 @@ VARIANTS = {
     "no_dummy": {"no_dummy": ("bottom", "right")},
     "no_vip_label": {"labels": ("VIN",)},
     "no_tail": {"tail_x": ()},
+    # the bottom row's left dummy (VSS) also meets a poly resistor to "rnode" and a
+    # MIM's bottom plate, whose top plate is "mimtop": neither joins the VSS net
+    "passives": {"passives_on": True},
 }
 
 
@@ -65,7 +70,26 @@ def tail_half(layout):
     return cell
 
 
-def write(path, rows=GOOD, tail_x=(2, 24), no_dummy=(), labels=("VIP", "VIN"), rotate=False):
+def passives(d):
+    """A poly resistor and a MIM hung on the bottom row's left dummy (gate pad at -1.5, -1)."""
+    d.box(POLY, -2, -3, -1, -1.5)          # the dummy's poly runs on down ...
+    d.box(POLY, -2, -9, -1, -3)            # ... into a resistor body
+    d.box(POLY_RES, -2.2, -8, -0.8, -4)
+    d.contact(-1.5, -8.5)
+    d.label(MET1_LABEL, "rnode", -1.5, -8.5)
+    d.box(MET1, -12, -1.5, -1.0, -0.5)     # the dummy's met1 pad on to a via stack at x = -11
+    d.box(VIA, -11.25, -1.25, -10.75, -0.75)
+    d.box(MET2, -11.5, -1.5, -10.5, -0.5)
+    d.box(VIA2, -11.25, -1.25, -10.75, -0.75)
+    d.box(MET3, -20, -8, -10, 0)           # the MIM's bottom plate
+    d.box(CAPM, -18, -6, -13, -2)
+    d.box(VIA3, -16, -4.5, -15, -3.5)      # on the top plate
+    d.box(MET4, -17, -5, -14, -3)
+    d.label(MET4_LABEL, "mimtop", -15.5, -4)
+
+
+def write(path, rows=GOOD, tail_x=(2, 24), no_dummy=(), labels=("VIP", "VIN"), rotate=False,
+          passives_on=False):
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("ota")
@@ -108,6 +132,8 @@ def write(path, rows=GOOD, tail_x=(2, 24), no_dummy=(), labels=("VIP", "VIN"), r
         top.insert(kdb.DCellInstArray(half.cell_index(), kdb.DTrans(kdb.DVector(x, -15))))
         d.label(MET1_LABEL, "ntref", x + 5.5, -16.0)
         d.label(MET1_LABEL, "tail", x + 5.5, -12.5)
+    if passives_on:
+        passives(d)
     if rotate:
         top.transform(kdb.DCplxTrans(1, 90, False, 0, 0))
     layout.write(str(path))

@@ -2,16 +2,19 @@
 
 wealdamp is a fully differential, inverting gain-of-four ADC driver for the SAR
 ADC of a SKY130 microcontroller. A two-stage Miller OTA closes the loop through
-res_high_po resistors (Rin ~4.6 kohm, Rf = 4 Rin), and a current-mode
+res_high_po resistors (Rin ~4.0 kohm, Rf = 4 Rin), and a current-mode
 common-mode loop holds the outputs at the VCM pin. Every current source that
 limits the swing at 1.62 V is a low-voltage super-Wilson mirror (B. A. Minch,
 "Low-Voltage Wilson Current Mirrors in CMOS", sections on the high-swing and
 low-voltage super-Wilson mirrors): it needs VGS + 2 VDSsat of supply and leaves
 2 VDSsat of compliance.
 
-All figures below are on the schematic, with the kit's junction areas and
-estimated wire loads, from the sign-off run `signoff run signoff/wealdamp.toml`
-at commit 6587b03 unless a line names another run. No layout is drawn yet.
+Unless a line names another run, the figures below are from the sign-off run
+`signoff run signoff/wealdamp.toml` at commit 89ddc2e, with ota and cmfb_amp
+**extracted** from their Magic layouts (device and wire capacitance) and bias,
+cm_sense and fbnet simulated from their **schematics** (the kit's junction areas;
+the wires between blocks are the `wires` subcircuit of spice/wealdamp.spice).
+Lines that say schematic name their run.
 
 ## Pins
 
@@ -29,18 +32,21 @@ the feedback network; design_review.rst (R2-3) gives the reason for the change.
 
 ## Blocks
 
-| Leaf | Ports | Contents |
-|---|---|---|
-| bias | VDD VSS IBN IBP IBC | constant-gm core (nfet 1:4, RS res_high_po 1.41/61) with a PMOS low-voltage super-Wilson mirror, a latched start-up branch, IBN as an NMOS super-Wilson (K = 2), IBP and IBC as copies of the core's output stack |
-| ota | VDD VSS VIP VIN VOP VON CMC CLP IBN IBP | nfet_01v8_lvt pair 400/1 on a plain nfet tail 944/4; PMOS super-Wilson top sources; pfet CMC devices; PMOS cascodes; NMOS super-Wilson sinks; two start-up clamps; class-A nfet outputs on PMOS super-Wilson loads (K = 4); Cc 5 pF with Rz 2 kohm |
-| cmfb_amp | VDD VSS VCMS VCM CMC CLP IBC | lvt pair, nfet tail, two pfet diode loads (CMC is the VCMS side's), and the start-up detector: a copy of the VCM side against 3/4 of the tail, its excess into the diode CLP |
-| cm_sense | VOP VON VCMS VSS | two 100 kohm res_high_po |
-| fbnet | INP INN VIP VIN VOP VON VSS | Rin and four series units of Rf a side, res_high_po 2.85/39 |
+| Leaf | Ports | Contents | Source in the sign-off run |
+|---|---|---|---|
+| bias | VDD VSS IBN IBP IBC | constant-gm core (nfet 1:4, RS res_high_po 1.41/61) with a PMOS low-voltage super-Wilson mirror, a latched start-up branch, IBN as an NMOS super-Wilson (K = 2), IBP and IBC as copies of the core's output stack | schematic |
+| ota | VDD VSS VIP VIN VOP VON CMC CLP IBN IBP | nfet_01v8_lvt pair 400/1 on a plain nfet tail 1038.4/4; PMOS super-Wilson top sources; pfet CMC devices; PMOS cascodes; NMOS super-Wilson sinks; two start-up clamps; class-A nfet outputs on PMOS super-Wilson loads (K = 4); Cc 5 pF (four 25 x 25 um MIM units) with Rz ~2 kohm | extracted, layout/ota.tcl |
+| cmfb_amp | VDD VSS VCMS VCM CMC CLP IBC | lvt pair, nfet tail, two pfet diode loads (CMC is the VCMS side's), and the start-up detector: a copy of the VCM side against 3/4 of the tail, its excess into the diode CLP | extracted, layout/cmfb_amp.tcl |
+| cm_sense | VOP VON VCMS VSS | two 100 kohm res_high_po | schematic |
+| fbnet | INP INN VIP VIN VOP VON VSS | Rin and four series units of Rf a side, res_high_po 2.85/35.1 (~4.0 kohm a unit) | schematic |
 
-The start-up clamps are off in operation (CLP at 0.08 to 0.12 V). When the pins
-are held near VSS while the chip starts, the pair is off and the outputs fall to
-VSS; the detector then turns the clamps on, and once the pins return to their
-range the outputs come back to VCM (input_seq).
+The start-up clamps (nfet 48/2, 24x the detector's diode) are off in operation:
+CLP sits at 0.086 to 0.120 V after start-up at the four corners (input_seq).
+When the pins are held near VSS while the chip starts, the pair is off and the
+outputs fall to VSS; the detector then turns the clamps on, and once the pins
+return to their range the outputs come back to VCM (input_seq, output common-mode
+error at most 11.6 mV at ss_cold). The clamps were 12x until the crossing ss, -40
+C, 1.62 V with low resistors latched (doc/notes/ota-clamp-crossing.md).
 
 ## EKV parameters and inversion levels
 
@@ -56,57 +62,115 @@ inversion coefficient IC = I / (Is x W/L) written beside each device.
 
 | Device group | Size (W/L um) | Current at tt | IC at tt | Reason |
 |---|---|---|---|---|
-| input pair | 400/1 | 80 uA | 0.28 | gm ~1.6 mS for the 100 kHz noise; 400 um2 for 1/f and matching |
-| tail | 944/4 | 160 uA | 0.7 | keeps its current with 0.12 V across it at the low input common mode |
-| top source M1 M2 M4 M5 | 24/1.6 | 65 uA | 7.6 | VDSsat ~0.2 V; small gates keep node G fast for the mirror's loop |
-| top source M3 | 120/0.5 | 65 uA | 0.5 | VSG near VT, node A keeps 0.2 V at ss_cold |
+| input resistors Rin | 2.85/35.1 res_high_po | | | ~4.0 kohm: the largest noise part, the least the specification allows (about 5 kohm asked, Rf = 4 Rin) |
+| input pair | 400/1, 40 fingers | 88 uA | 0.31 | gm ~1.6 mS at tt for the 100 kHz noise; 400 um2 for 1/f and matching |
+| tail | 1038.4/4, 88 fingers | 176 uA | 0.69 | keeps its current with 0.12 V across it at the low input common mode |
+| top source M1 M2 M4 M5 | 26.4/1.6 | 73 uA | 7.8 | VDSsat ~0.2 V; small gates keep node G fast for the mirror's loop |
+| top source M3 | 120/0.5 | 73 uA | 0.53 | VSG near VT, node A keeps 0.19 V at ss_cold |
+| top source input nfet | 28.6/2 on 6.6 kohm | 73 uA | | 7.3x the degenerated reference; sets the fold balance |
 | sink M1 M2 M4 M5 | 3/4.5 | 15 uA | 31 | low gm for noise, VDSsat ~0.25 V |
 | CMC devices | 48/1 | 30 uA | 1.1 | 6x the cmfb_amp diode |
-| cascodes | 40/0.5 | 15 uA | 0.3 | VSG near VT, own n-well |
+| cascodes | 40/0.5 | 15 uA | 0.33 | VSG near VT, own n-well |
+| start-up clamps | 48/2 | off | | 24x the detector's diode |
 | output nfet | 24/1 | 90 uA | 3.8 | class A with 22 uA into Rf at the peak |
-| cmfb_amp pair | 8/1 | 5 uA | 0.9 | gm ~100 uS a side |
+| cmfb_amp pair | 8/1, 2 fingers | 5 uA | 0.87 | gm ~100 uS a side |
 
-Supply current at tt is 0.685 mA (supply bench): bias 50 uA, first stage with
-its references about 380 uA, second stage about 240 uA, cmfb_amp and its
-detector 18 uA. The bias core follows the constant-gm law: its outputs run 10 uA
-at tt, 7.3 to 7.8 uA at ss_cold and 13.5 uA at ff_hot (transients of the bias
-leaf alone at each corner, run while it was designed, outside CI).
+Supply current at tt is 0.715 mA (supply bench; 0.685 mA before the tail went
+from 160 to 176 uA and the top sources from 65 to 73 uA for noise margin,
+doc/notes/ota-noise-100k-margin.md). The bias core follows the constant-gm law:
+its outputs run 10 uA at tt, 7.3 to 7.8 uA at ss_cold and 13.5 uA at ff_hot
+(transients of the bias leaf alone at each corner, run while it was designed,
+outside CI).
+
+## Layout
+
+ota and cmfb_amp are drawn by short Magic Tcl scripts (layout/ota.tcl,
+layout/cmfb_amp.tcl) from the kit's devices (`magic::gencell`); `make layout`
+writes build/layout/*.gds. signoff/ota.toml and signoff/cmfb_amp.toml run DRC,
+LVS and extraction at each run (SIGNOFF PASS on both at commit 89ddc2e) and one
+row on each block alone: the ota's unloaded DC gain with the bias leaf feeding it
+and its CM loop closed, 91.6 to 96.6 dB (at least 80, its own limit), and
+cmfb_amp's gain from VCMS to CMC, 0.70 to 0.80 V/V.
+
+| Block | Area | Matching |
+|---|---|---|
+| ota | 236.1 x 206.9 um = 48,853 um2 | input pair as two rows A B B A over B A A B (10 fingers a group) with a dummy at each row end, its gate wires of one length crossing once on the axis; the tail as four 22-finger rows centred on the axis; each super-Wilson's M1/M2 in one diffusion and M4/M5 interdigitated; side b drawn as side a mirrored; guard rings round every row; the pair's dummies and rings return on their own net (VSSP) to the VSS label |
+| cmfb_amp | 13.3 x 24.2 um = 322 um2 | pair as a common-centroid quad of 4 um fingers with end dummies, one tap ring with the tail row |
+
+`make placement` reads the drawn pair and tail from the GDS (layout/centroid.py,
+KLayout's Python module): on the drawn ota the VIP and VIN gate-area centroids
+coincide (offset 0 um, limit 0.5 um), the tail halves balance and all four row
+ends have a dummy. The pictures doc/plots/ota_layout.png and
+doc/plots/cmfb_amp_layout.png are written by doc/plots/layout_png.py (`make
+plots`).
+
+![ota layout](plots/ota_layout.png)
+
+The ota is 2.7 times the area the plan estimated (~150 x 120 um): its MIM
+capacitors sit in bands above and below the device rows rather than over them,
+and the pair's own return VSSP shares the p-substrate with VSS (design_review.rst,
+section Layout against the plan).
 
 ## Results by corner
+
+Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
+capacitors), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low).
+Sign-off run at commit 89ddc2e, ota and cmfb_amp extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | gain, V/V | 3.9996 | 3.9994 | 3.9993 | 3.9997 | 3.96 to 4.04 |
-| output common-mode error, mV | 3.4 | 2.6 | 5.6 | 7.7 | at most 25 |
-| start-up, us | 8.8 | 11.0 | 9.7 | 7.9 | at most 20 |
-| noise at 100 kHz, nV/rtHz | 16.78 | 15.56 | 19.93 | 17.22 | at most 20 |
-| OTA DC gain, dB | 116.1 | 117.2 | 112.7 | 115.0 | at least 66 |
-| bandwidth, MHz | 12.9 | 9.5 | 9.5 | 17.4 | at least 3 |
-| phase margin, differential, deg | 67.3 | 71.5 | 70.2 | 62.7 | at least 55 |
-| phase margin, common mode, deg | 64.6 | 67.9 | 67.9 | 60.3 | at least 45 |
-| offset sigma, 50 samples, mV | 0.73 | 0.75 | 0.76 | 0.75 | at most 3 |
-| THD, dBc | | -113.4 | | | at most -60 |
-| supply current, mA | 0.685 | | | | at most 0.8 |
-| noise at 1 kHz, nV/rtHz (stretch) | 60.3 | 53.8 | 66.7 | 65.8 | at most 60 |
+| output common-mode error, mV | 2.2 | 3.3 | 5.5 | 5.7 | at most 25 |
+| start-up, us | 8.8 | 11.1 | 10.4 | 8.2 | at most 20 |
+| noise at 100 kHz, nV/rtHz | 15.96 | 14.81 | 18.94 | 16.38 | at most 20 |
+| OTA DC gain, dB | 116.3 | 117.3 | 112.9 | 115.2 | at least 66 |
+| bandwidth, MHz | 13.3 | 9.85 | 9.90 | 17.9 | at least 3 |
+| phase margin, differential, deg | 65.8 | 70.0 | 68.5 | 61.1 | at least 55 |
+| phase margin, common mode, deg | 62.7 | 66.3 | 66.1 | 57.9 | at least 45 |
+| offset sigma, 50 samples, mV | 0.85 | 0.87 | 0.89 | 0.85 | at most 3 |
+| THD, dBc | | -111.4 | | | at most -60 |
+| supply current, mA | 0.715 | | | | at most 0.8 |
+| noise at 1 kHz, nV/rtHz (stretch) | 57.4 | 51.2 | 63.1 | 62.5 | at most 60 |
+| PSRR at 100 kHz, worst of 20 mismatch samples, dB (stretch) | 68.0 | 59.7 | 64.1 | 71.3 | at least 40 |
+| gm1, mS (ota_ac) | 1.59 | 1.21 | 1.19 | 2.15 | |
+| GBW, MHz (ota_ac) | 50.7 | 38.4 | 38.0 | 68.3 | |
+| p2, MHz (ota_ac) | 81.3 | 71.2 | 65.8 | 95.3 | |
 
-The noise row is met with 0.35 % to spare at ss_hot. At that corner the input
-resistors give 63 % of the noise power, the pair 15 %, the CMC devices 3.5 %, and
-the top sources and their IbA and IbG sinks most of the rest (noise bench, five
-largest parts printed). The extracted layout will add to it, so the pair and the
-input resistors are the first places to look when the layout is drawn. The 1
-kHz stretch figure is missed at three corners; the sinks and the top sources'
-mirrors were given small gates for the stability of their own loops, which
-raises their flicker noise.
+The project's own rows hold the gain and the output common mode with the pins at
+VCM - 0.2 V and VCM + 0.5 V (3.9993 V/V and 13.8 mV worst, ss_hot at VCM + 0.5 V),
+and the recovery from inputs held at 0 V through start-up (11.6 mV, ss_cold).
 
-The PSRR row reads above 250 dB because the balanced schematic passes no supply
-signal to the differential output; the single-ended figure at 100 kHz is 51 dB
-at tt (psrr bench).
+The 100 kHz noise keeps 5.3 % under its limit at ss_hot. There the input
+resistors give 51 % of the noise power (25.7 % a side) and each of the eight Rf
+units 1.67 %; on the extracted ota the pair is several drawn devices, so its
+share is spread over parts that the bench's five-part list does not reach. The 1
+kHz stretch figure is missed at ss_hot and ff_hot; the sinks and the top
+sources' mirrors were given small gates for the stability of their own loops,
+which raises their flicker noise (doc/notes/ota-noise-100k-margin.md).
+
+The PSRR row runs 20 fixed-seed mismatch samples at each corner; without
+mismatch the balanced circuit passes no supply signal to the differential
+output.
+
+## Beyond the locked corners
+
+`make crossings` (outside CI, figures in design_review.rst, section Crossings)
+runs each block's shortest bench at ss, -40 C, 1.62 V with low passives; ff, 85
+C, 1.62 V with high ones; ff, -40 C, 1.98 V and ss, 85 C, 1.98 V with low ones.
+Every figure holds its limit there; the worst are noise 19.13 nV/rtHz (ff, 85 C,
+1.62 V), pm_cm 55.5 degrees and output common-mode error 15.7 mV (ss, -40 C,
+1.62 V, low), pm_dm 60.0 degrees (ss, 85 C, 1.98 V). signoff/crossings.toml
+keeps input_sequence and output_cm_icm as rows at the four crossings, in CI.
 
 ## Design checks without rows
 
 | Check | Run | Result |
 |---|---|---|
-| each ota mirror's step response (sw_step) | `make checks`, every corner | 0 % overshoot |
-| each bias mirror's step response (bias_sw_step) | `make checks`, every corner | 0.3 to 0.7 % overshoot |
-| headroom at ss_cold, pins at VCM - 0.2 V | `make checks` | fold 1.245 V, cascode gate 0.12 V, node A 0.20 V, IBN 0.34 V |
-| THD at reltol 1e-6 | thd at ss_cold, once outside CI | -113.36 dBc, as at 1e-5 |
+| each ota mirror's step response (sw_step), drawn ota | `make checks` at 89ddc2e, every corner | steps of 12 to 23 mV at nodes G and A, 0 % overshoot |
+| each bias mirror's step response (bias_sw_step) | `make checks` at 89ddc2e, every corner | 0.32 to 0.66 % overshoot |
+| headroom at ss_cold, pins at VCM - 0.2 V, drawn ota | `make checks` at 89ddc2e | fold 1.246 V, cascode gate 0.120 V, top source node A 0.191 V, IBN 0.342 V, tail 0.116 V |
+| THD at reltol 1e-6 | thd at ss_cold on the schematic, once outside CI, before the layout | -113.36 dBc, as at 1e-5 |
+
+## Not yet built
+
+The real-number SystemVerilog model and its row model_settling (signoff/pending).
