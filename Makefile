@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout placement plots sim test ekv checks crossings clean
+.PHONY: all netlist layout placement plots sim test ekv checks crossings characterise clean
 
 all: netlist layout
 
@@ -30,9 +30,11 @@ build/layout/%.gds: layout/%.tcl
 placement: build/layout/ota.gds
 	$(PYTHON_EXE) layout/centroid.py build/layout/ota.gds --cell ota
 
-# doc/plots/*_layout.png from the drawn leaves (committed; written by this script only)
+# doc/plots/*.png (committed; written by these scripts only): the layouts from the drawn
+# leaves, the datasheet's curves from the last `signoff run signoff/wealdamp.toml`
 plots: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py
+	python3 doc/plots/plots.py build/signoff/wealdamp/spec doc/plots
 
 # closed-loop transient at typical: start-up, gain and output common mode
 sim: netlist
@@ -72,6 +74,14 @@ crossings: netlist
 			signoff sim signoff/crossings.toml $$bench --corner $$corner || exit 1; \
 		done; \
 	done >build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
+
+# the datasheet's figures that no row holds: supply current and the full-scale step at every corner, outside CI
+characterise: netlist layout
+	mkdir -p build/characterise
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/wealdamp.toml supply --corner $$corner || exit 1; \
+		signoff sim signoff/wealdamp.toml fullscale --corner $$corner || exit 1; \
+	done >build/characterise/characterise.log 2>&1; status=$$?; cat build/characterise/characterise.log; exit $$status
 
 clean:
 	rm -rf build

@@ -23,6 +23,7 @@ if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
   ac dec 40 1k 1g
   let g = (v(outp)-v(outn))/(v(inp)-v(inn))
   let gdb = db(g)
+  wrdata cl_gain.txt gdb
   meas ac gain_db find gdb at=10k
   meas ac peak_db max gdb
   let g3 = gain_db - 3

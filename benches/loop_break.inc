@@ -53,6 +53,7 @@ if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  wrdata loop_gain.txt tdb tph
   meas ac t_dc_db find tdb at=1k
   meas ac ugf when tdb=0
   meas ac phase_ugf find tph when tdb=0

@@ -32,6 +32,13 @@ if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
   print vn_100k_nv vn_1k_nv
   set filetype=ascii
   write noise_parts.raw
+  * the datasheet's curve only, after the figures: 20 points a decade, the same pin gain
+  ac dec 20 100 10meg
+  let gfine = abs((v(outp)-v(outn))/(v(inp)-v(inn)))
+  noise v(outp,outn) vinp dec 20 100 10meg
+  setplot noise3
+  let vn_nv_rthz = 1e9*onoise_spectrum/ac2.gfine
+  wrdata noise_density.txt vn_nv_rthz
 else
   echo operating point outside its window: no figures
 end

@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import settle  # noqa: E402
+
 POINTS_PER_PERIOD = 1024
 HARMONICS = range(2, 11)
 MAX_STEP_FRACTION = 0.01
@@ -20,37 +23,11 @@ class MeasurementError(Exception):
 
 
 def read_wrdata(path):
-    # ngspice wrdata of one vector: "% .8e % .8e " rows of time and value
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
+    # ngspice wrdata of one vector: rows of time and value
     try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
-    time, value = [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasurementError(f"{path}:{number}: expected two columns (time, value), got {len(fields)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(item) for item in row):
-            raise MeasurementError(f"{path}:{number}: not finite: {line.strip()!r}")
-        time.append(row[0])
-        value.append(row[1])
-    if not time:
-        raise MeasurementError(f"{path}: empty file")
-    time = np.array(time)
-    steps = np.diff(time)
-    if np.any(steps <= 0.0):
-        row = int(np.argmax(steps <= 0.0)) + 2
-        raise MeasurementError(f"{path}: time does not increase at data row {row} (t = {time[row - 1]:.9g} s)")
-    return time, np.array(value)
+        return settle.read_trace(path, 2)
+    except settle.MeasurementError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def thd_dbc(time, value, freq, periods):

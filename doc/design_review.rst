@@ -220,10 +220,12 @@ Review of the changed plan
      - The first stage slews asymmetrically (15 uA down, ~95 uA up) and the
        common-mode dip in a 0.5 V step may reach the detector.
      - serious, unconfirmed
-     - Not run yet. The step bench comes with the model: it prints the
-       common-mode excursion during a 0.5 V step, and the model carries one
-       symmetric differential slew rate (L1).
-     - signoff/pending: model.
+     - Confirmed as a common-mode excursion: 37 to 47 mV during the 0.5 V step
+       and about 100 mV during the full-scale step at ss_cold, where CLP stays
+       low (clp_max in the step benches). The model carries one symmetric
+       differential slew rate (L1); the excursion is a datasheet figure.
+     - ``model`` (up_cm_excursion_mv, down_cm_excursion_mv) and ``make
+       characterise``.
    * - R3-5
      - The ADC load moved out of fbnet departs from the specification's text.
      - minor
@@ -243,9 +245,8 @@ Review of the changed plan
 Review of the layout and model plan
 -----------------------------------
 
-L1, L2, L5 and L8 belong to the real-number model, which is not built yet
-(signoff/pending: model, model_fault, wealdamp:spec:model_settling); they stand
-here with their fixes as planned and are covered when the model comes.
+L1, L2, L5 and L8 belong to the real-number model (model/wealdamp.sv) and its
+bench ``model`` (benches/model.py), run by the sign-off run at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -260,16 +261,38 @@ here with their fixes as planned and are covered when the model comes.
      - One asymmetric slew limit makes the model's slew depend on the step's
        sign.
      - serious
-     - Planned: one symmetric differential slew rate from a large-signal block
-       run at each corner, both step directions compared.
-     - Not built: the model bench (signoff/pending: model).
+     - One symmetric differential slew rate SR, the mean of both directions of a
+       large-signal block run (benches/model_slew.sp: the ota with its bias and
+       CM loop, the feedback network closing the loop at DC only, the model
+       step's 0.125 V at the pins for 150 ns each way); the rate is read 60 to
+       140 ns after each edge. The same run showed that the first stage keeps
+       slewing once the drive is gone, by 181 to 327 mV, while the fold node
+       of the side that lost the pair's current recharges (the pair's 176 uA
+       exceeds the 103 uA that feeds each fold node, so its cascode turns off
+       in a slew). A model with SR alone settled 20 to 31 % early at every
+       corner (scratch runs); the model therefore carries VREC, the output
+       volts it still slews once its overdrive ends, fitted as the block run's
+       continuation less the model's own on the same pulse.
+     - ``model`` at every corner prints sr_up_vus and sr_down_vus (2.64 and
+       2.73 V/us at ss_cold, 8.60 and 8.63 at ff_hot: under 4 % apart), vrec_mv,
+       and the up and down steps separately; tests/test_model.py checks the
+       slew and the recovery both ways.
    * - L2
      - The non-dominant poles are not pinned finely enough for 0.1 % settling.
      - serious
-     - Planned: the loop fitted to loop_dm's crossover and phase, a model step
-       under 0.1 ns, extrema printed, a corner on a half-period jump moved off
-       it.
-     - Not built: the model bench (signoff/pending: model).
+     - The model's GBW and virtual-ground pole F3 are fitted so that its loop
+       gain crosses unity at loop_dm's crossover with loop_dm's phase (A0 and
+       p2 from ota_ac). The model runs at a 0.05 ns step and again at 0.025
+       ns, and the bench fails if the figure moves over 0.5 %. The last
+       extremum outside the band and the first inside it are printed for model
+       and transistors. No corner is moved with a capacitor across Rf: the
+       extrema nearest the band edge are the transistors' last one outside it
+       at ss_cold (0.69 mV against a 0.49 mV band) and their first one inside
+       it at ff_hot (0.41 mV); for a second-order loop a change of 2 degrees
+       of phase margin moves a ringing extremum by about 12 %, so neither
+       jumps within a couple of degrees (the estimate is analysis, not a run).
+     - ``model`` at every corner: t_model_half_step_ns within 0.1 % of
+       t_model_ns; the extrema in its figures.
    * - L3
      - Planted faults stop reaching the simulation once the ota is drawn.
      - serious
@@ -299,10 +322,12 @@ here with their fixes as planned and are covered when the model comes.
    * - L5
      - At ss_cold a step drives the top source's M3 out of saturation.
      - minor
-     - Planned: the model bench prints M3's minimum VSD during the step. At
-       rest on the drawn ota M3 has 0.154 V (headroom, below), 0.065 V over
-       VDSsat on the schematic.
-     - Not built: the model bench (signoff/pending: model).
+     - The step benches print the lowest VSD of both top sources' M3 during the
+       steps. At rest on the drawn ota M3 has 0.154 V at ss_cold (headroom,
+       below), 0.065 V over VDSsat on the schematic.
+     - ``model`` at ss_cold: m3_vsd_min_v = 0.095 V during the 0.5 V steps; ``make
+       characterise`` at ss_cold: 0.068 V during the full-scale steps, which
+       still settle (see the datasheet).
    * - L6
      - The mirrors' own loops are never checked on the drawn ota.
      - minor
@@ -322,9 +347,9 @@ here with their fixes as planned and are covered when the model comes.
    * - L8
      - The 0.5 mV band is as tight as ngspice's default tolerance.
      - minor
-     - Planned: the transistor step at reltol 1e-5 with a fine maxstep,
-       recorded against 1e-6.
-     - Not built: the model bench (signoff/pending: model).
+     - The transistor step runs at reltol 1e-5 with a 0.05 ns maximum step.
+     - Recorded once outside CI at tt: 213.989 and 214.095 ns (up, down) at
+       reltol 1e-6 against 213.990 and 214.096 ns at 1e-5.
    * - L9
      - Wire-load estimates on port nets vanish when leaves are drawn.
      - minor

@@ -178,8 +178,8 @@ def test_empty_file_fails(tmp_path):
 
 @pytest.mark.parametrize("line, message", [
     (" 4.00000000e-04  0.8x0000e-01 \n", "not a number"),
-    (" 4.00000000e-04 \n", "two columns"),
-    (" 4.00000000e-04  1.0e-01  2.0e-01 \n", "two columns"),
+    (" 4.00000000e-04 \n", "expected 2 columns"),
+    (" 4.00000000e-04  1.0e-01  2.0e-01 \n", "expected 2 columns"),
     (" 4.00000000e-04  nan \n", "not finite"),
 ])
 def test_garbled_line_fails(tmp_path, line, message):

@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+"""wealdamp's real-number model against its transistors on a 0.5 V differential step.
+
+signoff's command bench `model`, once a corner: the model's parameters come from block
+runs at the corner, made here and shared with no other bench.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+import settle  # noqa: E402
+
+# the step, shared by the model's testbench and benches/model_step.sp (whose .param
+# line states the same values; model_step_params() checks them)
+STEP = {"VSTEP": 0.125, "T_UP": 0.5e-6, "T_DOWN": 2.0e-6, "T_END": 3.5e-6, "EDGE": 1e-9}
+R_SOURCE = 100.0     # the sources' resistance in benches/model_step.sp and model_slew.sp
+# the open-loop pulse of benches/model_slew.sp: held HOLD, the output read REST later
+PULSE = {"T_UP": 0.2e-6, "HOLD": 150e-9, "REST": 449e-9}
+BEFORE = 0.2e-6      # v_initial: the 200 ns before each edge
+WINDOW = 0.3e-6      # v_final: the 300 ns before the next edge (or the end)
+DT_NS = 0.05         # the model's time step
+DT_SHIFT_MAX_PCT = 0.5   # the model's figure may move this much at half the step
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s+at\s*=.*)?\s*$")
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    env = {}
+    # SPICE_USERINIT_DIR holds signoff's start-up file (one thread, the kit's compatibility mode)
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SPICE_USERINIT_DIR"):
+        value = os.environ.get(key)
+        if not value:
+            raise BenchError(f"{key} is not set: run as signoff's command bench")
+        env[key] = value
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[key]).is_file():
+            raise BenchError(f"{key}: no such file {env[key]}")
+    return env
+
+
+def deck_text(env, bench):
+    """A bench deck with this corner's header and netlist, its own includes made absolute."""
+    path = ROOT / "benches" / bench
+    if not path.is_file():
+        raise BenchError(f"no deck {path}")
+    lines = path.read_text().splitlines()
+    out = [lines[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(2)):
+            line = match.group(1) + str(ROOT / match.group(2))
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def ngspice(env, bench, name, minutes=20):
+    """Runs one deck in its own folder; returns its printed figures."""
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(deck_text(env, bench))
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                                text=True, timeout=60 * minutes)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran over {minutes} minutes") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}; see {folder / 'run.log'}")
+    for bad in ("Error", "error:", "failed", "Fatal"):
+        for line in log.splitlines():
+            if bad in line and "no error" not in line.lower():
+                raise BenchError(f"{name}: ngspice says '{line.strip()}'; see {folder / 'run.log'}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return folder, figures
+
+
+def need(figures, bench, *names):
+    missing = [n for n in names if n not in figures or not math.isfinite(figures[n])]
+    if missing:
+        raise BenchError(f"{bench}: no figure {', '.join(missing)}")
+    return [figures[n] for n in names]
+
+
+def fit_loop(a0, gbw, f2, beta, ugf, pm_deg):
+    """GBW and F3 such that beta A0 / ((1 + s/w1)(1 + s/w2)(1 + s/w3)), w1 = 2 pi GBW / A0,
+    crosses unity at ugf with phase pm_deg - 180."""
+    for _ in range(50):
+        f1 = gbw / a0
+        rest = 180.0 - pm_deg - math.degrees(math.atan(ugf / f1) + math.atan(ugf / f2))
+        if rest <= 0.5:
+            raise BenchError(f"loop_dm's phase at {ugf / 1e6:.2f} MHz ({pm_deg - 180:.1f} deg) leaves no "
+                             f"room for a third pole after A0, GBW and p2 ({rest:.2f} deg): the fit fails")
+        f3 = ugf / math.tan(math.radians(rest))
+        mag = beta * a0 / math.sqrt((1 + (ugf / f1) ** 2) * (1 + (ugf / f2) ** 2) * (1 + (ugf / f3) ** 2))
+        if abs(mag - 1) < 1e-9:
+            return gbw, f1, f3
+        gbw /= mag
+    raise BenchError("the loop fit did not converge in 50 rounds")
+
+
+def icarus(env, params, name):
+    """The model's step in Icarus; returns the trace's path."""
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    trace = folder / "trace.txt"
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    command = ["iverilog", "-g2012", "-o", str(folder / "sim.vvp")]
+    for key, value in params.items():
+        command.append(f"-Ptb_step.{key}={value!r}" if isinstance(value, float) else f"-Ptb_step.{key}={value}")
+    command += [f'-Ptb_step.TRACE="{trace}"', str(ROOT / "model" / "wealdamp.sv"), str(ROOT / "model" / "tb_step.sv")]
+    log = []
+    for step in (command, ["vvp", "-n", str(folder / "sim.vvp")]):
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=600)
+        log.append(" ".join(step) + "\n" + result.stdout + result.stderr)
+        # iverilog keeps a parameter's default, with exit status 0, when -P cannot be parsed
+        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+            (folder / "run.log").write_text("\n".join(log))
+            raise BenchError(f"{name}: {step[0]} exited {result.returncode}; see {folder / 'run.log'}")
+    (folder / "run.log").write_text("\n".join(log))
+    return trace
+
+
+def flicker_corner(vn_100k, vn_1k):
+    """FC of S(f) = EW^2 (1 + FC/f) through the noise bench's densities at 1 and 100 kHz."""
+    ratio = (vn_1k / vn_100k) ** 2
+    if not 1.0 < ratio < 100.0:
+        raise BenchError(f"noise: {vn_1k} nV/rtHz at 1 kHz against {vn_100k} at 100 kHz is no 1/f "
+                         f"corner between 1 and 100 kHz's reach")
+    return (ratio - 1.0) / (1e-3 - ratio * 1e-5)
+
+
+def recovery(env, a0, f1, f2, f3, sr, rin, rf, cont):
+    """VREC, and the model's own continuation without it: the model run open loop (RF a
+    million million times RIN) on the block run's pulse, the step it puts on the pair."""
+    pulse = STEP["VSTEP"] * rf / (R_SOURCE + rin + rf)
+    t_up, t_down = PULSE["T_UP"], PULSE["T_UP"] + PULSE["HOLD"]
+    t_end, t_rest = t_down + STEP["EDGE"], t_down + STEP["EDGE"] + PULSE["REST"]
+    params = {"RIN": 1.0, "RF": 1e12, "A0": a0, "F1": f1, "F2": f2, "F3": f3, "SR": sr, "VREC": 0.0,
+              "VOS": pulse / 2, "NOISE": 0, "VSTEP": pulse, "T_UP": t_up, "T_DOWN": t_down,
+              "T_END": t_rest + 10e-9, "EDGE": STEP["EDGE"], "DT_NS": DT_NS}
+    t, v = settle.read_trace(icarus(env, params, "model_pulse"))
+    own = abs(float(np.interp(t_rest, t, v) - np.interp(t_end, t, v)))
+    return max(0.0, cont - own), own
+
+
+def both_steps(t, v, cm=None):
+    """Settling of the up-edge and the down-edge of one trace."""
+    out = {}
+    ends = {"up": (STEP["T_UP"], STEP["T_DOWN"]), "down": (STEP["T_DOWN"], STEP["T_END"])}
+    for key, (edge, stop) in ends.items():
+        out[key] = settle.settle(t, v, edge, (edge - BEFORE, edge - 1e-9), (stop - WINDOW, stop - 1e-9))
+        if cm is not None:
+            base = cm[(t >= edge - BEFORE) & (t <= edge)].mean()
+            span = (t >= edge) & (t <= stop)
+            out[key + "_cm_mv"] = 1e3 * float(abs(cm[span] - base).max())
+    return out
+
+
+def get(result, name):
+    return result[name] if isinstance(result, dict) else getattr(result, name)
+
+
+def report(prefix, result):
+    lines = [f"{prefix}t_settle_ns = {1e9 * get(result, 't_settle'):.4f}"]
+    for key in ("last_out", "first_in"):
+        extremum = get(result, key)
+        if extremum is None:
+            lines.append(f"{prefix.rstrip('_')}: no {key.replace('_', ' ')} extremum")
+        else:
+            lines.append(f"{prefix}{key}_t_ns = {1e9 * extremum[0]:.4f}")
+            lines.append(f"{prefix}{key}_mv = {1e3 * extremum[1]:.5f}")
+    return lines
+
+
+def main():
+    env = environment()
+    lines = []
+
+    # 1. block runs
+    _, ota = ngspice(env, "ota_ac.sp", "ota_ac")
+    a0_db, gbw_mhz, p2_mhz = need(ota, "ota_ac", "a0_db", "gbw_mhz", "p2_mhz")
+    _, slew = ngspice(env, "model_slew.sp", "model_slew")
+    peak, trough, sr_up, sr_down, cont_up, cont_down = need(
+        slew, "model_slew", "vod_peak", "vod_trough", "sr_up_vus", "sr_down_vus", "cont_up_mv", "cont_down_mv")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not max(peak, -trough) <= vdd - 0.5:
+        raise BenchError(f"model_slew: the outputs came within 0.25 V of a rail (vod {trough:.3f} to {peak:.3f} V "
+                         f"at vdd {vdd} V): its slew figures are not the ota's")
+    if min(sr_up, sr_down, cont_up, cont_down) <= 0:
+        raise BenchError(f"model_slew: a slew rate or continuation is not positive ({sr_up}, {sr_down}, "
+                         f"{cont_up}, {cont_down})")
+    _, loop = ngspice(env, "loop_dm.sp", "loop_dm")
+    ugf_mhz, pm_deg = need(loop, "loop_dm", "ugf_mhz", "pm_deg")
+    _, fb = ngspice(env, "model_fbnet.sp", "model_fbnet")
+    rin, rf = need(fb, "model_fbnet", "rin_ohm", "rf_ohm")
+    _, noise = ngspice(env, "noise.sp", "noise")
+    vn_100k, vn_1k = need(noise, "noise", "vn_100k_nv", "vn_1k_nv")
+
+    # 2. the fit
+    a0 = 10 ** (a0_db / 20)
+    beta = rin / (rin + rf)
+    gbw, f1, f3 = fit_loop(a0, gbw_mhz * 1e6, p2_mhz * 1e6, beta, ugf_mhz * 1e6, pm_deg)
+    sr = 1e6 * (sr_up + sr_down) / 2
+    fc = flicker_corner(vn_100k, vn_1k)
+    vstep = STEP["VSTEP"] * rin / (rin + R_SOURCE)
+    vrec = recovery(env, a0, f1, p2_mhz * 1e6, f3, sr, rin, rf, (cont_up + cont_down) / 2e3)
+    lines += [f"a0_db = {a0_db:.4f}", f"gbw_ota_mhz = {gbw_mhz:.4f}", f"p2_mhz = {p2_mhz:.4f}",
+              f"ugf_mhz = {ugf_mhz:.4f}", f"pm_deg = {pm_deg:.4f}", f"rin_ohm = {rin:.3f}", f"rf_ohm = {rf:.3f}",
+              f"sr_up_vus = {sr_up:.4f}", f"sr_down_vus = {sr_down:.4f}", f"sr_vus = {sr / 1e6:.4f}",
+              f"gbw_fit_mhz = {gbw / 1e6:.4f}", f"f1_hz = {f1:.4f}", f"f3_mhz = {f3 / 1e6:.4f}",
+              f"cont_transistor_mv = {(cont_up + cont_down) / 2:.4f}", f"cont_model_mv = {1e3 * vrec[1]:.4f}",
+              f"vrec_mv = {1e3 * vrec[0]:.4f}", f"en_100k_nv = {vn_100k:.4f}", f"fc_hz = {fc:.1f}"]
+
+    # 3. the model, at its step and at half of it
+    params = {"RIN": rin, "RF": rf, "A0": a0, "F1": f1, "F2": p2_mhz * 1e6, "F3": f3, "SR": sr,
+              "VREC": vrec[0], "VOS": 0.0, "NOISE": 0, **STEP, "VSTEP": vstep}
+    model = {}
+    for name, dt in (("model", DT_NS), ("model_half", DT_NS / 2)):
+        trace = icarus(env, {**params, "DT_NS": dt}, name)
+        t, v = settle.read_trace(trace)
+        model[name] = both_steps(t, v)
+
+    # 4. the transistors
+    folder, step = ngspice(env, "model_step.sp", "model_step", minutes=25)
+    m3a, m3b = need(step, "model_step", "m3a_vsd_min", "m3b_vsd_min")
+    t, v, cm = settle.read_trace(folder / "step_trace.txt", columns=3)
+    trans = both_steps(t, v, cm)
+
+    # 5. the comparison
+    worst = None
+    for key in ("up", "down"):
+        tm, tt = get(model["model"][key], "t_settle"), get(trans[key], "t_settle")
+        th = get(model["model_half"][key], "t_settle")
+        err = 100 * abs(tm - tt) / tt
+        shift = 100 * abs(th - tm) / tm
+        if shift > DT_SHIFT_MAX_PCT:
+            raise BenchError(f"the model's {key} settling moved {shift:.2f} % at half its step "
+                             f"(over {DT_SHIFT_MAX_PCT} %): the step is too coarse")
+        lines += [f"{key}_t_model_ns = {1e9 * tm:.4f}", f"{key}_t_model_half_step_ns = {1e9 * th:.4f}",
+                  f"{key}_t_transistor_ns = {1e9 * tt:.4f}", f"{key}_settle_err_pct = {err:.4f}",
+                  f"{key}_cm_excursion_mv = {trans[key + '_cm_mv']:.4f}"]
+        lines += report(f"{key}_model_", model["model"][key]) + report(f"{key}_transistor_", trans[key])
+        if worst is None or err > worst[0]:
+            worst = (err, tm, tt, key)
+    lines += [f"m3_vsd_min_v = {min(m3a, m3b):.5f}",
+              f"t_model_ns = {1e9 * worst[1]:.4f}", f"t_transistor_ns = {1e9 * worst[2]:.4f}",
+              f"worse direction: {worst[3]}", f"settle_err_pct = {worst[0]:.4f}"]
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, settle.MeasurementError) as error:
+        print(f"model: ERROR {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,68 @@
+wealdamp model_slew: the ota's large-signal step with its own bias and cm loop, both directions
+.include spice/wealdamp.spice
+.include spice/adc_load.spice
+
+* the blocks of wealdamp; the feedback network closes the loop at dc only, so the pair's
+* gates see the closed loop's first error, (1 - beta) of the step at the pins, and the
+* outputs slew open loop
+xbias vdd 0 ibn ibp ibc bias
+xota vdd 0 vip vin vop von cmc clp ibn ibp ota
+xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
+xsense vop von vcms 0 cm_sense
+xfb inp inn vip vin fop fon 0 fbnet
+xload vop von 0 adc_load
+xwires vip vin vop von cmc clp 0 wires
+
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vref vcmsrc 0 {vdd/2}
+rref vcmsrc vcm 100
+
+* 1 mega-henry and 1 f: the loop is closed above a millihertz only
+lfp vop fop 1e6
+lfn von fon 1e6
+cfp fop 0 1
+cfn fon 0 1
+
+* the model step's own size, 0.125 V differential at the sources through 100 ohm with 1 ns
+* edges, held 150 ns: up at t1, down at t2; the pins sit 0.125 V apart at dc so that the
+* outputs start 0.5 V apart and swing about their common mode, clear of both rails
+.param vstep=0.125 vpark=0.125 t1=0.2u t2=1.2u hold=150n edge=1n
+.param vp0={vdd/2-vpark/2} vp1={vdd/2-vpark/2+vstep/2} vp2={vdd/2-vpark/2-vstep/2}
+.param vn0={vdd/2+vpark/2} vn1={vdd/2+vpark/2-vstep/2} vn2={vdd/2+vpark/2+vstep/2}
+vsp sp 0 pwl(0 {vp0} {t1} {vp0} {t1+edge} {vp1} {t1+hold} {vp1} {t1+hold+edge} {vp0} {t2} {vp0} {t2+edge} {vp2} {t2+hold} {vp2} {t2+hold+edge} {vp0})
+vsn sn 0 pwl(0 {vn0} {t1} {vn0} {t1+edge} {vn1} {t1+hold} {vn1} {t1+hold+edge} {vn0} {t2} {vn0} {t2+edge} {vn2} {t2+hold} {vn2} {t2+hold+edge} {vn0})
+rsp sp inp 100
+rsn sn inn 100
+
+.control
+op
+let vocm_err_mv = 1000*((v(vop)+v(von))/2 - v(vcm))
+let tail_v = v(xota.tail)
+print vocm_err_mv tail_v
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
+  tran 0.1n 2u 0 0.1n
+  let vod = v(vop) - v(von)
+  meas tran vod_start find vod at=0.2u
+  meas tran vod_peak max vod from=0.2u to=2u
+  meas tran vod_trough min vod from=0.2u to=2u
+  * the slewing rate once the first-stage nodes have settled into it, 60 to 140 ns after each edge
+  meas tran up_a find vod at=0.26u
+  meas tran up_b find vod at=0.34u
+  meas tran down_a find vod at=1.26u
+  meas tran down_b find vod at=1.34u
+  let sr_up_vus = (up_a - up_b)/80e-9/1e6
+  let sr_down_vus = (down_b - down_a)/80e-9/1e6
+  * how far the output still moves once the step is taken away: the fold nodes' recovery
+  meas tran up_end find vod at=0.351u
+  meas tran up_rest find vod at=0.8u
+  meas tran down_end find vod at=1.351u
+  meas tran down_rest find vod at=1.8u
+  let cont_up_mv = 1000*(up_end - up_rest)
+  let cont_down_mv = 1000*(down_rest - down_end)
+  print vod_start vod_peak vod_trough sr_up_vus sr_down_vus cont_up_mv cont_down_mv
+else
+  echo operating point outside its window: no figures
+end
+.endc
+.end

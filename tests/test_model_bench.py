@@ -1,0 +1,118 @@
+"""benches/model.py: the loop fit, the 1/f corner, the figure reader and its errors."""
+import cmath
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+
+
+def loop(f, a0, gbw, f2, f3, beta):
+    s = 1j * f
+    return beta * a0 / ((1 + s / (gbw / a0)) * (1 + s / f2) * (1 + s / f3))
+
+
+def crossing(a0, gbw, f2, f3, beta):
+    """Unity crossing and phase margin of the three-pole loop, by bisection on |T|."""
+    lo, hi = 1e3, 1e10
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(loop(mid, a0, gbw, f2, f3, beta)) > 1 else (lo, mid)
+    phase = math.degrees(cmath.phase(loop(lo, a0, gbw, f2, f3, beta)))
+    return lo, 180 + (phase if phase < 0 else phase - 360)
+
+
+@pytest.mark.parametrize("gbw, f3", [(46.7e6, 27.1e6), (35.2e6, 24.2e6), (62e6, 40e6)])
+def test_fit_finds_the_gbw_and_pole_of_a_known_loop(gbw, f3):
+    a0, f2, beta = 6.5e5, 81.3e6, 0.2
+    ugf, pm = crossing(a0, gbw, f2, f3, beta)
+    fitted_gbw, f1, fitted_f3 = model.fit_loop(a0, 50e6, f2, beta, ugf, pm)
+    assert fitted_gbw == pytest.approx(gbw, rel=1e-4)
+    assert fitted_f3 == pytest.approx(f3, rel=1e-4)
+    assert f1 == pytest.approx(fitted_gbw / a0, rel=1e-9)
+
+
+def test_fit_fails_when_the_phase_leaves_no_third_pole():
+    # two poles alone already take more phase than the loop shows
+    with pytest.raises(model.BenchError, match="no room for a third pole"):
+        model.fit_loop(6.5e5, 50e6, 10e6, 0.2, 9e6, 80.0)
+
+
+@pytest.mark.parametrize("fc", [1e3, 13.7e3, 40e3])
+def test_flicker_corner_of_a_known_spectrum(fc):
+    white = 15.0
+    density = lambda f: white * math.sqrt(1 + fc / f)
+    assert model.flicker_corner(density(1e5), density(1e3)) == pytest.approx(fc, rel=1e-9)
+
+
+@pytest.mark.parametrize("vn_100k, vn_1k", [(20.0, 20.0), (20.0, 10.0), (1.0, 50.0)])
+def test_flicker_corner_refuses_a_spectrum_without_one(vn_100k, vn_1k):
+    with pytest.raises(model.BenchError):
+        model.flicker_corner(vn_100k, vn_1k)
+
+
+def test_figures_are_read_with_and_without_a_measure_position():
+    lines = ["a0_db               =  1.162738e+02", "m3a_vsd_min =  1.63e-01 at=  6.28e-07",
+             "Reference value :  0.00000e+00", "xdut.xfb.fp1    0.93", "pm_deg = 6.5e+01 deg"]
+    found = {m.group(1): float(m.group(2)) for m in map(model.FIGURE.match, lines) if m}
+    assert found == {"a0_db": 116.2738, "m3a_vsd_min": 0.163}
+
+
+def test_need_names_each_missing_or_unfinished_figure():
+    with pytest.raises(model.BenchError, match="no figure b, c"):
+        model.need({"a": 1.0, "c": float("nan")}, "bench", "a", "b", "c")
+    assert model.need({"a": 1.0, "b": 2.0}, "bench", "b", "a") == [2.0, 1.0]
+
+
+def test_decks_get_the_corner_and_absolute_includes(tmp_path):
+    env = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/n/cells.spice"}
+    text = model.deck_text(env, "model_step.sp").splitlines()
+    assert text[0].startswith("wealdamp model_step")
+    assert text[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
+    assert f".include {ROOT / 'spice' / 'wealdamp.spice'}" in text
+    assert f".include {ROOT / 'benches' / 'step.inc'}" in text
+
+
+def test_a_missing_deck_is_an_error():
+    with pytest.raises(model.BenchError, match="no deck"):
+        model.deck_text({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, "no_such_deck.sp")
+
+
+def test_both_steps_reads_each_edge_with_its_own_windows():
+    # first-order steps, tau 20 ns up and 30 ns down: ln(1000) tau each
+    t = np.arange(0, model.STEP["T_END"], 0.05e-9)
+    up, down = model.STEP["T_UP"], model.STEP["T_DOWN"]
+    v = np.where(t < up, 0.25, -0.25 + 0.5 * np.exp(-(t - up) / 20e-9))
+    v = np.where(t < down, v, 0.25 - 0.5 * np.exp(-(t - down) / 30e-9))
+    result = model.both_steps(t, v, cm=np.where((t > up) & (t < up + 50e-9), 0.04, 0.0))
+    assert result["up"].t_settle == pytest.approx(math.log(1000) * 20e-9, rel=5e-3)
+    assert result["down"].t_settle == pytest.approx(math.log(1000) * 30e-9, rel=5e-3)
+    assert result["up_cm_mv"] == pytest.approx(40.0)
+    assert result["down_cm_mv"] == pytest.approx(0.0)
+
+
+def test_the_bench_outside_signoff_exits_with_an_error():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True,
+                         text=True, env=env, cwd=ROOT)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert run.stderr.startswith("model: ERROR SIGNOFF_DIR is not set")
+
+
+def test_a_missing_header_is_an_error(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "none.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_CORNER="tt",
+               SPICE_USERINIT_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True,
+                         text=True, env=env, cwd=ROOT)
+    assert run.returncode == 1
+    assert "model: ERROR SIGNOFF_HEADER: no such file" in run.stderr
