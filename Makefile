@@ -79,7 +79,7 @@ crossings: netlist
 characterise: netlist layout
 	mkdir -p build/characterise
 	@for corner in tt ss_cold ss_hot ff_hot; do \
-		signoff sim signoff/wealdamp.toml supply --corner $$corner || exit 1; \
+		signoff sim signoff/wealdamp.toml supply_corners --corner $$corner || exit 1; \
 		signoff sim signoff/wealdamp.toml fullscale --corner $$corner || exit 1; \
 	done >build/characterise/characterise.log 2>&1; status=$$?; cat build/characterise/characterise.log; exit $$status
 

@@ -12,7 +12,9 @@ BENCH --corner C`` are ``signoff sim signoff/wealdamp.toml BENCH --corner C``;
 "the sign-off run" is ``signoff run signoff/wealdamp.toml``, which CI repeats.
 Unless an entry says otherwise, figures are from the sign-off run at commit
 89ddc2e, with ota and cmfb_amp extracted from their layouts (Magic,
-capacitance) and bias, cm_sense and fbnet simulated from their schematics.
+capacitance) and bias, cm_sense and fbnet simulated from their schematics. The
+model's entries (L1, L2, L5, L8) are from the sign-off run at commit 14f6337,
+which repeats every row's figure of 89ddc2e's run to the printed digit.
 
 First review of the plan
 ------------------------
@@ -297,13 +299,18 @@ bench ``model`` (benches/model.py), run by the sign-off run at every corner.
      - Planted faults stop reaching the simulation once the ota is drawn.
      - serious
      - no_clamp.patch changes leaves/ota.spice and layout/ota.tcl alike and its
-       build remakes the netlists and the layout; no_startup targets bias,
-       which stays schematic. Every net of the ota is labelled on metal in the
-       top cell (layout/ota.tcl), cmfb_amp's ports and its tc and dvcm too.
+       build remakes the netlists and the layout; no_startup targets bias and
+       three_rf targets fbnet, which stay schematic. Every net of the ota is
+       labelled on metal in the top cell (layout/ota.tcl), cmfb_amp's ports
+       and its tc and dvcm too.
      - Faults check, run first without the ota's ``layout`` key (3 of 3
-       caught) and in the sign-off run with both blocks extracted (3 of 3
-       caught: no_startup fails startup, no_clamp fails input_sequence,
-       pair_swap fails the placement check).
+       caught) and in the sign-off run at commit 14f6337 with both blocks
+       extracted (4 of 4 caught: no_startup fails startup, no_clamp fails
+       input_sequence, pair_swap fails the placement check, three_rf fails
+       function at 2.9996 V/V). three_rf is the model's fault: fbnet with three
+       Rf units a side moves the model's RF from 16.56 to 12.42 kohm at tt, so
+       RF/RIN from 4.0 to 3.0 (-25 %), read by the model bench's fbnet run on
+       the patched leaf once outside CI.
    * - L4
      - No check sees the common-centroid arrangement.
      - serious

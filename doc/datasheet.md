@@ -10,7 +10,7 @@ low-voltage super-Wilson mirrors): it needs VGS + 2 VDSsat of supply and leaves
 2 VDSsat of compliance.
 
 Unless a line names another run, the figures below are from the sign-off run
-`signoff run signoff/wealdamp.toml` at commit 89ddc2e, with ota and cmfb_amp
+`signoff run signoff/wealdamp.toml` at commit 14f6337 (CI on a clean clone), with ota and cmfb_amp
 **extracted** from their Magic layouts (device and wire capacitance) and bias,
 cm_sense and fbnet simulated from their **schematics** (the kit's junction areas;
 the wires between blocks are the `wires` subcircuit of spice/wealdamp.spice).
@@ -87,7 +87,7 @@ outside CI).
 ota and cmfb_amp are drawn by short Magic Tcl scripts (layout/ota.tcl,
 layout/cmfb_amp.tcl) from the kit's devices (`magic::gencell`); `make layout`
 writes build/layout/*.gds. signoff/ota.toml and signoff/cmfb_amp.toml run DRC,
-LVS and extraction at each run (SIGNOFF PASS on both at commit 89ddc2e) and one
+LVS and extraction at each run (SIGNOFF PASS on both at commit 14f6337) and one
 row on each block alone: the ota's unloaded DC gain with the bias leaf feeding it
 and its CM loop closed, 91.6 to 96.6 dB (at least 80, its own limit), and
 cmfb_amp's gain from VCMS to CMC, 0.70 to 0.80 V/V.
@@ -115,7 +115,7 @@ section Layout against the plan).
 
 Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
 capacitors), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low).
-Sign-off run at commit 89ddc2e, ota and cmfb_amp extracted.
+Sign-off run at commit 14f6337, ota and cmfb_amp extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -129,12 +129,16 @@ Sign-off run at commit 89ddc2e, ota and cmfb_amp extracted.
 | phase margin, common mode, deg | 62.7 | 66.3 | 66.1 | 57.9 | at least 45 |
 | offset sigma, 50 samples, mV | 0.85 | 0.87 | 0.89 | 0.85 | at most 3 |
 | THD, dBc | | -111.4 | | | at most -60 |
-| supply current, mA | 0.715 | | | | at most 0.8 |
+| supply current, mA | 0.715 | 0.520 | 0.666 | 0.983 | at most 0.8 at tt |
 | noise at 1 kHz, nV/rtHz (stretch) | 57.4 | 51.2 | 63.1 | 62.5 | at most 60 |
 | PSRR at 100 kHz, worst of 20 mismatch samples, dB (stretch) | 68.0 | 59.7 | 64.1 | 71.3 | at least 40 |
 | gm1, mS (ota_ac) | 1.59 | 1.21 | 1.19 | 2.15 | |
 | GBW, MHz (ota_ac) | 50.7 | 38.4 | 38.0 | 68.3 | |
 | p2, MHz (ota_ac) | 81.3 | 71.2 | 65.8 | 95.3 | |
+| 0.5 V step, 0.1 % settling, ns, up / down (transistors) | 214.0 / 214.1 | 299.0 / 301.7 | 251.8 / 252.5 | 154.6 / 154.2 | |
+| 0.5 V step, common-mode excursion, mV, up / down | 42.3 / 44.3 | 44.2 / 46.6 | 37.4 / 39.3 | 40.8 / 42.6 | |
+| differential slew rate, V/us, up / down (model_slew) | 5.30 / 5.21 | 2.73 / 2.64 | 4.20 / 4.05 | 8.63 / 8.60 | |
+| model against transistors, 0.1 % settling, % | 11.6 | 2.0 | 7.9 | 1.9 | at most 15 |
 
 The project's own rows hold the gain and the output common mode with the pins at
 VCM - 0.2 V and VCM + 0.5 V (3.9993 V/V and 13.8 mV worst, ss_hot at VCM + 0.5 V),
@@ -148,9 +152,26 @@ kHz stretch figure is missed at ss_hot and ff_hot; the sinks and the top
 sources' mirrors were given small gates for the stability of their own loops,
 which raises their flicker noise (doc/notes/ota-noise-100k-margin.md).
 
+The supply current is a row at tt only, as the specification states it; the other
+corners are from `signoff sim` of the supply deck at each corner on the design of
+commit 14f6337 (`make characterise` repeats it).
+At ff_hot the bias core's constant-gm current rises with the fast process and
+the 1.98 V supply, and the amplifier draws 0.983 mA.
+
 The PSRR row runs 20 fixed-seed mismatch samples at each corner; without
 mismatch the balanced circuit passes no supply signal to the differential
 output.
+
+The plots are written by doc/plots/plots.py from the sign-off run at commit
+14f6337 (`make plots`).
+
+![loop gain at the corner of least phase margin](plots/loop_gain.png)
+
+![closed-loop response](plots/closed_loop.png)
+
+![input noise at ss_hot](plots/noise.png)
+
+![output spectrum at ss_cold](plots/thd.png)
 
 ## Beyond the locked corners
 
@@ -171,6 +192,95 @@ keeps input_sequence and output_cm_icm as rows at the four crossings, in CI.
 | headroom at ss_cold, pins at VCM - 0.2 V, drawn ota | `make checks` at 89ddc2e | fold 1.246 V, cascode gate 0.120 V, top source node A 0.191 V, IBN 0.342 V, tail 0.116 V |
 | THD at reltol 1e-6 | thd at ss_cold on the schematic, once outside CI, before the layout | -113.36 dBc, as at 1e-5 |
 
-## Not yet built
+## Large-signal response
 
-The real-number SystemVerilog model and its row model_settling (signoff/pending).
+The first stage slews when a step asks more than its sinks' 15 uA of Cc: the
+pair's 176 uA is more than the 103 uA that feeds each fold node, so in a slew
+the cascode of one side turns off and its fold node falls by about 0.9 V. Once
+the error reverses, that node must recharge before the side can follow, so the
+output slews on for tens of nanoseconds and overshoots (17 % of a 0.5 V step at
+tt). The common mode dips and recovers meanwhile; the start-up detector's CLP
+stays at or under 0.28 V, so the clamps stay off.
+
+| Full-scale step, 1.6 V differential at the outputs | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.1 % settling, ns, up / down | 419.9 / 420.9 | 638.3 / 642.1 | 501.9 / 504.4 | 285.7 / 286.0 |
+| common-mode excursion, mV, up / down | 102.4 / 107.0 | 101.1 / 105.8 | 95.4 / 99.1 | 106.7 / 111.3 |
+| highest CLP, V | 0.222 | 0.282 | 0.206 | 0.224 |
+| lowest VSD of the top sources' M3, V | 0.153 | 0.068 | 0.116 | 0.232 |
+
+These are from `signoff sim` of the bench fullscale at each corner on the design
+of commit 14f6337 (`make characterise` repeats it; 0.4 V
+differential at the sources through 100 ohm, 1 ns edges, each way, reltol 1e-5
+and a 0.05 ns step; settling to 0.1 % of the step from the input edge, by
+benches/settle.py). At ss_cold M3 of the top sources comes within 0.07 V of
+triode in the full-scale step, and the step still settles.
+
+![0.5 V step of transistors and model](plots/step.png)
+
+## Real-number model
+
+model/wealdamp.sv is a real-number SystemVerilog model of the whole amplifier
+for the chip's simulations (Icarus Verilog 13, `iverilog -g2012`). Its pins are
+real ports: INP, INN and VCM in, OUTP and OUTN out. It takes a fixed step of
+DT_NS (0.05 ns by default, at most 0.1 ns) and stops the simulation if an output
+is not a finite number.
+
+```
+wealdamp #(.RIN(4141.0), .RF(16564.0), .A0(6.51e5), .F1(71.7), .F2(81.3e6), .F3(27.1e6),
+           .SR(5.26e6), .VREC(0.163), .EN(15.96e-9), .FC(13.7e3), .NOISE(1), .SEED(7))
+    driver (.INP(inp), .INN(inn), .VCM(vcm), .OUTP(outp), .OUTN(outn));
+```
+
+The model is a loop of three poles. The summing node relaxes with pole F3
+towards (1 - beta)(vid + VOS + vn) + beta vod, with beta = RIN/(RIN + RF). The
+first stage integrates -A0 times that node with pole F1, at most SR, and once it
+has been driven past SR it slews on by up to VREC as the fold nodes recover. The
+second stage follows with pole F2, and OUTP and OUTN sit at VCM +- vod/2. The
+steady state is OUTP - OUTN = -(RF/RIN)(INP - INN + VOS). With NOISE = 1 a
+seeded sequence adds input noise of density EN at 100 kHz with its 1/f corner
+at FC.
+
+The bench `model` (benches/model.py) fits the parameters at each corner from
+block runs made there: A0 and p2 (F2) from the ota's open-loop ac run; GBW and
+F3 so that the model's loop crosses unity at the loop_dm run's crossover with
+its phase; SR and VREC from a large-signal step of the ota with its own bias and
+common-mode loop (benches/model_slew.sp); RIN and RF from fbnet; EN and FC from
+the noise bench. It then runs the model and the transistors on a 0.5 V
+differential output step each way. The defaults of model/wealdamp.sv are the tt
+set below.
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| RIN, ohm | 4141 | 4565 | 4848 | 3661 |
+| A0, dB | 116.3 | 117.3 | 112.9 | 115.2 |
+| F1, Hz | 71.7 | 48.7 | 79.9 | 108.2 |
+| GBW = A0 F1, MHz | 46.7 | 35.8 | 35.2 | 61.9 |
+| F2, MHz | 81.3 | 71.2 | 65.8 | 95.3 |
+| F3, MHz | 27.1 | 26.8 | 24.2 | 28.1 |
+| SR, V/us | 5.26 | 2.69 | 4.13 | 8.61 |
+| VREC, mV | 163 | 127 | 131 | 196 |
+| EN, nV/rtHz | 15.96 | 14.81 | 18.94 | 16.38 |
+| FC, kHz | 13.7 | 12.4 | 11.4 | 15.9 |
+| 0.1 % settling of the 0.5 V step, model, ns | 189.2 | 295.8 | 232.5 | 157.1 |
+| 0.1 % settling, transistors, worse direction, ns | 214.1 | 301.7 | 252.5 | 154.2 |
+| difference, % (row model_settling, at most 15) | 11.6 | 2.0 | 7.9 | 1.9 |
+
+RF is 4 RIN at every corner (four units of the same resistor). The
+transistors settle within 1 ps of the same time at reltol 1e-6 (tt, run once
+outside CI), and the model within 0.1 % at half its step.
+
+The model leaves out what the chip's simulation of an ADC driver should not
+depend on, and a user must not rely on it for these:
+
+- the output common mode is VCM exactly: the transistors' 37 to 47 mV dip in a
+  0.5 V step (100 to 111 mV full scale) and the common-mode loop's own dynamics
+  are not modelled;
+- each output's own slew (the sinks' 15 uA against about 88 uA the other way) is
+  folded into one differential rate;
+- the supply, its rejection and its current, the input common-mode range, the
+  start-up and the clamps, distortion, and the output's drive into any load but
+  the ADC's 2 pF a side;
+- temperature and process other than through the corner's parameter set, and
+  mismatch other than through VOS (sigma 0.85 to 0.89 mV at the pins, offset row);
+- the 1/f noise below about 3 Hz and above 3 MHz (model/wealdamp.sv).
