@@ -18,12 +18,31 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 import settle  # noqa: E402
 
-# the step, shared by the model's testbench and benches/model_step.sp (whose .param
-# line states the same values; model_step_params() checks them)
-STEP = {"VSTEP": 0.125, "T_UP": 0.5e-6, "T_DOWN": 2.0e-6, "T_END": 3.5e-6, "EDGE": 1e-9}
+PARAM = re.compile(r"(\w+)=([-+0-9.eE]+)(meg|[munpf])?(?=\s|$)", re.IGNORECASE)
+SCALE = {None: 1.0, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def deck_params(*decks):
+    """The plain numbers of the decks' .param lines, in SI units."""
+    found = {}
+    for deck in decks:
+        for line in (ROOT / "benches" / deck).read_text().splitlines():
+            if line.lower().startswith(".param"):
+                for name, number, unit in PARAM.findall(line):
+                    found[name.lower()] = float(number) * SCALE[unit.lower() or None]
+    return found
+
+
+# the step as benches/model_step.sp and step.inc run it; the model's testbench runs the same
+_step = deck_params("model_step.sp", "step.inc")
+STEP = {"VSTEP": _step["vstep"], "T_UP": _step["tup"], "T_DOWN": _step["tdown"], "T_END": _step["tend"],
+        "EDGE": _step["edge"]}
+# the open-loop pulse of benches/model_slew.sp, whose measures read the output at the
+# pulse's end (t1 + hold + edge) and REST later
+_pulse = deck_params("model_slew.sp")
+PULSE = {"VSTEP": _pulse["vstep"], "T_UP": _pulse["t1"], "HOLD": _pulse["hold"], "EDGE": _pulse["edge"],
+         "REST": 449e-9}
 R_SOURCE = 100.0     # the sources' resistance in benches/model_step.sp and model_slew.sp
-# the open-loop pulse of benches/model_slew.sp: held HOLD, the output read REST later
-PULSE = {"T_UP": 0.2e-6, "HOLD": 150e-9, "REST": 449e-9}
 BEFORE = 0.2e-6      # v_initial: the 200 ns before each edge
 WINDOW = 0.3e-6      # v_final: the 300 ns before the next edge (or the end)
 DT_NS = 0.05         # the model's time step
@@ -154,12 +173,12 @@ def flicker_corner(vn_100k, vn_1k):
 def recovery(env, a0, f1, f2, f3, sr, rin, rf, cont):
     """VREC, and the model's own continuation without it: the model run open loop (RF a
     million million times RIN) on the block run's pulse, the step it puts on the pair."""
-    pulse = STEP["VSTEP"] * rf / (R_SOURCE + rin + rf)
+    pulse = PULSE["VSTEP"] * rf / (R_SOURCE + rin + rf)
     t_up, t_down = PULSE["T_UP"], PULSE["T_UP"] + PULSE["HOLD"]
-    t_end, t_rest = t_down + STEP["EDGE"], t_down + STEP["EDGE"] + PULSE["REST"]
+    t_end, t_rest = t_down + PULSE["EDGE"], t_down + PULSE["EDGE"] + PULSE["REST"]
     params = {"RIN": 1.0, "RF": 1e12, "A0": a0, "F1": f1, "F2": f2, "F3": f3, "SR": sr, "VREC": 0.0,
               "VOS": pulse / 2, "NOISE": 0, "VSTEP": pulse, "T_UP": t_up, "T_DOWN": t_down,
-              "T_END": t_rest + 10e-9, "EDGE": STEP["EDGE"], "DT_NS": DT_NS}
+              "T_END": t_rest + 10e-9, "EDGE": PULSE["EDGE"], "DT_NS": DT_NS}
     t, v = settle.read_trace(icarus(env, params, "model_pulse"))
     own = abs(float(np.interp(t_rest, t, v) - np.interp(t_end, t, v)))
     return max(0.0, cont - own), own
@@ -170,27 +189,21 @@ def both_steps(t, v, cm=None):
     out = {}
     ends = {"up": (STEP["T_UP"], STEP["T_DOWN"]), "down": (STEP["T_DOWN"], STEP["T_END"])}
     for key, (edge, stop) in ends.items():
-        out[key] = settle.settle(t, v, edge, (edge - BEFORE, edge - 1e-9), (stop - WINDOW, stop - 1e-9))
+        before, window = (edge - BEFORE, edge - 1e-9), (stop - WINDOW, stop - 1e-9)
+        out[key] = settle.settle(t, v, edge, before, window)
         if cm is not None:
-            base = cm[(t >= edge - BEFORE) & (t <= edge)].mean()
-            span = (t >= edge) & (t <= stop)
-            out[key + "_cm_mv"] = 1e3 * float(abs(cm[span] - base).max())
+            out[key + "_cm_mv"] = 1e3 * settle.cm_excursion(t, cm, edge, before, window)
     return out
 
 
-def get(result, name):
-    return result[name] if isinstance(result, dict) else getattr(result, name)
-
-
 def report(prefix, result):
-    lines = [f"{prefix}t_settle_ns = {1e9 * get(result, 't_settle'):.4f}"]
-    for key in ("last_out", "first_in"):
-        extremum = get(result, key)
+    lines = [f"{prefix}t_settle_ns = {1e9 * result.t_settle:.4f}"]
+    for key, extremum in (("last_out", result.last_out), ("first_in", result.first_in)):
         if extremum is None:
             lines.append(f"{prefix.rstrip('_')}: no {key.replace('_', ' ')} extremum")
         else:
-            lines.append(f"{prefix}{key}_t_ns = {1e9 * extremum[0]:.4f}")
-            lines.append(f"{prefix}{key}_mv = {1e3 * extremum[1]:.5f}")
+            lines.append(f"{prefix}{key}_t_ns = {1e9 * extremum.time:.4f}")
+            lines.append(f"{prefix}{key}_mv = {1e3 * extremum.d:.5f}")
     return lines
 
 
@@ -251,8 +264,8 @@ def main():
     # 5. the comparison
     worst = None
     for key in ("up", "down"):
-        tm, tt = get(model["model"][key], "t_settle"), get(trans[key], "t_settle")
-        th = get(model["model_half"][key], "t_settle")
+        tm, tt = model["model"][key].t_settle, trans[key].t_settle
+        th = model["model_half"][key].t_settle
         err = 100 * abs(tm - tt) / tt
         shift = 100 * abs(th - tm) / tm
         if shift > DT_SHIFT_MAX_PCT:

@@ -30,8 +30,8 @@ def read_wrdata(path):
         raise MeasurementError(str(error)) from None
 
 
-def thd_dbc(time, value, freq, periods):
-    """THD of the last whole periods of a record, in dBc, harmonics 2 to 10.
+def spectrum(time, value, freq, periods):
+    """Power of each bin of the last whole periods of a record (bin k at k freq/periods).
 
     The last `periods` periods are resampled onto a uniform grid of
     POINTS_PER_PERIOD points a period by a cubic spline through the simulator's
@@ -58,14 +58,21 @@ def thd_dbc(time, value, freq, periods):
     grid = start + span * np.arange(count) / count
     uniform = CubicSpline(time[used], value[used])(grid)
 
-    spectrum = np.abs(np.fft.rfft(uniform) / count) ** 2
-    fundamental = spectrum[periods]
-    alternating = np.sum(spectrum[1:])
+    power = np.abs(np.fft.rfft(uniform) / count) ** 2
+    fundamental = power[periods]
+    alternating = np.sum(power[1:])
     amplitude = 2.0 * math.sqrt(fundamental)
     if amplitude < MIN_FUNDAMENTAL_V or fundamental < MIN_FUNDAMENTAL_SHARE * alternating:
         raise MeasurementError(f"no fundamental at {freq:g} Hz (amplitude {amplitude:.3g} V, "
                                f"{100 * fundamental / alternating if alternating > 0 else 0:.3g} % of the signal power)")
-    harmonic = sum(spectrum[order * periods] for order in HARMONICS)
+    return power
+
+
+def thd_dbc(time, value, freq, periods):
+    """THD of the last whole periods of a record, in dBc, harmonics 2 to 10."""
+    power = spectrum(time, value, freq, periods)
+    fundamental = power[periods]
+    harmonic = sum(power[order * periods] for order in HARMONICS)
     if harmonic <= 0.0:
         raise MeasurementError("harmonic power is exactly zero: not a simulated waveform")
     return 10.0 * math.log10(harmonic / fundamental)

@@ -116,3 +116,17 @@ def test_a_missing_header_is_an_error(tmp_path):
                          text=True, env=env, cwd=ROOT)
     assert run.returncode == 1
     assert "model: ERROR SIGNOFF_HEADER: no such file" in run.stderr
+
+
+def test_step_and_pulse_timing_come_from_the_decks():
+    assert model.STEP == pytest.approx({"VSTEP": 0.125, "T_UP": 0.5e-6, "T_DOWN": 2e-6, "T_END": 3.5e-6,
+                                        "EDGE": 1e-9})
+    assert model.PULSE == pytest.approx({"VSTEP": 0.125, "T_UP": 0.2e-6, "HOLD": 150e-9, "EDGE": 1e-9,
+                                         "REST": 449e-9})
+
+
+def test_deck_params_reads_si_suffixes_and_skips_expressions(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "x.sp").write_text("title\n.param a=2u b=150n c=0.125 d={vdd/2} e=3meg f=4m\nr1 a b 1k\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    assert model.deck_params("x.sp") == pytest.approx({"a": 2e-6, "b": 150e-9, "c": 0.125, "e": 3e6, "f": 4e-3})

@@ -50,7 +50,6 @@ class PlotError(Exception):
 
 try:
     import numpy as np
-    from scipy.interpolate import CubicSpline
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib.figure import Figure
@@ -171,12 +170,19 @@ def noise_parts(path):
     return parts
 
 
+def read_toml(path):
+    try:
+        return tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise PlotError(f"{path}: {error}") from None
+
+
 def limits_corners():
     path = ROOT / "signoff" / "wealdamp.limits.toml"
+    config = read_toml(path)
     try:
-        config = tomllib.loads(read_text(path))
         corners = [corner["name"] for corner in config["corner"]]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+    except (KeyError, TypeError) as error:
         raise PlotError(f"{path}: no [[corner]] names ({error})") from None
     if not corners:
         raise PlotError(f"{path}: no corners")
@@ -186,10 +192,7 @@ def limits_corners():
 def thd_settings():
     """--freq and --periods of the thd bench's post line in signoff/wealdamp.toml."""
     path = ROOT / "signoff" / "wealdamp.toml"
-    try:
-        config = tomllib.loads(read_text(path))
-    except tomllib.TOMLDecodeError as error:
-        raise PlotError(f"{path}: {error}") from None
+    config = read_toml(path)
     posts = [bench.get("post", "") for bench in config.get("bench", []) if bench.get("name") == "thd"]
     if len(posts) != 1:
         raise PlotError(f"{path}: {len(posts)} benches named thd, not one")
@@ -295,23 +298,13 @@ def thd_spectrum(run_dir):
     try:
         time, value = thd_post.read_wrdata(path)
         thd_own = thd_post.thd_dbc(time, value, freq, periods)
+        power = thd_post.spectrum(time, value, freq, periods)
     except thd_post.MeasurementError as error:
         raise PlotError(within(path, error)) from None
     thd_log = figure(folder / "post.log", "thd_dbc")
     if abs(thd_own - thd_log) > THD_TOLERANCE_DB:
         raise PlotError(f"{path}: THD of the record is {thd_own:.3f} dBc, post.log says {thd_log:.2f}")
-
-    span = periods / freq
-    start = time[-1] - span
-    first = max(int(np.searchsorted(time, start, side="right")) - 2, 0)
-    count = periods * thd_post.POINTS_PER_PERIOD
-    grid = start + span * np.arange(count) / count
-    uniform = CubicSpline(time[first:], value[first:])(grid)
-    power = np.abs(np.fft.rfft(uniform) / count) ** 2
     fundamental = power[periods]
-    harmonic = sum(power[order * periods] for order in thd_post.HARMONICS)
-    if abs(10 * math.log10(harmonic / fundamental) - thd_own) > 1e-6:
-        raise PlotError(f"{path}: the spectrum drawn is not the one benches/thd_post.py measures")
     bins = np.arange(len(power)) * freq / periods
     with np.errstate(divide="ignore"):
         dbc = np.maximum(10 * np.log10(power / fundamental), HARMONIC_FLOOR_DBC)
