@@ -1,4 +1,4 @@
-CELLS = bias ota cmfb_amp cm_sense fbnet
+CELLS = bias ota cmfb_amp cm_sense fbnet gain_drv boost
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 DRAWN = cmfb_amp ota

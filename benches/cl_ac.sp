@@ -1,6 +1,7 @@
 wealdamp cl_ac: closed-loop response at the pins
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
+.include benches/gain_pins.inc
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
@@ -11,7 +12,7 @@ vinn sn 0 dc {vdd/2} ac -0.5
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
 xload outp outn 0 adc_load
 
 .control

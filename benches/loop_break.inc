@@ -5,10 +5,13 @@ xbias vdd 0 ibn ibp ibc bias
 xota vdd 0 vip vin op on cmc clp ibn ibp ota
 xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense outp outn vcms 0 cm_sense
-xfb inp inn vip vin outp outn 0 fbnet
+xsel vdd 0 s1 s2 s4 s8 s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xfb inp inn vip vin outp outn vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
+xboost vdd op on ibn s1p s2p boost
 xload outp outn 0 adc_load
 xwires vip vin outp outn cmc clp 0 wires
 
+.include benches/gain_pins.inc
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
 vref vcmsrc 0 {vdd/2}

@@ -1,13 +1,16 @@
 wealdamp ota_ac: open-loop gain of the ota with its own bias and cm loop
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
+.include benches/gain_pins.inc
 
 * the blocks of wealdamp; the feedback network closes the loop at dc only
 xbias vdd 0 ibn ibp ibc bias
 xota vdd 0 vip vin vop von cmc clp ibn ibp ota
 xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense vop von vcms 0 cm_sense
-xfb inp inn vip vin fop fon 0 fbnet
+xsel vdd 0 s1 s2 s4 s8 s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xfb inp inn vip vin fop fon vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
+xboost vdd vop von ibn s1p s2p boost
 xload vop von 0 adc_load
 xwires vip vin vop von cmc clp 0 wires
 

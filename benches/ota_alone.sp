@@ -1,12 +1,15 @@
 wealdamp ota_alone: open-loop gain of the ota alone, fed from the bias leaf, its common-mode loop closed
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
+.include benches/gain_pins.inc
 * the blocks round the ota are not cells of this configuration: their schematic netlists come in
 * from build/xschem (make netlist)
 .include build/xschem/bias.sub.spice
 .include build/xschem/cmfb_amp.sub.spice
 .include build/xschem/cm_sense.sub.spice
 .include build/xschem/fbnet.sub.spice
+.include build/xschem/gain_drv.sub.spice
+.include build/xschem/boost.sub.spice
 
 * the ota under test, its bias, and the cm loop that sets its output common mode;
 * the feedback network closes the differential loop at dc only, through 1 MH
@@ -14,7 +17,9 @@ xbias vdd 0 ibn ibp ibc bias
 xota vdd 0 vip vin vop von cmc clp ibn ibp ota
 xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense vop von vcms 0 cm_sense
-xfb inp inn vip vin fop fon 0 fbnet
+xsel vdd 0 s1 s2 s4 s8 s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xfb inp inn vip vin fop fon vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
+xboost vdd vop von ibn s1p s2p boost
 xload vop von 0 adc_load
 xwires vip vin vop von cmc clp 0 wires
 

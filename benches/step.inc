@@ -1,6 +1,8 @@
 * the closed loop's step, both directions: the including deck sets vstep and includes
 * spice/wealdamp.spice and spice/adc_load.spice
 
+.include benches/gain_pins.inc
+
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
 vref vcmsrc 0 {vdd/2}
@@ -14,7 +16,7 @@ vsn sn 0 pwl(0 {vdd/2+vstep/4} {tup} {vdd/2+vstep/4} {tup+edge} {vdd/2-vstep/4} 
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
 xload outp outn 0 adc_load
 
 * the 0.5 mV band is near ngspice's default tolerances: reltol 1e-5 and a 50 ps step

@@ -1,6 +1,8 @@
 wealdamp thd: 1.6 vpp differential 10 khz output
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
+.include benches/gain_pins.inc
+.param pins_ramp=1
 .options reltol=1e-5
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
@@ -9,12 +11,12 @@ vref vcmsrc 0 pwl(0 0 10u {vdd/2})
 rref vcmsrc vcm 100
 vcmp cmp 0 pwl(0 0 10u {vdd/2})
 vcmn cmn 0 pwl(0 0 10u {vdd/2})
-vsigp sp cmp sin(0 0.1 10k 20u)
-vsign sn cmn sin(0 -0.1 10k 20u)
+vsigp sp cmp sin(0 {0.4/gset} 10k 20u)
+vsign sn cmn sin(0 {-0.4/gset} 10k 20u)
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
 xload outp outn 0 adc_load
 
 * eight periods after start-up; the post script takes the last four, with maxstep T/1000

@@ -1,13 +1,16 @@
-* wealdamp: fully differential gain-of-four adc driver
-* OUTP - OUTN = -4 (INP - INN); output common mode follows VCM
+* wealdamp: fully differential adc driver, gain 1, 2, 4 or 8
+* OUTP - OUTN = -G (INP - INN), G chosen by the one-hot pins S1, S2, S4, S8; output common mode follows VCM
 
-.subckt wealdamp VDD VSS INP INN OUTP OUTN VCM
+.subckt wealdamp VDD VSS INP INN OUTP OUTN VCM S1 S2 S4 S8
 xbias VDD VSS IBN IBP IBC bias
 xota VDD VSS VIP VIN OUTP OUTN CMC CLP IBN IBP ota
 xcmfb VDD VSS VCMS VCM CMC CLP IBC cmfb_amp
 xsense OUTP OUTN VCMS VSS cm_sense
-xfb INP INN VIP VIN OUTP OUTN VSS fbnet
+xsel VDD VSS S1 S2 S4 S8 S1N S1P S2N S2P S4N S4P S8N S8P gain_drv
+xfb INP INN VIP VIN OUTP OUTN VDD VSS S1N S1P S2N S2P S4N S4P S8N S8P fbnet
+xboost VDD OUTP OUTN IBN S1P S2P boost
 xwires VIP VIN OUTP OUTN CMC CLP VSS wires
+xgwires S1N S1P S2N S2P S4N S4P S8N S8P VSS gain_wires
 .ends
 
 * the wires between the blocks, estimated: the drawn ota and cmfb_amp carry their own wiring
@@ -23,4 +26,16 @@ C4 OUTN VSS 30f
 * cmfb_amp to the ota's CMC and clamp gates, ~100 um each
 C5 CMC VSS 20f
 C6 CLP VSS 20f
+.ends
+
+* gain_drv to the switches of fbnet and boost, ~150 um each
+.subckt gain_wires S1N S1P S2N S2P S4N S4P S8N S8P VSS
+C1 S1N VSS 30f
+C2 S1P VSS 30f
+C3 S2N VSS 30f
+C4 S2P VSS 30f
+C5 S4N VSS 30f
+C6 S4P VSS 30f
+C7 S8N VSS 30f
+C8 S8P VSS 30f
 .ends

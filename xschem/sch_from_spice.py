@@ -2,7 +2,7 @@
 """Flat xschem schematic and symbol of a leaf subcircuit.
 
 The leaf is one flat .subckt of kit devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8,
-res_high_po, cap_mim_m3_1) and wire-load capacitors, one device a line. Blank
+pfet_01v8_lvt, res_high_po, cap_mim_m3_1) and wire-load capacitors, one device a line. Blank
 lines separate groups. A run of comment lines directly above a device is its
 reason, placed beside it, except that the first line of a run opening a group
 (after a blank line) is the group's label; a run followed by a blank line is a
@@ -25,6 +25,7 @@ KIT = {
     "sky130_fd_pr__nfet_01v8": ("mos", "sky130_fd_pr/nfet_01v8.sym", MOS_N),
     "sky130_fd_pr__nfet_01v8_lvt": ("mos", "sky130_fd_pr/nfet_01v8_lvt.sym", MOS_N),
     "sky130_fd_pr__pfet_01v8": ("mos", "sky130_fd_pr/pfet_01v8.sym", MOS_P),
+    "sky130_fd_pr__pfet_01v8_lvt": ("mos", "sky130_fd_pr/pfet_01v8_lvt.sym", MOS_P),
     "sky130_fd_pr__res_high_po": (
         "res", "sky130_fd_pr/res_high_po.sym", [("M", 0, 30), ("P", 0, -30), ("B", -20, 0)]),
     "sky130_fd_pr__cap_mim_m3_1": (

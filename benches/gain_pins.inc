@@ -1,0 +1,12 @@
+* the gain pins, one-hot, as the control block's drivers give them: 1 kohm and the supply's ramp
+* gset is the gain chosen, 1, 2, 4 or 8; a deck whose supply ramps from 0 sets pins_ramp=1
+.param gset=4 pins_ramp=0
+.param on1={vdd*(gset==1)} on2={vdd*(gset==2)} on4={vdd*(gset==4)} on8={vdd*(gset==8)}
+vsel1 sel1 0 dc {on1} pwl(0 {on1*(1-pins_ramp)} 10u {on1})
+vsel2 sel2 0 dc {on2} pwl(0 {on2*(1-pins_ramp)} 10u {on2})
+vsel4 sel4 0 dc {on4} pwl(0 {on4*(1-pins_ramp)} 10u {on4})
+vsel8 sel8 0 dc {on8} pwl(0 {on8*(1-pins_ramp)} 10u {on8})
+rsel1 sel1 s1 1k
+rsel2 sel2 s2 1k
+rsel4 sel4 s4 1k
+rsel8 sel8 s8 1k

@@ -1,0 +1,28 @@
+.subckt gain_drv VDD VSS S1 S2 S4 S8 S1N S1P S2N S2P S4N S4P S8N S8P
+
+* gain 1
+* first inverter drives the pfet gates of a path (up to 0.6 pF) and the boost legs' switches: ~2 ns edges at ss_cold
+XMI1P S1P S1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+XMI1N S1P S1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
+* second inverter drives the nfet gates, ~0.1 pF
+XMO1P S1N S1P VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XMO1N S1N S1P VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+
+* gain 2
+XMI2P S2P S2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+XMI2N S2P S2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
+XMO2P S2N S2P VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XMO2N S2N S2P VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+
+* gain 4
+XMI4P S4P S4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+XMI4N S4P S4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
+XMO4P S4N S4P VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XMO4N S4N S4P VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+
+* gain 8
+XMI8P S8P S8 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+XMI8N S8P S8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
+XMO8P S8N S8P VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XMO8N S8N S8P VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+.ends
