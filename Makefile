@@ -7,7 +7,12 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout placement plots sim test ekv checks crossings characterise clean
+# xschem and pip keep their settings under HOME, which a CI job may leave unset
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
+
+.PHONY: all netlist layout placement plots sim test requirements ekv checks crossings characterise clean
 
 all: netlist layout
 
@@ -36,11 +41,16 @@ plots: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py
 	python3 doc/plots/plots.py build/signoff/wealdamp/spec doc/plots
 
-# closed-loop transient at typical: start-up, gain and output common mode
-sim: netlist
+# closed-loop transient at typical: start-up, gain and output common mode, on the drawn ota and cmfb_amp
+sim: netlist layout
 	signoff sim signoff/wealdamp.toml tran --corner tt
 
-test: netlist layout
+requirements:
+	python3 -m pip install -r requirements.txt
+
+# the packages go in before anything is built, so that no step runs without them
+test: requirements
+	$(MAKE) --no-print-directory netlist layout
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory placement
 	@for config in $(CONFIGS); do \
@@ -66,12 +76,17 @@ checks: netlist
 # the crossings beyond the signed-off corners, once, outside CI; figures go to doc/design_review.rst
 CROSSINGS = ss_cold_low ff_hot_1v62 ff_cold ss_hot_1v98
 CROSSING_BENCHES = ota_ac cl_ac noise loop_dm loop_cm thd input_seq bias_sw_step
-crossings: netlist
+# gain, bandwidth and phase margins at the ends of the gain range
+CROSSING_GAIN_BENCHES = tran cl_ac loop_dm loop_cm
+crossings: netlist layout
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		signoff sim signoff/crossings.toml tran --corner $$corner --at icm_shift=-0.2,0,0.5 || exit 1; \
 		for bench in $(CROSSING_BENCHES); do \
 			signoff sim signoff/crossings.toml $$bench --corner $$corner || exit 1; \
+		done; \
+		for bench in $(CROSSING_GAIN_BENCHES); do \
+			signoff sim signoff/crossings.toml $$bench --corner $$corner --at gset=1,8 || exit 1; \
 		done; \
 	done >build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
 

@@ -32,11 +32,15 @@ cacp acp fop 1
 cacn acn fon 1
 
 .control
+* every operating point comes from a 10 us supply ramp, as at power-up: newton can fail or land in the
+* bias's zero-current state (gains 1 and 2 at ss_cold), and the supply current must show the bias on
+optran 0 0 0 100n 40u 10u
 op
 let vocm_err_mv = 1000*((v(vop)+v(von))/2 - v(vcm))
 let tail_v = v(xota.tail)
-print vocm_err_mv tail_v
-if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
+let idd_ma = -1000*i(vsup)
+print vocm_err_mv tail_v idd_ma
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2 & idd_ma > 0.3
   ac dec 20 0.1 1g
   let a = (v(vop)-v(von))/(v(vip)-v(vin))
   let adb = db(a)

@@ -16,11 +16,15 @@ xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
 xload outp outn 0 adc_load
 
 .control
+* every operating point comes from a 10 us supply ramp, as at power-up: newton can fail or land in the
+* bias's zero-current state (gains 1 and 2 at ss_cold), and the supply current must show the bias on
+optran 0 0 0 100n 40u 10u
 op
 let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
 let tail_v = v(xdut.xota.tail)
-print vocm_err_mv tail_v
-if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
+let idd_ma = -1000*i(vsup)
+print vocm_err_mv tail_v idd_ma
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2 & idd_ma > 0.3
   alter @vinp[acmag] = 0.5
   alter @vinn[acmag] = 0.5
   alter @vinn[acphase] = 180

@@ -23,11 +23,15 @@ xload outp outn 0 adc_load
 .options reltol=1e-5
 .control
 set wr_singlescale
+* every operating point comes from a 10 us supply ramp, as at power-up: newton can fail or land in the
+* bias's zero-current state (gains 1 and 2 at ss_cold), and the supply current must show the bias on
+optran 0 0 0 100n 40u 10u
 op
 let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
 let tail_v = v(xdut.xota.tail)
-print vocm_err_mv tail_v
-if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2
+let idd_ma = -1000*i(vsup)
+print vocm_err_mv tail_v idd_ma
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2 & idd_ma > 0.3
   tran 0.05n 3.5u 0 0.05n
   let vod = v(outp) - v(outn)
   let cm = (v(outp) + v(outn))/2 - v(vcm)

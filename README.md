@@ -30,6 +30,16 @@ crossings beyond the locked corners.
 
 ![ota layout](doc/plots/ota_layout.png)
 
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| INP, INN | input | common mode VCM - 0.2 V to VCM + 0.5 V; 0.4 V peak a side at gain 1 for full scale (0.4/G V at gain G) | through Rin to the OTA's virtual grounds |
+| OUTP, OUTN | output | 0.8 Vpp each around VCM, 1.6 Vpp differential | to the ADC; OUTP - OUTN = -G (INP - INN) |
+| VCM | input (gate) | nominally VDD/2 | the outputs' common mode |
+| S1, S2, S4, S8 | input, logic | VSS or VDD, one-hot: exactly one high | 1 selects the feedback path of gain 1, 2, 4 or 8; driven from the control block's outputs |
+
 ## Results
 
 Figures of the sign-off run `signoff run signoff/wealdamp.toml` at commit
@@ -38,8 +48,11 @@ Figures of the sign-off run `signoff run signoff/wealdamp.toml` at commit
 ff_hot (1.98 V, 85 C, low resistors). ota and cmfb_amp run **extracted** from
 their Magic layouts in every row; bias, cm_sense and fbnet run from their
 **schematics**; model_settling compares the **model** with those transistors.
-The run's table prints "met on the schematic" for each row, and its notes name
-bias, cm_sense and fbnet as the leaves simulated from their SPICE netlists.
+In a configuration of kind models, signoff reads "met on the schematic" for a row
+as long as any cell of the configuration is simulated from its schematic: bias,
+cm_sense, fbnet, gain_drv and boost are not drawn yet (the last line of `signoff
+sim` names them, "Schematic of bias, cm_sense, gain_drv, fbnet, boost"), while
+every row runs on the extracted ota and cmfb_amp.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -79,9 +92,9 @@ so that the chip does not carry the ADC's load twice.
 ## Use
 
 ```
-make sim        # netlists the leaves, runs the closed-loop transient at tt and prints its figures
+make sim        # netlists the leaves, draws ota and cmfb_amp, runs the closed-loop transient at tt and prints its figures
 make layout     # draws ota and cmfb_amp with Magic into build/layout/
-make test       # pytest, the placement check, then signoff run on every configuration in signoff/
+make test       # installs requirements.txt, then pytest, the placement check and signoff run on every configuration in signoff/
 ```
 
 model/wealdamp.sv is the real-number model for the chip's simulations

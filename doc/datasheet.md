@@ -30,6 +30,44 @@ The ADC's 2 pF sampling capacitor a side is the load that every bench applies
 chip carries it once. The specification's description places that capacitor in
 the feedback network; design_review.rst (R2-3) gives the reason for the change.
 
+## Input impedance and source resistance
+
+Each input sees one Rin unit and its always-on matching switch in series to the
+OTA's virtual ground, so the differential input impedance is twice that series
+resistance and does not move with the gain. A source's own resistance Rs a side
+adds to it, and the gain from the source falls to G x Rin / (Rin + Rs), with Rin
+here the impedance of one side, while the gain at the pins stays G.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| differential input impedance at 1 kHz, kohm | 8.344 | 9.377 to 9.381 | 9.828 | 7.365 |
+| one side, kohm | 4.172 | 4.688 to 4.690 | 4.914 | 3.682 |
+
+The gain from the source (V/V, the magnitude of the inverting gain):
+
+| G | Rs a side | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 1 | 0 | 0.99996 | 0.99995 | 0.99993 | 0.99995 |
+| 1 | 100 ohm | 0.97655 | 0.97907 | 0.97999 | 0.97351 |
+| 1 | 1 kohm | 0.80661 | 0.82417 | 0.83085 | 0.78640 |
+| 4 | 0 | 3.9998 | 4.0001 | 3.9999 | 3.9998 |
+| 4 | 100 ohm | 3.9062 | 3.9167 | 3.9201 | 3.8941 |
+| 4 | 1 kohm | 3.2265 | 3.2972 | 3.3235 | 3.1456 |
+| 8 | 0 | 7.9996 | 8.0026 | 8.0002 | 7.9995 |
+| 8 | 100 ohm | 7.8124 | 7.8356 | 7.8406 | 7.7880 |
+| 8 | 1 kohm | 6.4529 | 6.5964 | 6.6474 | 6.2911 |
+
+Every gain from the source is within 0.003 % of G x Zin / (Zin + 2 Rs) with the
+same run's gain at the pins and differential impedance Zin. The figures are from
+`signoff sim signoff/wealdamp.toml source_r --corner CORNER --at rsrc=0.001,100,1000
+--at gset=1,4,8` at each corner, on the design of commit 0d23ed0 with ota and
+cmfb_amp extracted and the other leaves from their schematics. The bench
+(benches/source_r.sp) drives the pins from 0.1/G V peak a side at 1 kHz through
+rsrc a side (0 is run as 1 milliohm) and correlates the pins' voltage, the
+current into them and the outputs over one period. It is a transient from a
+supply ramp because at ss_cold and gain 1 the operating point does not converge
+and ngspice's transient fallback leaves the bias core off.
+
 ## Blocks
 
 | Leaf | Ports | Contents | Source in the sign-off run |
