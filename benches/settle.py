@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling of a differential output step to a band of +-0.1 % of the step.
+"""Settling of a differential output step to a band of +-0.1 % of the step, or of its final value.
 
 The trace is time in seconds and the differential output in volts, one row a
 sample: ngspice `wrdata FILE v(outp)-v(outn)` (two columns, adaptive steps) or
@@ -12,6 +12,8 @@ settles to), and nothing after the end of its window is read.
     v_final    time mean of v over `window`, which starts at or after the edge
     step       v_final - v_initial
     tol        band * |step|                     (0.5 mV for a 0.5 V step)
+               or, with band_of "final", band * |v_final|: a differential output,
+               whose zero is its own (0.1 mV for a gain change from 0.4 to 0.1 V)
     d(t)       v(t) - v_final
     t_settle   t_s - edge, t_s the last moment after the edge with |d| = tol
                on the way in: the last sample with |d| > tol and the next one
@@ -37,6 +39,8 @@ from typing import NamedTuple, Optional
 import numpy as np
 
 DEFAULT_BAND = 1e-3
+BAND_OF = ("step", "final")
+TIME_UNITS = {"ns": 1e9, "us": 1e6}
 MIN_ROWS = 10
 MIN_INTERVAL_SAMPLES = 3
 MIN_STEP_V = 1e-6
@@ -184,12 +188,14 @@ def _vertex(t, d, index):
     return float(t[index] + offset), float(d[index] - linear * linear / (4.0 * curvature))
 
 
-def settle(t, v, edge, before, window, band=DEFAULT_BAND):
-    """Settling of the step at `edge` to +-band of the step; see the module's text."""
+def settle(t, v, edge, before, window, band=DEFAULT_BAND, band_of="step"):
+    """Settling of the step at `edge` to +-band of the step or of the final value; see the module's text."""
     t, v = _check_trace(t, v)
     band = float(band)
     if not (math.isfinite(band) and 0.0 < band < 1.0):
         raise MeasurementError(f"band must lie between 0 and 1, got {band:g}")
+    if band_of not in BAND_OF:
+        raise MeasurementError(f"band_of must be one of {', '.join(BAND_OF)}, got {band_of!r}")
     edge = float(edge)
     if not (math.isfinite(edge) and t[0] <= edge <= t[-1]):
         raise MeasurementError(f"edge at {edge:.6g} s is outside the trace ({t[0]:.6g} to {t[-1]:.6g} s)")
@@ -206,7 +212,13 @@ def settle(t, v, edge, before, window, band=DEFAULT_BAND):
     step = v_final - v_initial
     if abs(step) < MIN_STEP_V:
         raise MeasurementError(f"step of {step:.3g} V is smaller than {MIN_STEP_V:g} V: no step at {edge:.6g} s")
-    tol = band * abs(step)
+    if band_of == "final":
+        if abs(v_final) < MIN_STEP_V:
+            raise MeasurementError(f"final value of {v_final:.3g} V is smaller than {MIN_STEP_V:g} V: "
+                                   f"no band of it")
+        tol = band * abs(v_final)
+    else:
+        tol = band * abs(step)
 
     for name, level, at in (("window", v_final, window_at), ("before interval", v_initial, before_at)):
         spread = np.abs(v[at] - level)
@@ -268,7 +280,10 @@ def main(argv=None):
                         help="interval of the initial level, ending at or before the edge, s")
     parser.add_argument("--window", type=float, nargs=2, required=True, metavar=("T0", "T1"),
                         help="interval of the final level, after the edge, s")
-    parser.add_argument("--band", type=float, default=DEFAULT_BAND, help="band as a share of the step (1e-3)")
+    parser.add_argument("--band", type=float, default=DEFAULT_BAND, help="band as a share of the step or final value (1e-3)")
+    parser.add_argument("--band-of", choices=BAND_OF, default="step",
+                        help="step: band times the step; final: band times the final value")
+    parser.add_argument("--unit", choices=tuple(TIME_UNITS), default="ns", help="unit of the printed times")
     parser.add_argument("--prefix", default="", help="prefix of the figures' names, such as up_")
     parser.add_argument("--columns", type=int, choices=(2, 3), default=2,
                         help="2: time, value; 3: time, value, common mode")
@@ -278,27 +293,28 @@ def main(argv=None):
 
     try:
         columns = read_trace(args.trace, args.columns)
-        result = settle(columns[0], columns[1], args.edge, args.before, args.window, args.band)
+        result = settle(columns[0], columns[1], args.edge, args.before, args.window, args.band, args.band_of)
         excursion = (cm_excursion(columns[0], columns[2], args.edge, args.before, args.window)
                      if args.columns == 3 else None)
     except MeasurementError as error:
         print(f"settle: ERROR {error}", file=sys.stderr)
         return 1
 
-    prefix = args.prefix
+    prefix, unit = args.prefix, args.unit
+    scale = TIME_UNITS[unit]
     label = prefix.rstrip("_") or "settle"
-    lines = [f"{prefix}t_settle_ns = {_figure(1e9 * result.t_settle)}",
+    lines = [f"{prefix}t_settle_{unit} = {_figure(scale * result.t_settle)}",
              f"{prefix}step_v = {_figure(result.step)}",
              f"{prefix}v_final_v = {_figure(result.v_final)}"]
     if result.last_out is None:
         lines.append(f"{label}: no extremum outside the band")
     else:
-        lines += [f"{prefix}last_out_t_ns = {_figure(1e9 * result.last_out.time)}",
+        lines += [f"{prefix}last_out_t_{unit} = {_figure(scale * result.last_out.time)}",
                   f"{prefix}last_out_mv = {_figure(1e3 * result.last_out.d)}"]
     if result.first_in is None:
         lines.append(f"{label}: no extremum inside the band after settling")
     else:
-        lines += [f"{prefix}first_in_t_ns = {_figure(1e9 * result.first_in.time)}",
+        lines += [f"{prefix}first_in_t_{unit} = {_figure(scale * result.first_in.time)}",
                   f"{prefix}first_in_mv = {_figure(1e3 * result.first_in.d)}"]
     if excursion is not None:
         lines.append(f"{prefix}cm_excursion_mv = {_figure(1e3 * excursion)}")

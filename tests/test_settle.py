@@ -257,6 +257,64 @@ def test_means_weigh_by_time():
     assert result.v_final - 0.5 == pytest.approx(0.04e-3, abs=0.005e-3)
 
 
+# band of the final value, times in us
+
+def gain_change_trace(first, second, seed=12):
+    # first order from one level to the other at 100 ns and back at 500 ns, to 800 ns
+    time = ngspice_times(800 * NS, (100 * NS, 500 * NS), maxstep=2 * NS, seed=seed)
+    value = first + (second - first) * (first_order(time - 100 * NS) - first_order(time - 500 * NS))
+    return time, value
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_band_of_final_value(tmp_path, sign):
+    # 0.4 to 0.1 V: tol 0.1 mV, not 0.3 mV of the step, so tau ln(3000) and not tau ln(1000);
+    # back to 0.4 V, tol 0.4 mV: tau ln(750); the inverting output's negative levels read alike
+    path = write_trace(tmp_path / "gain.txt", *gain_change_trace(sign * 0.4, sign * 0.1))
+    down = figures(measure(path, *cli_args(UP), "--band-of", "final", "--prefix", "to1_"))
+    back = figures(measure(path, *cli_args(DOWN), "--band-of", "final", "--prefix", "to4_"))
+    assert down["to1_t_settle_ns"] == pytest.approx(math.log(3000) * TAU / NS, rel=0.005)
+    assert back["to4_t_settle_ns"] == pytest.approx(math.log(750) * TAU / NS, rel=0.005)
+    assert down["to1_step_v"] == pytest.approx(sign * -0.3, rel=1e-6)
+    assert down["to1_v_final_v"] == pytest.approx(sign * 0.1, rel=1e-5)
+    step = figures(measure(path, *cli_args(UP), "--prefix", "to1_"))
+    assert step["to1_t_settle_ns"] == pytest.approx(math.log(1000) * TAU / NS, rel=0.005)
+
+
+def test_band_of_final_in_the_function():
+    time, value = gain_change_trace(0.4, 0.1)
+    result = settle.settle(time, value, **UP, band_of="final")
+    assert result.tol == pytest.approx(0.1e-3, rel=1e-5)
+    assert result.t_settle == pytest.approx(math.log(3000) * TAU, rel=0.005)
+    assert settle.settle(time, value, **UP).tol == pytest.approx(0.3e-3, rel=1e-5)
+
+
+def test_times_in_us(tmp_path):
+    path = write_trace(tmp_path / "steps.txt", *up_down_trace())
+    nano = figures(measure(path, *cli_args(UP), "--prefix", "up_"))
+    micro = figures(measure(path, *cli_args(UP), "--prefix", "up_", "--unit", "us"))
+    assert list(micro) == ["up_t_settle_us", "up_step_v", "up_v_final_v", "up_last_out_t_us", "up_last_out_mv",
+                           "up_first_in_t_us", "up_first_in_mv"]
+    assert micro["up_t_settle_us"] == pytest.approx(expected_settle(second_order) / 1e-6, rel=0.01)
+    for name in ("t_settle", "last_out_t", "first_in_t"):
+        assert micro[f"up_{name}_us"] == pytest.approx(1e-3 * nano[f"up_{name}_ns"], rel=1e-5)
+    assert micro["up_last_out_mv"] == nano["up_last_out_mv"]
+
+
+def test_final_value_at_zero_fails(tmp_path):
+    time, value = gain_change_trace(0.4, 0.0)
+    path = write_trace(tmp_path / "zero.txt", time, value)
+    assert_fails(measure(path, *cli_args(UP), "--band-of", "final"), "no band of it")
+    assert figures(measure(path, *cli_args(UP)))["t_settle_ns"] == pytest.approx(math.log(1000) * TAU / NS,
+                                                                                   rel=0.005)
+
+
+def test_bad_band_of_in_the_function():
+    time, value = gain_change_trace(0.4, 0.1)
+    with pytest.raises(settle.MeasurementError, match="band_of must be one of"):
+        settle.settle(time, value, **UP, band_of="value")
+
+
 # wrong edges
 
 def test_edge_of_the_other_step_fails(tmp_path):
@@ -449,6 +507,8 @@ def test_time_not_increasing_fails(tmp_path, where):
     ["--edge", "1e-7", "--before", "2e-8", "1e-7", "--window", "3e-7", "5e-7", "--columns", "4"],
     ["--edge", "1e-7", "--before", "2e-8", "1e-7", "--window", "3e-7", "5e-7", "--prefix", "up="],
     ["--edge", "1e-7", "--before", "2e-8", "1e-7", "--window", "3e-7", "5e-7", "--band", "tenth"],
+    ["--edge", "1e-7", "--before", "2e-8", "1e-7", "--window", "3e-7", "5e-7", "--band-of", "end"],
+    ["--edge", "1e-7", "--before", "2e-8", "1e-7", "--window", "3e-7", "5e-7", "--unit", "ms"],
 ])
 def test_bad_arguments_exit_2(tmp_path, arguments):
     path = write_trace(tmp_path / "steps.txt", *up_down_trace())

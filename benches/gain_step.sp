@@ -1,0 +1,60 @@
+wealdamp gain_step: gain changes under a signal, 4 to 1 then 1 to 8, make before break
+.include spice/wealdamp.spice
+.include spice/adc_load.spice
+
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vref vcmsrc 0 {vdd/2}
+rref vcmsrc vcm 100
+
+* 0.1 v differential at vcm through 100 ohm: 0.4, 0.1 and 0.8 v differential at gains 4, 1 and 8
+vsp sp 0 {vdd/2+0.05}
+vsn sn 0 {vdd/2-0.05}
+rsp sp inp 100
+rsn sn inn 100
+
+* gain pins through 1 kohm, 1 ns edges: the new path's pin rises one 20 ns clock before the old
+* one falls; 4 to 1 at t1, 1 to 8 at t2 (the post's edges and windows, and the meas below, follow them)
+.param t1=1u t2=4u clock=20n edge=1n
+vsel1 sel1 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2+clock} {vdd} {t2+clock+edge} 0)
+vsel2 sel2 0 0
+vsel4 sel4 0 pwl(0 {vdd} {t1+clock} {vdd} {t1+clock+edge} 0)
+vsel8 sel8 0 pwl(0 0 {t2} 0 {t2+edge} {vdd})
+rsel1 sel1 s1 1k
+rsel2 sel2 s2 1k
+rsel4 sel4 s4 1k
+rsel8 sel8 s8 1k
+
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
+xload outp outn 0 adc_load
+
+* the band at gain 1 is 0.1 mV: reltol 1e-5 and a 0.2 ns step, which read within 0.01 % of a 50 ps step at tt
+.options reltol=1e-5
+.control
+set wr_singlescale
+* every operating point comes from a 10 us supply ramp, as at power-up: newton can fail or land in the
+* bias's zero-current state (gains 1 and 2 at ss_cold), and the supply current must show the bias on
+optran 0 0 0 100n 40u 10u
+op
+let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
+let tail_v = v(xdut.xota.tail)
+let idd_ma = -1000*i(vsup)
+print vocm_err_mv tail_v idd_ma
+if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2 & idd_ma > 0.3
+  save outp outn vcm
+  tran 0.2n 7u 0 0.2n
+  let vod = v(outp) - v(outn)
+  let vocm_abs = abs((v(outp) + v(outn))/2 - v(vcm))
+
+  * output common mode from vcm, each change to the end of its window
+  meas tran to1_cm max vocm_abs from=1u to=4u
+  meas tran to8_cm max vocm_abs from=4u to=7u
+  let to1_vocm_peak_mv = 1000*to1_cm
+  let to8_vocm_peak_mv = 1000*to8_cm
+  print to1_vocm_peak_mv to8_vocm_peak_mv
+  wrdata gain_step_trace.txt vod
+else
+  echo operating point outside its window: no trace
+end
+.endc
+.end
