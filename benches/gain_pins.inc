@@ -1,6 +1,8 @@
 * the gain pins, one-hot, as the control block's drivers give them: 1 kohm and the supply's ramp
-* gset is the gain chosen, 1, 2, 4 or 8; a deck whose supply ramps from 0 sets pins_ramp=1
+* gset is the gain chosen, 1, 2, 4 or 8, or 0 for every pin low, where gain_drv closes the gain-4 path;
+* a deck whose supply ramps from 0 sets pins_ramp=1
 .param gset=4 pins_ramp=0
+.param gexp={gset==0 ? 4 : gset}
 .param on1={vdd*(gset==1)} on2={vdd*(gset==2)} on4={vdd*(gset==4)} on8={vdd*(gset==8)}
 vsel1 sel1 0 dc {on1} pwl(0 {on1*(1-pins_ramp)} 10u {on1})
 vsel2 sel2 0 dc {on2} pwl(0 {on2*(1-pins_ramp)} 10u {on2})

@@ -1,4 +1,4 @@
-wealdamp gain_step: gain changes under a signal, 4 to 1 then 1 to 8, make before break
+wealdamp gain_step: gain changes under a signal, 4 to 1, 1 to 8 and 8 to 1, make before break
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
 
@@ -14,12 +14,13 @@ rsp sp inp 100
 rsn sn inn 100
 
 * gain pins through 1 kohm, 1 ns edges: the new path's pin rises one 20 ns clock before the old
-* one falls; 4 to 1 at t1, 1 to 8 at t2 (the post's edges and windows, and the meas below, follow them)
-.param t1=1u t2=4u clock=20n edge=1n
-vsel1 sel1 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2+clock} {vdd} {t2+clock+edge} 0)
+* one falls; 4 to 1 at t1, 1 to 8 at t2, 8 to 1 at t3 (the post's edges and windows, and the meas
+* below, follow them); 8 to 1 closes the 2 pF lead of the gain-1 path with the output 0.8 V away
+.param t1=1u t2=4u t3=7u clock=20n edge=1n
+vsel1 sel1 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2+clock} {vdd} {t2+clock+edge} 0 {t3} 0 {t3+edge} {vdd})
 vsel2 sel2 0 0
 vsel4 sel4 0 pwl(0 {vdd} {t1+clock} {vdd} {t1+clock+edge} 0)
-vsel8 sel8 0 pwl(0 0 {t2} 0 {t2+edge} {vdd})
+vsel8 sel8 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3+clock} {vdd} {t3+clock+edge} 0)
 rsel1 sel1 s1 1k
 rsel2 sel2 s2 1k
 rsel4 sel4 s4 1k
@@ -42,16 +43,18 @@ let idd_ma = -1000*i(vsup)
 print vocm_err_mv tail_v idd_ma
 if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2 & idd_ma > 0.3
   save outp outn vcm
-  tran 0.2n 7u 0 0.2n
+  tran 0.2n 10u 0 0.2n
   let vod = v(outp) - v(outn)
   let vocm_abs = abs((v(outp) + v(outn))/2 - v(vcm))
 
   * output common mode from vcm, each change to the end of its window
   meas tran to1_cm max vocm_abs from=1u to=4u
   meas tran to8_cm max vocm_abs from=4u to=7u
+  meas tran back1_cm max vocm_abs from=7u to=10u
   let to1_vocm_peak_mv = 1000*to1_cm
   let to8_vocm_peak_mv = 1000*to8_cm
-  print to1_vocm_peak_mv to8_vocm_peak_mv
+  let back1_vocm_peak_mv = 1000*back1_cm
+  print to1_vocm_peak_mv to8_vocm_peak_mv back1_vocm_peak_mv
   wrdata gain_step_trace.txt vod
 else
   echo operating point outside its window: no trace

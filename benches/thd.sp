@@ -11,8 +11,8 @@ vref vcmsrc 0 pwl(0 0 10u {vdd/2})
 rref vcmsrc vcm 100
 vcmp cmp 0 pwl(0 0 10u {vdd/2})
 vcmn cmn 0 pwl(0 0 10u {vdd/2})
-vsigp sp cmp sin(0 {0.4/gset} 10k 20u)
-vsign sn cmn sin(0 {-0.4/gset} 10k 20u)
+vsigp sp cmp sin(0 {0.4/gexp} 10k 20u)
+vsign sn cmn sin(0 {-0.4/gexp} 10k 20u)
 rsp sp inp 100
 rsn sn inn 100
 

@@ -15,8 +15,8 @@ rref vcmsrc vcm 100
 .param icm_shift=0
 vcmp cmp 0 pwl(0 0 10u {vdd/2+icm_shift})
 vcmn cmn 0 pwl(0 0 10u {vdd/2+icm_shift})
-vsigp sp cmp sin(0 {0.4/gset} 100k 20u)
-vsign sn cmn sin(0 {-0.4/gset} 100k 20u)
+vsigp sp cmp sin(0 {0.4/gexp} 100k 20u)
+vsign sn cmn sin(0 {-0.4/gexp} 100k 20u)
 rsp sp inp 100
 rsn sn inn 100
 
@@ -27,7 +27,7 @@ xload outp outn 0 adc_load
 .meas tran vin_sq integ par('(v(inp)-v(inn))*(v(inp)-v(inn))') from=40u to=60u
 .meas tran vout_in integ par('(v(outp)-v(outn))*(v(inp)-v(inn))') from=40u to=60u
 .meas tran gain param='-vout_in/vin_sq'
-.meas tran gain_err_pct param='100*(gain/gset - 1)'
+.meas tran gain_err_pct param='100*(gain/gexp - 1)'
 .meas tran cm_err max par('abs((v(outp)+v(outn))/2-v(vcm))') from=20u to=60u
 .meas tran vocm_err_mv param='1000*cm_err'
 .meas tran t_start when par('abs((v(outp)+v(outn))/2-v(vcm))')=0.025 fall=last

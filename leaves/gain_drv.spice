@@ -14,9 +14,20 @@ XMI2N S2P S2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
 XMO2P S2N S2P VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 XMO2N S2N S2P VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 
-* gain 4
-XMI4P S4P S4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+* gain 4, also with no pin high
+* S4 or none of S1, S2, S8 closes the gain-4 path, so that the loop never opens while the pins are
+* all low (the control block in reset, or its supply down)
+XMZ1P z1 S1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
+XMZ2P z2 S2 z1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
+XMZ8P NONE S8 z2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
+XMZ1N NONE S1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMZ2N NONE S2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMZ8N NONE S8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+* two pfets in series at twice the width drive the gain-4 gates as the other first inverters do
+XMI4P y4 S4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=4
+XMI4Q S4P NONE y4 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=4
 XMI4N S4P S4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
+XMI4M S4P NONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
 XMO4P S4N S4P VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 XMO4N S4N S4P VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 
