@@ -25,7 +25,7 @@ let tail_v = v(xdut.xota.tail)
 let idd_ma = -1000*i(vsup)
 print vocm_err_mv tail_v idd_ma
 if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2 & idd_ma > 0.3
-  * outputs = -4 (pins + offset), so the offset is what the outputs say less what the pins carry
+  * at gain 4, the row's, outputs = -4 (pins + offset): the offset is what the outputs say less what the pins carry
   let vos_mv = -1000*((v(outp)-v(outn))/4 + v(inp)-v(inn))
   print vos_mv
 else

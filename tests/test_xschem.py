@@ -18,7 +18,7 @@ LEAVES = sorted(glob.glob(os.path.join(ROOT, "leaves", "*.spice")))
 
 JUNCTION = ("ad", "as", "pd", "ps", "nrd", "nrs")
 SIZES = {"nfet_01v8": ("w", "l", "nf"), "nfet_01v8_lvt": ("w", "l", "nf"),
-         "pfet_01v8": ("w", "l", "nf"), "res_high_po": ("w", "l"),
+         "pfet_01v8": ("w", "l", "nf"), "pfet_01v8_lvt": ("w", "l", "nf"), "res_high_po": ("w", "l"),
          "cap_mim_m3_1": ("w", "l", "mf")}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
