@@ -32,9 +32,9 @@ cacp acp fop 1
 cacn acn fon 1
 
 .control
-* every operating point comes from a 10 us supply ramp, as at power-up: newton can fail or land in the
-* bias's zero-current state (gains 1 and 2 at ss_cold), and the supply current must show the bias on
-optran 0 0 0 100n 40u 10u
+* newton first: the 1 MH loop break makes a supply ramp an open loop for far longer than any ramp;
+* failing newton the ramp's end is its start, and the supply current must show the bias on
+optran 1 1 1 100n 40u 10u
 op
 let vocm_err_mv = 1000*((v(vop)+v(von))/2 - v(vcm))
 let tail_v = v(xota.tail)
