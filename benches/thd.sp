@@ -9,8 +9,10 @@ vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 0.5
 vref vcmsrc 0 pwl(0 0 10u {vdd/2})
 rref vcmsrc vcm 100
-vcmp cmp 0 pwl(0 0 10u {vdd/2})
-vcmn cmn 0 pwl(0 0 10u {vdd/2})
+* icm_shift moves the pins' common mode off vcm, over the input range of -0.2 to +0.5 v
+.param icm_shift=0
+vcmp cmp 0 pwl(0 0 10u {vdd/2+icm_shift})
+vcmn cmn 0 pwl(0 0 10u {vdd/2+icm_shift})
 vsigp sp cmp sin(0 {0.4/gexp} 10k 20u)
 vsign sn cmn sin(0 {-0.4/gexp} 10k 20u)
 rsp sp inp 100
