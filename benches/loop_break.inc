@@ -7,7 +7,7 @@ xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense outp outn vcms 0 cm_sense
 xsel vdd 0 s1 s2 s4 s8 s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin outp outn vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
-xboost vdd op on ibn s1p s2p boost
+xboost vdd 0 op on ibn s1n s2n boost
 xload outp outn 0 adc_load
 xwires vip vin outp outn cmc clp 0 wires
 

@@ -12,7 +12,7 @@ xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
 xsense vop von vcms 0 cm_sense
 xsel vdd 0 s1 s2 s4 s8 s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin fop fon vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
-xboost vdd vop von ibn s1p s2p boost
+xboost vdd 0 vop von ibn s1n s2n boost
 xload vop von 0 adc_load
 xwires vip vin vop von cmc clp 0 wires
 
@@ -21,11 +21,12 @@ rsup vsrc vdd 0.5
 vref vcmsrc 0 {vdd/2}
 rref vcmsrc vcm 100
 
-* 1 mega-henry and 1 f: the loop is closed above a millihertz only
-lfp vop fop 1e6
-lfn von fon 1e6
-cfp fop 0 1
-cfn fon 0 1
+* 10 h and 1 uf: over the 2 us run the loop passes under 0.1 uA and moves fop under 0.1 mV, so the
+* outputs slew open loop; a 1 f capacitor is 1e10 S at a 0.1 ns step and cost the outputs their precision
+lfp vop fop 10
+lfn von fon 10
+cfp fop 0 1u
+cfn fon 0 1u
 
 * the model step's own size, 0.125 V differential at the sources through 100 ohm with 1 ns
 * edges, held 150 ns: up at t1, down at t2; the pins sit 0.125 V apart at dc so that the

@@ -8,7 +8,7 @@ xcmfb VDD VSS VCMS VCM CMC CLP IBC cmfb_amp
 xsense OUTP OUTN VCMS VSS cm_sense
 xsel VDD VSS S1 S2 S4 S8 S1N S1P S2N S2P S4N S4P S8N S8P gain_drv
 xfb INP INN VIP VIN OUTP OUTN VDD VSS S1N S1P S2N S2P S4N S4P S8N S8P fbnet
-xboost VDD OUTP OUTN IBN S1P S2P boost
+xboost VDD VSS OUTP OUTN IBN S1N S2N boost
 xwires VIP VIN OUTP OUTN CMC CLP VSS wires
 xgwires S1N S1P S2N S2P S4N S4P S8N S8P VSS gain_wires
 .ends
