@@ -120,21 +120,49 @@ def need(figures, bench, *names):
     return [figures[n] for n in names]
 
 
-def fit_loop(a0, gbw, f2, beta, ugf, pm_deg):
-    """GBW and F3 such that beta A0 / ((1 + s/w1)(1 + s/w2)(1 + s/w3)), w1 = 2 pi GBW / A0,
-    crosses unity at ugf with phase pm_deg - 180."""
+def fit_loop(a0, gbw, f2, beta, ugf, pm_deg, fz=math.inf):
+    """GBW and F3 such that beta A0 (1 + s/wz) / ((1 + s/w1)(1 + s/w2)(1 + s/w3)), w1 = 2 pi GBW / A0
+    and wz = 2 pi fz = 1/(Rf Cf), crosses unity at ugf with phase pm_deg - 180 (fz = inf: no zero)."""
+    if not fz > 0:
+        raise BenchError(f"the lead's zero must lie above 0 Hz, got {fz} Hz")
     for _ in range(50):
         f1 = gbw / a0
-        rest = 180.0 - pm_deg - math.degrees(math.atan(ugf / f1) + math.atan(ugf / f2))
+        zero_deg = math.degrees(math.atan(ugf / fz))
+        rest = 180.0 - pm_deg - math.degrees(math.atan(ugf / f1) + math.atan(ugf / f2)) + zero_deg
         if rest <= 0.5:
             raise BenchError(f"loop_dm's phase at {ugf / 1e6:.2f} MHz ({pm_deg - 180:.1f} deg) leaves no "
-                             f"room for a third pole after A0, GBW and p2 ({rest:.2f} deg): the fit fails")
+                             f"room for a third pole after A0, GBW, p2 and the lead's zero ({rest:.2f} deg): "
+                             f"the fit fails")
+        if rest >= 89.5:
+            raise BenchError(f"loop_dm's phase at {ugf / 1e6:.2f} MHz ({pm_deg - 180:.1f} deg) is more than "
+                             f"A0, GBW, p2 and the lead's zero at {fz / 1e6:.2f} MHz leave with any third pole "
+                             f"({rest:.2f} deg of 90 for it): the fit fails")
         f3 = ugf / math.tan(math.radians(rest))
-        mag = beta * a0 / math.sqrt((1 + (ugf / f1) ** 2) * (1 + (ugf / f2) ** 2) * (1 + (ugf / f3) ** 2))
+        mag = beta * a0 * math.sqrt(1 + (ugf / fz) ** 2) / math.sqrt(
+            (1 + (ugf / f1) ** 2) * (1 + (ugf / f2) ** 2) * (1 + (ugf / f3) ** 2))
         if abs(mag - 1) < 1e-9:
             return gbw, f1, f3
         gbw /= mag
     raise BenchError("the loop fit did not converge in 50 rounds")
+
+
+def lead_zero(rf, cf_ff):
+    """Cf in farads from model_fbnet's cf_ff, and its zero 1/(2 pi Rf Cf) in the loop (inf with no Cf)."""
+    if not (math.isfinite(cf_ff) and cf_ff >= 0):
+        raise BenchError(f"model_fbnet: the lead capacitor reads {cf_ff:.4g} fF, not a capacitance")
+    cf = cf_ff * 1e-15
+    return cf, (1 / (2 * math.pi * rf * cf) if cf > 0 else math.inf)
+
+
+def lead(rin, rf, f3, cf):
+    """KF = Cf/(Cin + Cf) and Cin of the summing node whose pole F3 = 1/(2 pi (Rin || Rf)(Cin + Cf))."""
+    if not (math.isfinite(cf) and cf >= 0):
+        raise BenchError(f"model_fbnet: the lead capacitor reads {cf * 1e15:.4g} fF, not a capacitance")
+    total = 1 / (2 * math.pi * (rin * rf / (rin + rf)) * f3)
+    if not cf < total:
+        raise BenchError(f"the fitted summing-node pole {f3 / 1e6:.3f} MHz leaves {total * 1e15:.1f} fF on the "
+                         f"node, no more than the lead capacitor's {cf * 1e15:.1f} fF: no Cin fits")
+    return cf / total, total - cf
 
 
 def icarus(env, params, name):
@@ -176,7 +204,7 @@ def recovery(env, a0, f1, f2, f3, sr, rin, rf, cont):
     pulse = PULSE["VSTEP"] * rf / (R_SOURCE + rin + rf)
     t_up, t_down = PULSE["T_UP"], PULSE["T_UP"] + PULSE["HOLD"]
     t_end, t_rest = t_down + PULSE["EDGE"], t_down + PULSE["EDGE"] + PULSE["REST"]
-    params = {"RIN": 1.0, "RF": 1e12, "A0": a0, "F1": f1, "F2": f2, "F3": f3, "SR": sr, "VREC": 0.0,
+    params = {"RIN": 1.0, "RF": 1e12, "A0": a0, "F1": f1, "F2": f2, "F3": f3, "CF": 0.0, "SR": sr, "VREC": 0.0,
               "VOS": pulse / 2, "NOISE": 0, "VSTEP": pulse, "T_UP": t_up, "T_DOWN": t_down,
               "T_END": t_rest + 10e-9, "EDGE": PULSE["EDGE"], "DT_NS": DT_NS}
     t, v = settle.read_trace(icarus(env, params, "model_pulse"))
@@ -227,27 +255,32 @@ def main():
     _, loop = ngspice(env, "loop_dm.sp", "loop_dm")
     ugf_mhz, pm_deg = need(loop, "loop_dm", "ugf_mhz", "pm_deg")
     _, fb = ngspice(env, "model_fbnet.sp", "model_fbnet")
-    rin, rf = need(fb, "model_fbnet", "rin_ohm", "rf_ohm")
+    rin, rf, cf_ff = need(fb, "model_fbnet", "rin_ohm", "rf_ohm", "cf_ff")
     _, noise = ngspice(env, "noise.sp", "noise")
     vn_100k, vn_1k = need(noise, "noise", "vn_100k_nv", "vn_1k_nv")
 
     # 2. the fit
     a0 = 10 ** (a0_db / 20)
     beta = rin / (rin + rf)
-    gbw, f1, f3 = fit_loop(a0, gbw_mhz * 1e6, p2_mhz * 1e6, beta, ugf_mhz * 1e6, pm_deg)
+    cf, fz = lead_zero(rf, cf_ff)
+    gbw, f1, f3 = fit_loop(a0, gbw_mhz * 1e6, p2_mhz * 1e6, beta, ugf_mhz * 1e6, pm_deg, fz)
+    kf, cin = lead(rin, rf, f3, cf)
     sr = 1e6 * (sr_up + sr_down) / 2
     fc = flicker_corner(vn_100k, vn_1k)
     vstep = STEP["VSTEP"] * rin / (rin + R_SOURCE)
     vrec = recovery(env, a0, f1, p2_mhz * 1e6, f3, sr, rin, rf, (cont_up + cont_down) / 2e3)
     lines += [f"a0_db = {a0_db:.4f}", f"gbw_ota_mhz = {gbw_mhz:.4f}", f"p2_mhz = {p2_mhz:.4f}",
               f"ugf_mhz = {ugf_mhz:.4f}", f"pm_deg = {pm_deg:.4f}", f"rin_ohm = {rin:.3f}", f"rf_ohm = {rf:.3f}",
+              f"cf_ff = {cf_ff:.3f}", f"kf = {kf:.5f}", f"cin_ff = {cin * 1e15:.2f}",
               f"sr_up_vus = {sr_up:.4f}", f"sr_down_vus = {sr_down:.4f}", f"sr_vus = {sr / 1e6:.4f}",
               f"gbw_fit_mhz = {gbw / 1e6:.4f}", f"f1_hz = {f1:.4f}", f"f3_mhz = {f3 / 1e6:.4f}",
               f"cont_transistor_mv = {(cont_up + cont_down) / 2:.4f}", f"cont_model_mv = {1e3 * vrec[1]:.4f}",
               f"vrec_mv = {1e3 * vrec[0]:.4f}", f"en_100k_nv = {vn_100k:.4f}", f"fc_hz = {fc:.1f}"]
+    if cf > 0:
+        lines.append(f"fz_mhz = {fz / 1e6:.4f}")
 
     # 3. the model, at its step and at half of it
-    params = {"RIN": rin, "RF": rf, "A0": a0, "F1": f1, "F2": p2_mhz * 1e6, "F3": f3, "SR": sr,
+    params = {"RIN": rin, "RF": rf, "A0": a0, "F1": f1, "F2": p2_mhz * 1e6, "F3": f3, "CF": cf, "SR": sr,
               "VREC": vrec[0], "VOS": 0.0, "NOISE": 0, **STEP, "VSTEP": vstep}
     model = {}
     for name, dt in (("model", DT_NS), ("model_half", DT_NS / 2)):

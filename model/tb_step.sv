@@ -25,6 +25,7 @@ module tb_step #(
     parameter real    F1        = 78.0,
     parameter real    F2        = 81.0e6,
     parameter real    F3        = 60.0e6,
+    parameter real    CF        = 0.0,
     parameter real    SR        = 60.0e6,
     parameter real    VREC      = 0.0,
     parameter real    VOS       = 0.0,
@@ -49,7 +50,7 @@ module tb_step #(
     integer n;               // model steps written
     integer step;            // model step index
 
-    wealdamp #(.RIN(RIN), .RF(RF), .A0(A0), .F1(F1), .F2(F2), .F3(F3), .SR(SR), .VREC(VREC), .VOS(VOS),
+    wealdamp #(.RIN(RIN), .RF(RF), .A0(A0), .F1(F1), .F2(F2), .F3(F3), .CF(CF), .SR(SR), .VREC(VREC), .VOS(VOS),
                .EN(EN), .FC(FC), .NOISE(NOISE), .SEED(SEED), .DT_NS(DT_NS))
         dut (.INP(inp), .INN(inn), .VCM(vcm), .OUTP(outp), .OUTN(outn));
 

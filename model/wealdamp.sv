@@ -3,14 +3,27 @@
 // steady state, and the output common mode is the VCM pin.
 //
 // The loop, differential (vid = INP - INN, vod = OUTP - OUTN), beta = RIN/(RIN+RF):
-//   summing node  vx  relaxes with pole F3 towards (1-beta)(vid + VOS + vn) + beta vod
+//   summing node  vx  with CIN on it and the lead capacitor CF across RF,
+//                     (CIN + CF) dvx/dt = (vin - vx)/RIN + (vod - vx)/RF + CF dvod/dt,
+//                     relaxes with pole F3 = 1/(2 pi (RIN || RF)(CIN + CF)) towards
+//                     (1-beta)(vid + VOS + vn) + beta vod and follows vod's change by
+//                     KF = CF/(CIN + CF) = 2 pi (RIN || RF) F3 CF; stepped as
+//                     u = vx - KF vod, which relaxes with pole F3 towards
+//                     (1-beta)(vid + VOS + vn) + (beta - KF) vod, and vx = u + KF vod
 //   first stage   y   relaxes with pole F1 towards -A0 vx, at most SR*DT a step;
 //                     driven past that limit, it stores up to VREC of output volts
 //                     that it still slews once the drive falls back (the fold nodes'
 //                     recovery after they collapse), z below
 //   second stage  vod relaxes with pole F2 towards y
+// The loop gain is beta A0 (1 + s RF CF) / ((1 + s/w1)(1 + s/w2)(1 + s/w3)), w = 2 pi F,
+// and the closed loop -(RF/RIN)/(1 + s RF CF) once A0 and A0 F1 are large. CF = 0 is
+// the summing node without the lead: KF = 0 and u = vx.
 // Each pole is stepped with the exact exponential of a first-order lag over one
-// fixed step DT: x += (target - x)(1 - exp(-2 pi F DT)).
+// fixed step DT: x += (target - x)(1 - exp(-2 pi F DT)), its drive held over the step;
+// a jump of vod passes into vx by KF at once. The stages step in order (vx from the
+// last step's vod), so the loop runs one step late: 360 f DT of phase, 0.15 degree at
+// 8.5 MHz and DT 0.05 ns, and its step settles within 0.2 % of the continuous
+// equations' at DT_NS = 0.05 (tests/test_model.py).
 //
 // Ports are real: Icarus Verilog 13 (iverilog -g2012) carries real ports between
 // modules. A real cannot be unknown: an unconnected real input reads 0.0, so the
@@ -33,15 +46,16 @@
 
 `timescale 1ns/1fs
 
-// defaults: the typical corner (tt, 1.8 V, 27 C) as the bench model fits it; the
-// datasheet lists every corner's set
+// defaults: the typical corner (tt, 1.8 V, 27 C) as the bench model fitted it without
+// the lead capacitor (CF = 0); the datasheet lists every corner's set
 module wealdamp #(
     parameter real    RIN   = 4141.0,   // input resistor a side, ohm
     parameter real    RF    = 16564.0,  // feedback resistor a side, ohm: four units of RIN
     parameter real    A0    = 6.51e5,   // OTA DC gain, V/V
     parameter real    F1    = 71.7,     // dominant pole, Hz (A0 F1 is the fitted GBW)
     parameter real    F2    = 81.3e6,   // OTA second pole, Hz
-    parameter real    F3    = 27.1e6,   // virtual-ground pole, Rin || Rf with the pair's input capacitance, Hz
+    parameter real    F3    = 27.1e6,   // virtual-ground pole, Rin || Rf with the pair's input capacitance and CF, Hz
+    parameter real    CF    = 0.0,      // lead capacitor across RF a side, F (0: none)
     parameter real    SR    = 5.26e6,   // differential slew rate, the same for either sign, V/s
     parameter real    VREC  = 0.163,    // output volts still slewed once the overdrive ends, V
     parameter real    VOS   = 0.0,      // input-referred offset at the pins, V
@@ -63,6 +77,7 @@ module wealdamp #(
     localparam real    K1      = 1.0 - $exp(-2.0 * PI * F1 * DT);   // first stage's share of its gap per step
     localparam real    K2      = 1.0 - $exp(-2.0 * PI * F2 * DT);   // second stage's share per step
     localparam real    K3      = 1.0 - $exp(-2.0 * PI * F3 * DT);   // summing node's share per step
+    localparam real    KF      = 2.0 * PI * (RIN * RF / (RIN + RF)) * F3 * CF;  // CF/(CIN + CF): vx's share of vod's change
     localparam real    SRDT    = SR * DT;                           // largest change of y in one step
     localparam real    EW      = EN / $sqrt(1.0 + FC / 1.0e5);      // white density, so that S(100 kHz) = EN^2
     localparam real    SIGW    = EW / $sqrt(2.0 * DT);              // white draw's sigma: density EW one-sided
@@ -75,6 +90,7 @@ module wealdamp #(
 
     real vid;          // differential input, V
     real vx;           // summing node, differential, V
+    real u;            // vx - KF vod, the summing node's lag state, V
     real y;            // first stage's output, V
     real dy;           // first stage's change this step before the slew limit, V
     real z;            // output volts still to slew at the limit (collapsed fold nodes), V
@@ -109,6 +125,10 @@ module wealdamp #(
             if (!(A0 > 0.0)) $fatal(1, "%m: A0 must be above 0, got %g", A0);
             if (!(F1 > 0.0) || !(F2 > 0.0) || !(F3 > 0.0))
                 $fatal(1, "%m: F1, F2, F3 must be above 0 Hz, got %g, %g, %g", F1, F2, F3);
+            if (!(CF >= 0.0) || CF - CF != 0.0) $fatal(1, "%m: CF must be at least 0 F, got %g", CF);
+            if (!(KF < 1.0))
+                $fatal(1, "%m: CF (%g F) must be under the summing node's whole capacitance at F3, 1/(2 pi (RIN || RF) F3) = %g F",
+                       CF, 1.0 / (2.0 * PI * (RIN * RF / (RIN + RF)) * F3));
             if (!(SR > 0.0)) $fatal(1, "%m: SR must be above 0 V/s, got %g", SR);
             if (!(VREC >= 0.0) || VREC - VREC != 0.0) $fatal(1, "%m: VREC must be at least 0 V, got %g", VREC);
             if (VOS - VOS != 0.0) $fatal(1, "%m: VOS must be a finite number, got %g", VOS);
@@ -148,6 +168,7 @@ module wealdamp #(
         vx   = (1.0 - BETA) * (vid + VOS + vn) / (1.0 + A0 * BETA);  // steady state of the summing node
         y    = -A0 * vx;                                            // steady state of the first stage
         vod  = y;                                                   // steady state of the second stage
+        u    = vx - KF * vod;                                       // the summing node's lag state
         z    = 0.0;
         s    = 0.0;
         OUTP = VCM + 0.5 * vod;
@@ -168,7 +189,8 @@ module wealdamp #(
                 vn = vf + SIGW * gauss(0);                                     // input noise: held 1/f plus white
             end
             vid  = INP - INN;                                                   // differential input
-            vx   = vx + ((1.0 - BETA) * (vid + VOS + vn) + BETA * vod - vx) * K3; // summing node, pole F3
+            u    = u + ((1.0 - BETA) * (vid + VOS + vn) + (BETA - KF) * vod - u) * K3; // summing node's lag, pole F3
+            vx   = u + KF * vod;                                                // summing node, vod's change through CF
             dy   = (-A0 * vx - y) * K1;                                         // first stage, pole F1, unlimited
             over = (dy > SRDT) || (dy < -SRDT);                                 // driven past the slew limit
             slewing = over || (z > 0.0);                                        // at the limit, or still recovering

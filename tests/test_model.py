@@ -5,13 +5,14 @@ The measurements (trace reader, 0.1 % settling, mid-step slope, noise density)
 are written here and tested first on signals with known answers.
 """
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.signal import welch
+from scipy.signal import lti, welch
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "wealdamp.sv"
@@ -604,3 +605,97 @@ class TestNoise:
 
     def test_noise_off_adds_exactly_nothing(self, traces):
         assert np.all(traces["off"][1] == 0.0)
+
+
+class TestLeadCapacitor:
+    """CF across RF: the summing node relaxes with pole F3 = 1/(2 pi (RIN || RF)(CIN + CF))
+    and follows vod's change by KF = CF/(CIN + CF)."""
+
+    RIN, RF = 4.0e3, 16.0e3
+
+    def f3(self, cin, cf):
+        return 1.0 / (2 * math.pi * (self.RIN * self.RF / (self.RIN + self.RF)) * (cin + cf))
+
+    @staticmethod
+    def rise_time(t, v, t_edge, t_next, fraction):
+        """Time from t_edge until v first passes fraction of its way to the plateau's end."""
+        start = level(t, v, t_edge - 0.1e-6, t_edge)
+        final = level(t, v, t_next - 0.1e-6, t_next)
+        progress = (v - start) / (final - start)
+        passed = np.nonzero((t > t_edge) & (progress >= fraction))[0]
+        if passed.size == 0:
+            raise ValueError(f"the output never reaches {fraction} of its step")
+        i = passed[0]
+        frac = (fraction - progress[i - 1]) / (progress[i] - progress[i - 1])
+        return t[i - 1] + frac * (t[i] - t[i - 1]) - t_edge
+
+    @pytest.mark.parametrize("cf", [0.5e-12, 1.0e-12])
+    def test_ideal_amplifier_steps_with_rf_cf_both_ways(self, tmp_path, cf):
+        # A0 1e9 and GBW 2 GHz: the closed loop is -(RF/RIN)/(1 + s RF CF), 8 or 16 ns
+        t, vod = run_step(tmp_path, "ideal", RIN=self.RIN, RF=self.RF, A0=1e9, F1=2.0, F2=1e13,
+                          F3=self.f3(1e-12, cf), CF=cf, SR=1e15, EDGE=0.0, T_UP=0.3e-6, T_DOWN=0.8e-6,
+                          T_END=1.3e-6)
+        tau = self.RF * cf
+        for t_edge, t_next in ((0.3e-6, 0.8e-6), (0.8e-6, 1.3e-6)):
+            assert self.rise_time(t, vod, t_edge, t_next, 1 - math.exp(-1)) == pytest.approx(tau, rel=0.05)
+        assert level(t, vod, 0.7e-6, 0.8e-6) == pytest.approx(-G * 0.0625, rel=1e-4)
+        assert level(t, vod, 1.2e-6, 1.3e-6) == pytest.approx(G * 0.0625, rel=1e-4)
+
+    def test_without_cf_the_ideal_amplifier_is_fast(self, tmp_path):
+        # the same node without the lead: no RF CF lag, the 63 % point within a quarter of 8 ns
+        t, vod = run_step(tmp_path, "ideal0", RIN=self.RIN, RF=self.RF, A0=1e9, F1=2.0, F2=1e13,
+                          F3=self.f3(1e-12, 0.0), CF=0.0, SR=1e15, EDGE=0.0, T_UP=0.3e-6, T_DOWN=0.8e-6,
+                          T_END=1.3e-6)
+        assert self.rise_time(t, vod, 0.3e-6, 0.8e-6, 1 - math.exp(-1)) < 2e-9
+
+    def test_step_settles_as_the_continuous_equations(self, tmp_path):
+        # the loop of a tt fit, A0 6.5e5, GBW 45 MHz, p2 81 MHz, CIN 2.5 pF, CF 0.5 pF, no slew limit:
+        # vod/vid = -A0 (1-beta) / ((1 + s/w1)(1 + s/w2)(1 + s/w3) + A0 beta (1 + s RF CF))
+        a0, gbw, f2, cin, cf = 6.5e5, 45e6, 81e6, 2.5e-12, 0.5e-12
+        f3 = self.f3(cin, cf)
+        beta = self.RIN / (self.RIN + self.RF)
+        poles = np.polymul(np.polymul([a0 / (2 * math.pi * gbw), 1], [1 / (2 * math.pi * f2), 1]),
+                           [1 / (2 * math.pi * f3), 1])
+        loop = lti([-a0 * (1 - beta) * 0.125], np.polyadd(poles, a0 * beta * np.array([self.RF * cf, 1])))
+        tc = np.linspace(0, 0.4e-6, 400001)
+        _, vc = loop.step(T=tc)
+        outside = np.nonzero(np.abs(vc - vc[-1]) > 1e-3 * abs(vc[-1]))[0][-1]
+        t_continuous = tc[outside]
+        assert 60e-9 < t_continuous < 200e-9
+        t, vod = run_step(tmp_path, "tt_like", RIN=self.RIN, RF=self.RF, A0=a0, F1=gbw / a0, F2=f2, F3=f3,
+                          CF=cf, SR=1e15, EDGE=0.0, T_UP=0.2e-6, T_DOWN=0.6e-6, T_END=1.0e-6)
+        assert settling(t, vod, 0.2e-6, 0.6e-6)[0] == pytest.approx(t_continuous, rel=2e-3)
+        assert settling(t, vod, 0.6e-6, 1.0e-6)[0] == pytest.approx(t_continuous, rel=2e-3)
+
+    def harness(self, tmp_path, name, **params):
+        vvp_file = compile_model(tmp_path, name, params, top="model_cf_zero",
+                                 sources=(MODEL, CASES / "model_wealdamp_nolead.sv", CASES / "model_cf_zero.sv"))
+        status, out = run_vvp(vvp_file, tmp_path)
+        assert status == 0, out
+        return out
+
+    @pytest.mark.parametrize("noise", [0, 1])
+    def test_cf_zero_is_the_model_without_it_to_the_bit(self, tmp_path, noise):
+        out = self.harness(tmp_path, f"zero{noise}", NOISE=noise)
+        assert "steps 20000, differing 0," in out
+
+    def test_the_bit_comparison_sees_a_tenth_of_a_femtofarad(self, tmp_path):
+        # every step after the first differs once CF is not 0
+        out = self.harness(tmp_path, "tiny", CF=1e-16)
+        differing = int(re.search(r"steps 20000, differing (\d+),", out).group(1))
+        assert differing > 19000
+
+    @pytest.mark.parametrize("cf, message", [(-1e-13, "CF must be at least 0 F"),
+                                             (3.0e-12, "must be under the summing node's whole capacitance")])
+    def test_negative_or_too_large_cf_is_refused(self, tmp_path, cf, message):
+        # F3 of CIN + CF = 3 pF: CF = 3 pF leaves CIN = 0
+        vvp_file = compile_model(tmp_path, "bad_cf", {"CF": cf, "F3": self.f3(2.0e-12, 1.0e-12), "RIN": self.RIN,
+                                                      "RF": self.RF, "T_END": 10e-9, "TRACE": str(tmp_path / "x.txt")})
+        status, out = run_vvp(vvp_file, tmp_path)
+        assert status != 0
+        assert message in out
+        assert not (tmp_path / "x.txt").exists() or (tmp_path / "x.txt").read_text() == ""
+
+    def test_garbled_cf_is_a_compile_error(self, tmp_path):
+        with pytest.raises(RuntimeError, match="invalid value"):
+            compile_model(tmp_path, "bad", {}, raw=["-Ptb_step.CF=0.5p"])

@@ -13,21 +13,35 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+from bench_stub import stub_text  # noqa: E402
 
 
-def loop(f, a0, gbw, f2, f3, beta):
+def loop(f, a0, gbw, f2, f3, beta, fz=math.inf):
     s = 1j * f
-    return beta * a0 / ((1 + s / (gbw / a0)) * (1 + s / f2) * (1 + s / f3))
+    return beta * a0 * (1 + s / fz) / ((1 + s / (gbw / a0)) * (1 + s / f2) * (1 + s / f3))
 
 
-def crossing(a0, gbw, f2, f3, beta):
-    """Unity crossing and phase margin of the three-pole loop, by bisection on |T|."""
+def crossing(a0, gbw, f2, f3, beta, fz=math.inf):
+    """Unity crossing and phase margin of the loop, by bisection on |T|."""
     lo, hi = 1e3, 1e10
     for _ in range(200):
         mid = math.sqrt(lo * hi)
-        lo, hi = (mid, hi) if abs(loop(mid, a0, gbw, f2, f3, beta)) > 1 else (lo, mid)
-    phase = math.degrees(cmath.phase(loop(lo, a0, gbw, f2, f3, beta)))
+        lo, hi = (mid, hi) if abs(loop(mid, a0, gbw, f2, f3, beta, fz)) > 1 else (lo, mid)
+    phase = math.degrees(cmath.phase(loop(lo, a0, gbw, f2, f3, beta, fz)))
     return lo, 180 + (phase if phase < 0 else phase - 360)
+
+
+def three_pole_fit(a0, gbw, f2, beta, ugf, pm_deg):
+    """The fit without the lead's zero, as benches/model.py had it before Cf."""
+    for _ in range(50):
+        f1 = gbw / a0
+        rest = 180.0 - pm_deg - math.degrees(math.atan(ugf / f1) + math.atan(ugf / f2))
+        f3 = ugf / math.tan(math.radians(rest))
+        mag = beta * a0 / math.sqrt((1 + (ugf / f1) ** 2) * (1 + (ugf / f2) ** 2) * (1 + (ugf / f3) ** 2))
+        if abs(mag - 1) < 1e-9:
+            return gbw, f1, f3
+        gbw /= mag
+    raise AssertionError("no convergence")
 
 
 @pytest.mark.parametrize("gbw, f3", [(46.7e6, 27.1e6), (35.2e6, 24.2e6), (62e6, 40e6)])
@@ -38,6 +52,112 @@ def test_fit_finds_the_gbw_and_pole_of_a_known_loop(gbw, f3):
     assert fitted_gbw == pytest.approx(gbw, rel=1e-4)
     assert fitted_f3 == pytest.approx(f3, rel=1e-4)
     assert f1 == pytest.approx(fitted_gbw / a0, rel=1e-9)
+
+
+@pytest.mark.parametrize("gbw, f3, fz", [(45.5e6, 14.1e6, 19.3e6), (45.5e6, 19.3e6, 14.1e6), (60e6, 30e6, 25e6)])
+def test_fit_with_the_lead_finds_the_gbw_and_pole_of_a_known_loop(gbw, f3, fz):
+    a0, f2, beta = 6.5e5, 81.3e6, 0.2
+    ugf, pm = crossing(a0, gbw, f2, f3, beta, fz)
+    fitted_gbw, f1, fitted_f3 = model.fit_loop(a0, 50e6, f2, beta, ugf, pm, fz)
+    assert fitted_gbw == pytest.approx(gbw, rel=1e-4)
+    assert fitted_f3 == pytest.approx(f3, rel=1e-4)
+    assert f1 == pytest.approx(fitted_gbw / a0, rel=1e-9)
+    # the same loop read without its zero puts the third pole far off, or finds none
+    try:
+        f3_without_zero = model.fit_loop(a0, 50e6, f2, beta, ugf, pm)[2]
+    except model.BenchError:
+        f3_without_zero = math.inf
+    assert f3_without_zero > 1.5 * f3
+
+
+@pytest.mark.parametrize("ugf, pm", [(8.4767e6, 76.7919), (10.6e6, 64.0), (6.1e6, 81.5)])
+def test_fit_without_a_lead_is_the_three_pole_fit_to_the_bit(ugf, pm):
+    a0, f2, beta = 10 ** (116.2738 / 20), 81.1257e6, 0.2
+    expected = three_pole_fit(a0, 50.7e6, f2, beta, ugf, pm)
+    assert model.fit_loop(a0, 50.7e6, f2, beta, ugf, pm) == expected
+    assert model.fit_loop(a0, 50.7e6, f2, beta, ugf, pm, math.inf) == expected
+
+
+def test_fit_fails_when_the_lead_leaves_more_phase_than_any_third_pole_takes():
+    # 60 degrees of margin at 8.5 MHz with a zero at 1 MHz: the third pole would need 107 degrees
+    with pytest.raises(model.BenchError, match="is more than A0, GBW, p2 and the lead's zero"):
+        model.fit_loop(6.5e5, 50e6, 81e6, 0.2, 8.5e6, 60.0, 1e6)
+
+
+@pytest.mark.parametrize("fz", [0.0, -19e6, float("nan")])
+def test_fit_refuses_a_zero_at_or_below_0_hz(fz):
+    with pytest.raises(model.BenchError, match="above 0 Hz"):
+        model.fit_loop(6.5e5, 50e6, 81e6, 0.2, 8.5e6, 70.0, fz)
+
+
+@pytest.mark.parametrize("cin, cf", [(2.5e-12, 0.5e-12), (0.5e-12, 2.5e-12), (2.0e-12, 0.0)])
+def test_lead_gives_kf_and_cin_of_a_known_node(cin, cf):
+    rin, rf = 4e3, 16e3
+    f3 = 1 / (2 * math.pi * 3.2e3 * (cin + cf))
+    kf, fitted_cin = model.lead(rin, rf, f3, cf)
+    assert kf == pytest.approx(cf / (cin + cf), rel=1e-12, abs=1e-15)
+    assert fitted_cin == pytest.approx(cin, rel=1e-12)
+
+
+@pytest.mark.parametrize("cf", [3.0e-12, 3.5e-12])
+def test_lead_refuses_a_pole_that_leaves_no_cin(cf):
+    f3 = 1 / (2 * math.pi * 3.2e3 * 3.0e-12)
+    with pytest.raises(model.BenchError, match="no Cin fits"):
+        model.lead(4e3, 16e3, f3, cf)
+
+
+def test_lead_zero_is_one_over_2_pi_rf_cf():
+    cf, fz = model.lead_zero(16e3, 500.0)
+    assert cf == pytest.approx(0.5e-12, rel=1e-12)
+    assert fz == pytest.approx(1 / (2 * math.pi * 16e3 * 0.5e-12), rel=1e-12)
+    assert model.lead_zero(16e3, 0.0) == (0.0, math.inf)
+
+
+@pytest.mark.parametrize("cf_ff", [-1.0, float("nan"), float("inf")])
+def test_lead_zero_refuses_a_reading_that_is_no_capacitance(cf_ff):
+    with pytest.raises(model.BenchError, match="not a capacitance"):
+        model.lead_zero(16e3, cf_ff)
+
+
+class TestFbnetReading:
+    """benches/model_fbnet.sp on tests/cases/stub_model_fbnet.spice, through model.ngspice."""
+
+    def run(self, tmp_path, **stub):
+        header = tmp_path / "header.spice"
+        header.write_text(".param vdd=1.8\n.option num_threads=1\n")
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text(stub_text("stub_model_fbnet.spice", **stub))
+        env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+        return model.ngspice(env, "model_fbnet.sp", "model_fbnet", minutes=2)[1]
+
+    @pytest.mark.parametrize("cfp, cfn", [(0.4e-12, 0.6e-12), (0.6e-12, 0.4e-12)])
+    def test_cf_is_the_mean_of_both_sides(self, tmp_path, cfp, cfn):
+        figures = self.run(tmp_path, stub_cfp=cfp, stub_cfn=cfn)
+        assert figures["cf_ff"] == pytest.approx(500.0, rel=1e-5)
+        assert figures["rin_ohm"] == pytest.approx(4e3, rel=1e-6)
+        assert figures["rf_ohm"] == pytest.approx(16e3, rel=1e-6)
+
+    def test_shunt_capacitance_does_not_read_as_cf(self, tmp_path):
+        figures = self.run(tmp_path, stub_cfp=0.2e-12, stub_cfn=0.2e-12, stub_cshunt=20e-12)
+        assert figures["cf_ff"] == pytest.approx(200.0, rel=1e-5)
+
+    def test_no_lead_reads_zero(self, tmp_path):
+        figures = self.run(tmp_path, stub_cfp=1e-30, stub_cfn=1e-30)
+        assert abs(figures["cf_ff"]) < 1e-6
+
+    def test_a_series_gate_reads_as_the_path_s_own_lead(self, tmp_path):
+        # ron 5 % of the units: the path's admittance 1/(ron + ru/(1 + j w ru cf)) at 1 MHz
+        ru, ron, cf, w = 16e3, 800.0, 0.5e-12, 2 * math.pi * 1e6
+        y = 1 / (ron + ru / (1 + 1j * w * ru * cf))
+        figures = self.run(tmp_path, stub_ron=ron, stub_cfp=cf, stub_cfn=cf)
+        assert figures["cf_ff"] == pytest.approx(1e15 * y.imag / w, rel=1e-5)
+        assert figures["cf_ff"] == pytest.approx(500.0 * (16 / 16.8) ** 2, rel=2e-3)
+        assert figures["rf_ohm"] == pytest.approx(16.8e3, rel=1e-6)
+
+    def test_a_deck_without_cf_fails_the_bench(self, tmp_path):
+        figures = {"rin_ohm": 4e3, "rf_ohm": 16e3}
+        with pytest.raises(model.BenchError, match="model_fbnet: no figure cf_ff"):
+            model.need(figures, "model_fbnet", "rin_ohm", "rf_ohm", "cf_ff")
 
 
 def test_fit_fails_when_the_phase_leaves_no_third_pole():

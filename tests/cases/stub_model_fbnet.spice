@@ -1,0 +1,34 @@
+* test stand-in for benches/model_fbnet.sp: fbnet's pins on ideal resistors, a known lead
+* capacitor across each feedback resistor, a series gate resistance and shunt capacitance
+* at every pin; gain_drv only loads its pins
+.param stub_rin=4k stub_rf=16k stub_ron=1m stub_cfp=0.5p stub_cfn=0.5p stub_cshunt=2p
+
+.subckt gain_drv VDD VSS S1 S2 S4 S8 S1N S1P S2N S2P S4N S4P S8N S8P
+R1 S1 VSS 1meg
+R2 S2 VSS 1meg
+R4 S4 VSS 1meg
+R8 S8 VSS 1meg
+R1N S1N VSS 1meg
+R1P S1P VSS 1meg
+R2N S2N VSS 1meg
+R2P S2P VSS 1meg
+R4N S4N VSS 1meg
+R4P S4P VSS 1meg
+R8N S8N VSS 1meg
+R8P S8P VSS 1meg
+.ends
+
+.subckt fbnet INP INN VIP VIN VOP VON VDD VSS S1N S1P S2N S2P S4N S4P S8N S8P
+RINP INP VIN {stub_rin}
+RINN INN VIP {stub_rin}
+RFP VOP fp {stub_rf}
+CFP VOP fp {stub_cfp}
+RSWP fp VIN {stub_ron}
+RFN VON fn {stub_rf}
+CFN VON fn {stub_cfn}
+RSWN fn VIP {stub_ron}
+CSP1 VIN VSS {stub_cshunt}
+CSP2 VOP VSS {stub_cshunt}
+CSN1 VIP VSS {stub_cshunt}
+CSN2 VON VSS {stub_cshunt}
+.ends
