@@ -49,14 +49,15 @@ XRF4P3 f4p2 f4p3 VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XRF4P4 f4p3 f4p VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XMF4NP f4p S4N VIN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=2
 XMF4PP f4p S4P VIN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=4
-XCF4P f4p VOP sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+* 0.62 pF, above Cin Rin / Rf: its ringing-free 0.1 % settling keeps the model within 15 % at every corner (0.5 pF left tt at 15.2 %)
+XCF4P f4p VOP sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6
 XRF4N1 VON f4n1 VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XRF4N2 f4n1 f4n2 VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XRF4N3 f4n2 f4n3 VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XRF4N4 f4n3 f4n VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XMF4NN f4n S4N VIP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=2
 XMF4PN f4n S4P VIP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=4
-XCF4N f4n VON sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCF4N f4n VON sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6
 
 * gain 8 path
 * eight units, one switch unit
