@@ -6,8 +6,9 @@ specification and the plan only (DR1 to DR11). A second review of the plan
 followed, with four cases (R2-1 to R2-4), and the plan as changed by this design
 was reviewed once more by a reviewer who saw only the specification and the
 changed plan (R3-1 to R3-6). The plan's layout and model sections were reviewed
-last (L1 to L9). Each table gives the failing case, its severity, the fix or the
-reason for none, and the run or test that covers it. Runs named ``signoff sim
+last (L1 to L9), then the plan's modes (M1 to M7) and the gains as built (G1 to
+G6). Each table gives the failing case, its severity, the fix or the reason for
+none, and the run or test that covers it. Runs named ``signoff sim
 BENCH --corner C`` are ``signoff sim signoff/wealdamp.toml BENCH --corner C``;
 "the sign-off run" is ``signoff run signoff/wealdamp.toml``, which CI repeats.
 Unless an entry says otherwise, figures are from the sign-off run at commit
@@ -367,6 +368,153 @@ bench ``model`` (benches/model.py), run by the sign-off run at every corner.
        sw_step, headroom, ota_alone).
      - The sign-off run.
 
+Review of the modes plan
+------------------------
+
+The plan's section on modes (programmable gain, power-down and the control
+block) was reviewed before it was built, by a reviewer who read the
+specification, the plan and the landed design and worked by hand (M1 to M7).
+Only the gains are built; power-down, the control block and the chopper are
+not, and signoff/pending lists them. Unless an entry says otherwise, figures are
+from the sign-off run at commit bb36d35 with ota and cmfb_amp extracted and the
+other five leaves from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Single-device switches at the virtual ground are off over most of the
+       pin range (ss_cold, 1.62 V, gain 4, pins at VCM + 0.3 V: summing node
+       at 1.05 V).
+     - serious
+     - Every switch is a transmission gate of nfet_01v8_lvt and
+       pfet_01v8_lvt (unit 8/0.15 and 24/0.35, pfet well at VDD), eight units
+       for Rin's always-on gate and the gain-1 path, four, two and one for
+       gains 2, 4 and 8, so that each gate is the same fraction of its path.
+       The worst fraction is at the middle of the summing node's range, near
+       0.85 V at ss_cold, where both devices are weakest.
+     - Row switch_ron at gains 1, 2, 4 and 8, every corner: 3.18 % worst (ss_cold, gain 8), 1.04 % at tt, 1.54 % at ss_hot and 0.83 % at ff_hot (limit 5 %). Rows
+       function_icm (gain 4) and function_icm_gains and output_cm_icm_gains
+       (gains 1 and 8), the pins at VCM - 0.2 V and VCM + 0.5 V: 3.9985 V/V worst at gain 4 (ss_hot, VCM - 0.2 V); at gains 1 and 8 a gain error of -0.075 % worst (ss_hot, gain 8, VCM - 0.2 V) and an output CM error of 14.6 mV worst (ss_hot, gain 8, VCM + 0.5 V).
+   * - M2
+     - At gain 1 the class-A output cannot reach full scale (98 uA into Rf at
+       the peak against 80 to 90 uA of load).
+     - serious
+     - The leaf boost adds output current at gains 1 and 2: two pfet legs a
+       side mirrored from the ota's pfet reference IBN, their gates passed
+       from IBN when selected and held at VDD otherwise; 83, 119 and 168 uA a side at
+       gain 1 (ss_cold, tt, ff_hot), 33, 48 and 67 uA at gain 2. Gain 4 draws no
+       boost current.
+     - Rows function_gains and output_cm_gains (1.6 Vpp differential at 100
+       kHz, gains 1, 2 and 8, every corner), function_icm_gains and
+       output_cm_icm_gains (gains 1 and 8, both ends of the pin range), thd_gains
+       at ss_cold: -103.5, -83.4 and -77.9 dBc at gains 1, 2 and 8 (-79.6 dBc at gain 4); gain error within 0.085 % at every gain and corner. Once outside CI at ss_cold, gain 1: THD -99.4 dBc with
+       the pins at VCM - 0.2 V and -110.7 dBc at VCM + 0.5 V (``signoff sim
+       thd --corner ss_cold --at gset=1 --at icm_shift=-0.2,0.5``). Row
+       supply_current at gain 4: 0.715 mA at tt; at gains 1 and 2 the supply bench reads 0.953 and 0.810 mA at tt (``signoff sim supply_corners --at gset=1,2,4``, outside CI).
+   * - M3
+     - In power-down the start-up branch draws about 70 uA and can never
+       release.
+     - serious
+     - Not built yet (power-down).
+     - signoff/pending: power_down.
+   * - M4
+     - A running clock alone breaks the 1 uA power-down budget.
+     - serious
+     - Not built yet (the control block and its clock gate).
+     - signoff/pending: control_block.
+   * - M5
+     - A chopper sampled always in one phase removes no offset.
+     - minor
+     - Not built yet (the chopper).
+     - signoff/pending: chopper.
+   * - M6
+     - Standard cells as transistors make the mode benches too long for CI.
+     - minor
+     - Not built yet (the logic in the transistor benches through d_cosim).
+     - signoff/pending: control_block.
+   * - M7
+     - Logic current eats the supply row's margin.
+     - minor
+     - Not built yet (the control block on VDDD).
+     - signoff/pending: control_block.
+
+Review of the gains as built
+----------------------------
+
+The gains as built (leaves fbnet, gain_drv and boost, with lead capacitors
+across the feedback paths and boost legs mirrored from IBN) changed the plan in
+its details, and a reviewer who saw only the specification, the plan and a
+description of the gains as built tried to break it (G1 to G6). It worked by
+hand and with single-device ngspice checks on the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The gain pins cross from the control block's supply VDDD to VDD with
+       no level shifter: with VDD at 1.98 V and VDDD at 1.62 V a high pin
+       leaves gain_drv's first pfet at 0.36 V of VSG, about 18 uA at ff,
+       85 C, over the power-down budget.
+     - minor
+     - None yet: VDDD comes with the control block. A level shifter on VDD
+       at each pin, or a stated bound on VDD - VDDD, comes with it.
+     - signoff/pending: gain_pin_levels. The benches drive the pins at VDD.
+   * - G2
+     - All gain pins low (the control block in reset, or VDDD down) leaves
+       the loop open and the outputs rail.
+     - minor
+     - gain_drv closes the gain-4 path while no pin is high (S4 or none of
+       S1, S2, S8); the gain changes keep make before break through it.
+     - Row function_default (every pin low, every corner): gain error -0.069 % worst (ss_cold).
+   * - G3
+     - The boost legs' currents were stated as 4x and 6x IBN; at L = 0.5 the
+       lower threshold makes them larger, and the drive at ss_cold with the
+       pins at VCM - 0.2 V rests on them.
+     - minor
+     - Leg widths set from the supply bench at gains 1, 2 and 4 at every
+       corner (the currents in leaves/boost.spice and the datasheet); the
+       legs' sources sit at VDD, their gates switched, so no switch drop
+       sets the current.
+     - THD at gain 1, ss_cold, pins at VCM - 0.2 V: -99.4 dBc (M2); the
+       datasheet's supply current at every gain and corner.
+   * - G4
+     - Switching the boost legs kicks IBN by ~0.1 V, and with it every pfet
+       source of the ota.
+     - minor
+     - 2 pF of MIM from IBN to VDD in boost.
+     - Bench gain_step prints the output common mode's largest excursion in
+       each change: at most 9.7 mV from VCM (4 to 1, ff_hot), 9.0 mV (1 to 8, ss_cold) and 7.2 mV (8 to 1, ff_hot). With the legs switched at their sources and no hold on IBN, the 1 to 8 change moved it 95 to 132 mV.
+   * - G5
+     - Closing a path shares its lead capacitor's charge into the summing
+       node: 8 to 1 at the output's peak puts ~0.34 V differential on the
+       pair.
+     - minor
+     - A third change, 8 to 1, in the gain-change bench, held to the same 2
+       us; the control block's settling count will be set from the worst of
+       the three.
+     - Rows gain_change_4to1, gain_change_1to8 and gain_change_8to1, every
+       corner: 0.21, 0.46 and 0.27 us worst (ss_cold) for 4 to 1, 1 to 8 and 8 to 1 (limit 2 us).
+   * - G6
+     - The CPU budget of the plan (about 23 CPU-minutes) is stale with a row
+       at every gain.
+     - minor
+     - Each row's runs are separate jobs (signoff runs one process a corner,
+       gain and common mode); THD at gains 1, 2 and 8 runs at ss_cold only.
+     - CI time on 8 cores: the sign-off run of signoff/wealdamp.toml took 739 s and pytest 220 s (345 tests) on 8 cores; the longest single runs are thd (about 5 minutes) and the model bench (about 5 minutes a corner).
+
 Layout against the plan
 -----------------------
 
@@ -528,6 +676,70 @@ crossings found, and what was done:
 - pm_cm is lowest at ss_cold_low (55.5 degrees) and pm_dm at ss_hot_1v98 (60.0
   degrees), both with low capacitors; both hold their limits with 10 and 5
   degrees.
+
+Crossings at gains 1 and 8
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` also runs tran, cl_ac, loop_dm and loop_cm at gains 1 and 8
+at the four crossings. Figures from ``make crossings`` at commit fe74a8f (the
+gains built, ota and cmfb_amp extracted, the other five leaves from their
+schematics; log build/crossings/crossings.log, not committed). The gain-4
+figures of that run, in the table above at commit 89ddc2e, moved where the gains
+changed the loop: bandwidth 6.4 to 12.3 MHz, pm_dm 70.8 to 81.0 and pm_cm 53.8
+to 65.2 degrees, noise 12.8 to 19.2 nV/rtHz, THD -75.1 to -119.9 dBc (ss_cold_low
+the worst), output CM error at most 15.7 mV; every one within its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14 10
+
+   * - Figure (bench), gain 1 / gain 8
+     - ss_cold_low
+     - ff_hot_1v62
+     - ff_cold
+     - ss_hot_1v98
+     - Limit
+   * - gain error, %, pins at VCM - 0.2 V (tran)
+     - 0.021 / -0.014
+     - -0.019 / -0.083
+     - -0.006 / -0.024
+     - -0.008 / -0.021
+     - +-1
+   * - gain error, %, pins at VCM + 0.5 V (tran)
+     - 0.042 / -0.011
+     - -0.018 / -0.081
+     - -0.010 / -0.019
+     - -0.009 / -0.017
+     - +-1
+   * - output CM error, mV, VCM - 0.2 / VCM + 0.5 (tran)
+     - 8.8, 2.1 / 20.4, 6.2
+     - 0.3, 7.7 / 3.2, 11.3
+     - 3.0, 4.4 / 4.8, 8.1
+     - 6.3, 13.1 / 4.1, 16.3
+     - at most 25
+   * - bandwidth, MHz (cl_ac)
+     - 19.0 / 7.76
+     - 9.71 / 4.07
+     - 18.6 / 7.85
+     - 18.9 / 8.06
+     - at least 3
+   * - pm_dm, deg (loop_dm)
+     - 83.1 / 74.9
+     - 95.0 / 82.3
+     - 87.3 / 76.5
+     - 81.7 / 74.0
+     - at least 55
+   * - pm_cm, deg (loop_cm)
+     - 57.2 / 54.2
+     - 70.6 / 65.5
+     - 62.8 / 57.9
+     - 60.4 / 55.5
+     - at least 45
+
+Every figure holds its limit at both gains and every crossing. The output
+common mode at gain 8 with the pins at VCM - 0.2 V and low resistors (20.4 mV at
+ss_cold_low) is the nearest to its limit: the summing node sits lowest at gain
+8 and the tail has the least room there.
 
 Recorded run: headroom at ss_cold
 ---------------------------------

@@ -6,7 +6,7 @@ XRINP INP rip VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XRINN INN rin VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 
 * matching switches, always on
-* eight switch units (nfet 8 um, pfet 24 um a unit): 156 ohm, 3.9 % of a unit at ss_cold with the summing node at 0.85 V, its worst;
+* eight switch units (nfet 8 um, pfet 24 um a unit): 3.2 % of a unit at ss_cold with the summing node near 0.85 V, its worst (switch_ron);
 * the lvt pair so that one of the two conducts over the whole 0.65 to 1.21 V of the summing node at 1.62 V
 XMINP rip VDD VIN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 nf=8
 XMIPP rip VSS VIN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=192 nf=16
@@ -49,7 +49,7 @@ XRF4P3 f4p2 f4p3 VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XRF4P4 f4p3 f4p VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XMF4NP f4p S4N VIN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=2
 XMF4PP f4p S4P VIN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=4
-* 0.62 pF, above Cin Rin / Rf: its ringing-free 0.1 % settling keeps the model within 15 % at every corner (0.5 pF left tt at 15.2 %)
+* 0.62 pF, above Cin Rin / Rf: less ringing after a slew, so that the model keeps within 15 % of the 0.1 % settling (0.5 pF left tt at 15.2 %)
 XCF4P f4p VOP sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6
 XRF4N1 VON f4n1 VSS sky130_fd_pr__res_high_po W=2.85 L=35.1
 XRF4N2 f4n1 f4n2 VSS sky130_fd_pr__res_high_po W=2.85 L=35.1

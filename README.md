@@ -1,32 +1,41 @@
 # wealdamp
 
-wealdamp is a fully differential, inverting gain-of-four ADC driver for a SKY130
-microcontroller. It takes a sensor bridge or an external pin to the chip's SAR
-ADC with 20 nV/rtHz or less at its input at 100 kHz, from one supply of 1.62 to
-1.98 V. Every headroom-critical current source is a low-voltage super-Wilson
-mirror (B. A. Minch, "Low-Voltage Wilson Current Mirrors in CMOS"), so that a
-1.62 V supply still leaves the ADC a 1.6 Vpp differential swing.
+wealdamp is a fully differential, inverting ADC driver for a SKY130
+microcontroller, with a gain of 1, 2, 4 or 8 chosen by four one-hot pins. It
+takes a sensor bridge or an external pin to the chip's SAR ADC with 20 nV/rtHz
+or less at its input at 100 kHz at gain 4, from one supply of 1.62 to 1.98 V.
+Every headroom-critical current source is a low-voltage super-Wilson mirror
+(B. A. Minch, "Low-Voltage Wilson Current Mirrors in CMOS"), so that a 1.62 V
+supply still leaves the ADC a 1.6 Vpp differential swing.
 
 ```
-                 Rf = 4 Rin
-   INP --Rin--+--/\/\--+-- OUTP --> ADC (2 pF a side, not part of wealdamp)
-              |  VIN   |
-   INN --Rin--+--/\/\--|-+- OUTN --> ADC
-              |  VIP   | |
-              +->[ ota ]-+----[ cm_sense ]-- VCMS
-                  ^   ^             |
-                  |   +-CMC, CLP--[ cmfb_amp ]<-- VCM
-               [ bias ] -- IBN, IBP --> ota ; IBC --> cmfb_amp
+                   G units, one path a gain (G = 1, 2, 4, 8), lead capacitor across each
+   INP --Rin--TG--+--TG--/\/\--+-- OUTP --> ADC (2 pF a side, not part of wealdamp)
+                  |  VIN       |
+   INN --Rin--TG--+--TG--/\/\--|-+- OUTN --> ADC
+                  |  VIP       | |
+                  +--->[ ota ]-+-+---[ cm_sense ]-- VCMS
+                        ^   ^              |
+                        |   +-CMC, CLP--[ cmfb_amp ]<-- VCM
+                     [ bias ] -- IBN, IBP --> ota ; IBC --> cmfb_amp
+   S1 S2 S4 S8 --> [ gain_drv ] --> path gates (fbnet), boost legs (boost, IBN) --> OUTP, OUTN
 ```
 
-OUTP - OUTN = -4 (INP - INN), and the outputs' common mode follows the VCM pin.
-The five leaf cells are xschem schematics of kit devices (xschem/), generated
-from the leaf netlists in leaves/ by xschem/sch_from_spice.py; the level above is
-spice/wealdamp.spice. ota and cmfb_amp are drawn by Magic Tcl scripts
-(layout/ota.tcl, layout/cmfb_amp.tcl); bias, cm_sense and fbnet are not drawn
-yet. doc/datasheet.md describes the design, its sizing and layout, and
-doc/design_review.rst the reviews of the plan, the layout against it and the
-crossings beyond the locked corners.
+OUTP - OUTN = -G (INP - INN), and the outputs' common mode follows the VCM pin.
+Rin is one resistor unit a side with an always-on transmission gate (TG); each
+gain has its own feedback path of G units and a TG at the summing node, sized so
+that the gain is a ratio of matched units and gates. With every gain pin low the
+gain-4 path closes, so the loop never opens. At gains 1 and 2, boost legs add
+output current for the heavier feedback load.
+
+The seven leaf cells (bias, ota, cmfb_amp, cm_sense, fbnet, gain_drv, boost)
+are xschem schematics of kit devices (xschem/), generated from the leaf netlists
+in leaves/ by xschem/sch_from_spice.py; the level above is spice/wealdamp.spice.
+ota and cmfb_amp are drawn by Magic Tcl scripts (layout/ota.tcl,
+layout/cmfb_amp.tcl); the other five are not drawn yet. doc/datasheet.md
+describes the design, its sizing and layout, and doc/design_review.rst the
+reviews of the plan, the layout against it and the crossings beyond the locked
+corners.
 
 ![ota layout](doc/plots/ota_layout.png)
 
@@ -43,46 +52,74 @@ crossings beyond the locked corners.
 ## Results
 
 Figures of the sign-off run `signoff run signoff/wealdamp.toml` at commit
-14f6337 (CI on a clean clone), worst over the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C, high resistors), ss_hot (1.62 V, 85 C, high resistors) and
-ff_hot (1.98 V, 85 C, low resistors). ota and cmfb_amp run **extracted** from
-their Magic layouts in every row; bias, cm_sense and fbnet run from their
-**schematics**; model_settling compares the **model** with those transistors.
-In a configuration of kind models, signoff reads "met on the schematic" for a row
-as long as any cell of the configuration is simulated from its schematic: bias,
+bb36d35, worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
+resistors), ss_hot (1.62 V, 85 C, high resistors) and ff_hot (1.98 V, 85 C, low
+resistors). ota and cmfb_amp run **extracted** from their Magic layouts in every
+row; bias, cm_sense, fbnet, gain_drv and boost run from their **schematics**;
+model_settling compares the **model** with those transistors. In a
+configuration of kind models, signoff reads "met on the schematic" for a row as
+long as any cell of the configuration is simulated from its schematic: bias,
 cm_sense, fbnet, gain_drv and boost are not drawn yet (the last line of `signoff
 sim` names them, "Schematic of bias, cm_sense, gain_drv, fbnet, boost"), while
-every row runs on the extracted ota and cmfb_amp.
+every row runs on the extracted ota and cmfb_amp. The locked rows run at gain 4.
 
-| Row | Limit | Worst | Where | Margin | Source |
-|---|---|---|---|---|---|
-| Closed-loop gain, typical (function_tt) | 3.96 to 4.04 V/V | 3.9996 | tt | 0.040 V/V | extracted ota, cmfb_amp |
-| Closed-loop gain (function) | 3.96 to 4.04 V/V | 3.9993 | ss_hot | 0.039 V/V | extracted ota, cmfb_amp |
-| Output common-mode error (output_cm) | at most 25 mV | 5.7 | ff_hot | 19.3 mV | extracted ota, cmfb_amp |
-| Start-up from a 10 us ramp (startup) | at most 20 us | 11.1 | ss_cold | 8.9 us | extracted ota, cmfb_amp |
-| Input noise at 100 kHz (noise_100k) | at most 20 nV/rtHz | 18.94 | ss_hot | 5.3 % | extracted ota, cmfb_amp |
-| OTA DC gain, unloaded (ota_gain) | at least 66 dB | 112.9 | ss_hot | 46.9 dB | extracted ota, cmfb_amp |
-| Closed-loop bandwidth (bandwidth) | at least 3 MHz | 9.85 | ss_cold | 3.3x | extracted ota, cmfb_amp |
-| Differential phase margin (pm_dm) | at least 55 deg | 61.1 | ff_hot | 6.1 deg | extracted ota, cmfb_amp |
-| Common-mode phase margin (pm_cm) | at least 45 deg | 57.9 | ff_hot | 12.9 deg | extracted ota, cmfb_amp |
-| THD, 1.6 Vpp, 10 kHz (thd) | at most -60 dBc | -111.4 | ss_cold | 51.4 dB | extracted ota, cmfb_amp |
-| Offset sigma, 50 samples (offset_sigma) | at most 3 mV | 0.89 | ss_hot | 2.11 mV | extracted ota, cmfb_amp |
-| Supply current (supply_current) | at most 0.8 mA | 0.715 | tt | 0.085 mA | extracted ota, cmfb_amp |
-| Model against transistors, 0.1 % settling of a 0.5 V step (model_settling) | at most 15 % | 11.6 | tt | 3.4 % | model against extracted ota, cmfb_amp |
-| Noise at 1 kHz, stretch (noise_1k) | at most 60 nV/rtHz | 63.1 | ss_hot | missed by 3.1 | extracted ota, cmfb_amp |
-| PSRR at 100 kHz, stretch (psrr_100k) | at least 40 dB | 59.7 | ss_cold, mismatch sample 15 of 20 | 19.7 dB | extracted ota, cmfb_amp |
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| Closed-loop gain, typical (function_tt) | 3.96 to 4.04 V/V | 3.9991 | tt | 0.039 V/V |
+| Closed-loop gain (function) | 3.96 to 4.04 V/V | 3.9972 | ss_cold | 0.037 V/V |
+| Output common-mode error (output_cm) | at most 25 mV | 5.7 | ff_hot | 19.3 mV |
+| Start-up from a 10 us ramp (startup) | at most 20 us | 11.5 | ss_cold | 8.5 us |
+| Input noise at 100 kHz (noise_100k) | at most 20 nV/rtHz | 19.02 | ss_hot | 4.9 % |
+| OTA DC gain, unloaded (ota_gain) | at least 66 dB | 112.9 | ss_hot | 46.9 dB |
+| Closed-loop bandwidth (bandwidth) | at least 3 MHz | 5.94 | ss_hot | 2.0x |
+| Differential phase margin (pm_dm) | at least 55 deg | 76.0 | ff_hot | 21.0 deg |
+| Common-mode phase margin (pm_cm) | at least 45 deg | 55.9 | ff_hot | 10.9 deg |
+| THD, 1.6 Vpp, 10 kHz (thd) | at most -60 dBc | -79.6 | ss_cold | 19.6 dB |
+| Offset sigma, 50 samples (offset_sigma) | at most 3 mV | 0.88 | ss_hot | 2.12 mV |
+| Supply current (supply_current) | at most 0.8 mA | 0.715 | tt | 0.085 mA |
+| Model against transistors, 0.1 % settling of a 0.5 V step (model_settling) | at most 15 % | 13.6 | ff_hot | 1.4 % |
+| Noise at 1 kHz, stretch (noise_1k) | at most 60 nV/rtHz | 63.2 | ss_hot | missed by 3.2 |
+| PSRR at 100 kHz, stretch (psrr_100k) | at least 40 dB | 60.7 | ss_cold, mismatch sample | 20.7 dB |
 
-The project's own rows hold the gain and the output common mode with the pins at
-VCM - 0.2 V and VCM + 0.5 V (3.9993 V/V and 13.8 mV, ss_hot) and the recovery
-from inputs held at 0 V through start-up (11.6 mV, ss_cold). The faults check
-caught all four planted faults (no_startup, no_clamp, pair_swap, three_rf). The
-verdict line of that run was `SIGNOFF PASS wealdamp: 3 passed; not applicable:
-logic, liberty, arcs, reference, rebuilt, goals`. The stretch row noise_1k is
-missed and gates nothing; signoff/pending keeps it with its figure.
-signoff/ota.toml and signoff/cmfb_amp.toml (DRC, LVS, extraction and a row on
-each block alone) end SIGNOFF PASS, and signoff/crossings.toml holds the
-start-up and common-mode rows at four crossings beyond the locked corners
-(doc/design_review.rst).
+The project's own rows, at every corner unless named:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Gain error at gains 1, 2, 8 (function_gains) | +-1 % | -0.085 % | ss_cold, gain 8 |
+| Gain error with every gain pin low, held to 4 (function_default) | +-1 % | -0.069 % | ss_cold |
+| Output CM error at gains 1, 2, 8 (output_cm_gains) | at most 25 mV | 5.7 | ff_hot |
+| Gain at gain 4, pins at VCM - 0.2 V and VCM + 0.5 V (function_icm) | 3.96 to 4.04 V/V | 3.9985 | ss_hot |
+| Output CM error, pins at both ends (output_cm_icm) | at most 25 mV | 13.8 | ss_hot |
+| Gain error at gains 1 and 8, pins at both ends (function_icm_gains) | +-1 % | -0.075 % | ss_hot, gain 8 |
+| Output CM error at gains 1 and 8, pins at both ends (output_cm_icm_gains) | at most 25 mV | 14.6 | ss_hot, gain 8 |
+| Bandwidth at gains 1, 2, 8 (bandwidth_gains) | at least 3 MHz | 4.15 | ss_cold, gain 8 |
+| Differential phase margin at gains 1, 2, 8 (pm_dm_gains) | at least 55 deg | 74.9 | ff_hot, gain 8 |
+| Common-mode phase margin at gains 1, 2, 8 (pm_cm_gains) | at least 45 deg | 56.3 | ff_hot, gain 8 |
+| Noise at 100 kHz, gain 1 / 2 / 8 (noise_100k_g1, _g2, _g8) | 28 / 23 / 19 nV/rtHz | 26.63 / 21.60 / 17.68 | ss_hot |
+| THD at gains 1, 2, 8, ss_cold (thd_gains) | at most -60 dBc | -77.9 | gain 8 |
+| Gate on-resistance against its units, gains 1 to 8 (switch_ron) | at most 5 % | 3.18 | ss_cold, gain 8 |
+| Gain change 4 to 1, 0.1 % settling (gain_change_4to1) | at most 2 us | 0.21 | ss_cold |
+| Gain change 1 to 8 (gain_change_1to8) | at most 2 us | 0.46 | ss_cold |
+| Gain change 8 to 1 (gain_change_8to1) | at most 2 us | 0.27 | ss_cold |
+| Recovery from inputs held at 0 V through start-up (input_sequence) | at most 25 mV | 11.6 | ss_cold |
+
+The faults check caught all five planted faults (no_startup, no_clamp,
+pair_swap, three_rf and gain_swap, the last with gains 1 and 2 wired to each
+other's paths). The verdict line of that run was `SIGNOFF PASS wealdamp: 3
+passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The
+stretch row noise_1k is missed and gates nothing; signoff/pending keeps it with
+its figure, with the parts not built yet (power-down, the control block, the
+drawn macro, the chopper). signoff/ota.toml and signoff/cmfb_amp.toml (DRC, LVS,
+extraction and a row on each block alone) end SIGNOFF PASS, and
+signoff/crossings.toml holds the start-up and common-mode rows at four
+crossings beyond the locked corners (doc/design_review.rst).
+
+Every bench that starts from an operating point takes it from a 10 us supply
+ramp (ngspice's transient operating point, `optran`), because Newton's method
+can fail or land in the bias core's zero-current state (gains 1 and 2 at
+ss_cold); each prints the supply current and gives no figure unless it shows the
+bias on. signoff notes each such bench ("an operating point converged only by
+ngspice's transient fallback").
 
 The ADC's 2 pF sampling capacitor a side is not inside wealdamp, as the
 specification's description of the feedback network has it: the benches load the

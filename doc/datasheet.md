@@ -1,20 +1,21 @@
 # wealdamp datasheet
 
-wealdamp is a fully differential, inverting gain-of-four ADC driver for the SAR
-ADC of a SKY130 microcontroller. A two-stage Miller OTA closes the loop through
-res_high_po resistors (Rin ~4.0 kohm, Rf = 4 Rin), and a current-mode
-common-mode loop holds the outputs at the VCM pin. Every current source that
-limits the swing at 1.62 V is a low-voltage super-Wilson mirror (B. A. Minch,
-"Low-Voltage Wilson Current Mirrors in CMOS", sections on the high-swing and
-low-voltage super-Wilson mirrors): it needs VGS + 2 VDSsat of supply and leaves
-2 VDSsat of compliance.
+wealdamp is a fully differential, inverting ADC driver for the SAR ADC of a
+SKY130 microcontroller, with a gain of 1, 2, 4 or 8 chosen by four one-hot pins.
+A two-stage Miller OTA closes the loop through res_high_po resistors (Rin ~4.0
+kohm, a feedback path of G units for gain G), and a current-mode common-mode
+loop holds the outputs at the VCM pin. Every current source that limits the
+swing at 1.62 V is a low-voltage super-Wilson mirror (B. A. Minch, "Low-Voltage
+Wilson Current Mirrors in CMOS", sections on the high-swing and low-voltage
+super-Wilson mirrors): it needs VGS + 2 VDSsat of supply and leaves 2 VDSsat of
+compliance.
 
 Unless a line names another run, the figures below are from the sign-off run
-`signoff run signoff/wealdamp.toml` at commit 14f6337 (CI on a clean clone), with ota and cmfb_amp
+`signoff run signoff/wealdamp.toml` at commit bb36d35, with ota and cmfb_amp
 **extracted** from their Magic layouts (device and wire capacitance) and bias,
-cm_sense and fbnet simulated from their **schematics** (the kit's junction areas;
-the wires between blocks are the `wires` subcircuit of spice/wealdamp.spice).
-Lines that say schematic name their run.
+cm_sense, fbnet, gain_drv and boost simulated from their **schematics** (the
+kit's junction areas; the wires between blocks are the `wires` and `gain_wires`
+subcircuits of spice/wealdamp.spice). Lines that name another run say so.
 
 ## Pins
 
@@ -22,8 +23,9 @@ Lines that say schematic name their run.
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 | INP, INN | input | VCM - 0.2 V to VCM + 0.5 V common mode | through Rin to the OTA's virtual grounds |
-| OUTP, OUTN | output | 0.8 Vpp each around VCM | to the ADC; OUTP - OUTN = -4 (INP - INN) |
+| OUTP, OUTN | output | 0.8 Vpp each around VCM | to the ADC; OUTP - OUTN = -G (INP - INN) |
 | VCM | input (gate) | nominally VDD/2 | output common mode, from the ADC's reference |
+| S1, S2, S4, S8 | input, logic | VSS or VDD, one-hot | 1 closes the feedback path of gain 1, 2, 4 or 8; with every pin low the gain-4 path closes |
 
 The ADC's 2 pF sampling capacitor a side is the load that every bench applies
 (spice/adc_load.spice, with 50 fF of wire); it is not part of wealdamp, so the
@@ -68,6 +70,63 @@ current into them and the outputs over one period. It is a transient from a
 supply ramp because at ss_cold and gain 1 the operating point does not converge
 and ngspice's transient fallback leaves the bias core off.
 
+## Gains
+
+The one-hot pins S1, S2, S4 and S8 choose the feedback path. Rin is one unit
+(~4.0 kohm) a side with an always-on transmission gate of eight units; the path
+of gain G is G units with a gate of 8/G units at the summing node, so that each
+gate is the same fraction of its path and the gain is G whatever the gates'
+corner. The gates sit at the summing node, whose voltage does not move with the
+signal. Each path carries a MIM lead capacitor across its units (about 2, 1,
+0.62 and 0.25 pF at gains 1, 2, 4 and 8), which cancels the summing node's pole
+so that every gain keeps its phase margin. At gains 1 and 2 the leaf boost adds
+output current, and with every pin low gain_drv closes the gain-4 path. The
+control block will close the new path one clock before it opens the old one
+(make before break); until it is built, the benches drive the pins.
+
+| Figure | Gain 1 | Gain 2 | Gain 4 | Gain 8 | Limit |
+|---|---|---|---|---|---|
+| gain error, %, worst corner (tran) | -0.020 | -0.047 | -0.069 | -0.085 | +-1 |
+| bandwidth, MHz, worst corner | 9.99 | 8.48 | 5.94 | 4.15 | at least 3 |
+| pm_dm, deg, worst corner (ff_hot) | 84.3 | 78.1 | 76.0 | 74.9 | at least 55 |
+| pm_cm, deg, worst corner (ff_hot) | 61.7 | 59.7 | 55.9 | 56.3 | at least 45 |
+| noise at 100 kHz, nV/rtHz, ss_hot | 26.63 | 21.60 | 19.02 | 17.68 | 28, 23, 20, 19 |
+| THD at ss_cold, 1.6 Vpp, 10 kHz, dBc | -103.5 | -83.4 | -79.6 | -77.9 | at most -60 |
+| gate on-resistance against its units, %, ss_cold | 3.13 | 3.16 | 3.17 | 3.18 | at most 5 |
+| supply current at tt, mA | 0.953 | 0.810 | 0.715 | 0.715 | 0.8 at gain 4 |
+
+Gain 4's gain error is the function row's (3.9972 V/V at ss_cold). The supply
+current at gains 1 and 2 is from `signoff sim signoff/wealdamp.toml
+supply_corners --corner C --at gset=1,2,4` at commit fe74a8f: the boost legs
+draw 83, 119 and 168 uA a side at gain 1 (ss_cold, tt, ff_hot) and 33, 48 and 67
+uA at gain 2; they are mirrored from the ota's pfet reference, so they follow
+its constant-gm current. At ss_cold with the pins at VCM - 0.2 V the positive
+peak at gain 1 asks about 123 uA of each output, of which the class-A load gives
+60 to 70; THD there is -99.4 dBc (-110.7 dBc at VCM + 0.5 V; `signoff sim
+signoff/wealdamp.toml thd --corner ss_cold --at gset=1 --at icm_shift=-0.2,0.5`,
+commit fe74a8f).
+
+A gain change under a 0.1 V differential input, the new pin 20 ns ahead of the
+old one, settles to 0.1 % of its new output as follows (bench gain_step, rows
+gain_change_*; the output common mode's largest excursion beside it):
+
+| Change | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| 4 to 1, us | 0.11 | 0.21 | 0.14 | 0.10 | at most 2 |
+| 1 to 8, us | 0.33 | 0.46 | 0.41 | 0.28 | at most 2 |
+| 8 to 1, us | 0.20 | 0.27 | 0.19 | 0.14 | at most 2 |
+| output CM excursion, mV, 4 to 1 / 1 to 8 / 8 to 1 | 7.6 / 1.0 / 5.0 | 5.4 / 9.0 / 4.7 | 7.6 / 1.1 / 5.6 | 9.7 / 1.3 / 7.2 | |
+
+What the gains cost, against the gain-4 amplifier before them: at gain 4 the
+bandwidth fell from 9.85 to 5.94 MHz and THD at ss_cold from -111.4 to -79.6
+dBc, both still far inside their limits, and the noise rose 0.4 %; the supply
+current at gain 4 is unchanged (0.715 mA at tt). Gains 1 and 2 draw 0.24 and
+0.10 mA more at tt. Area, estimated from the schematics (the leaves are not
+drawn yet): 22 more resistor units (32 in all, ~100 um2 each with their
+spacing), 46 gate units (~30 um2 each), about 4,000 um2 of lead capacitors and 1,000
+um2 holding IBN, the boost legs and gain_drv's 24 small devices: about 10,000
+um2, a fifth of the drawn ota.
+
 ## Blocks
 
 | Leaf | Ports | Contents | Source in the sign-off run |
@@ -76,7 +135,9 @@ and ngspice's transient fallback leaves the bias core off.
 | ota | VDD VSS VIP VIN VOP VON CMC CLP IBN IBP | nfet_01v8_lvt pair 400/1 on a plain nfet tail 1038.4/4; PMOS super-Wilson top sources; pfet CMC devices; PMOS cascodes; NMOS super-Wilson sinks; two start-up clamps; class-A nfet outputs on PMOS super-Wilson loads (K = 4); Cc 5 pF (four 25 x 25 um MIM units) with Rz ~2 kohm | extracted, layout/ota.tcl |
 | cmfb_amp | VDD VSS VCMS VCM CMC CLP IBC | lvt pair, nfet tail, two pfet diode loads (CMC is the VCMS side's), and the start-up detector: a copy of the VCM side against 3/4 of the tail, its excess into the diode CLP | extracted, layout/cmfb_amp.tcl |
 | cm_sense | VOP VON VCMS VSS | two 100 kohm res_high_po | schematic |
-| fbnet | INP INN VIP VIN VOP VON VSS | Rin and four series units of Rf a side, res_high_po 2.85/35.1 (~4.0 kohm a unit) | schematic |
+| fbnet | INP INN VIP VIN VOP VON VDD VSS S1N S1P S2N S2P S4N S4P S8N S8P | a side: Rin, one res_high_po unit 2.85/35.1 (~4.0 kohm), with an always-on transmission gate of eight units to the summing node; one feedback path a gain of G units, a gate of 8/G units at the summing node and a MIM lead capacitor across the units (about 2, 1, 0.5 and 0.25 pF at gains 1, 2, 4, 8); gate unit nfet_01v8_lvt 8/0.15 with pfet_01v8_lvt 24/0.35 | schematic |
+| gain_drv | VDD VSS S1 S2 S4 S8 S1N S1P S2N S2P S4N S4P S8N S8P | two inverters on VDD a pin, making the gates' drive and its complement; the gain-4 pair takes S4 or none of S1, S2, S8 | schematic |
+| boost | VDD VSS VOP VON IBN S1N S2N | two pfet legs a side (12/0.5 at gains 1 and 2, 18/0.5 at gain 1) mirrored from the ota's pfet reference IBN, gates passed from IBN or held at VDD; 2 pF MIM holding IBN | schematic |
 
 The start-up clamps (nfet 48/2, 24x the detector's diode) are off in operation:
 CLP sits at 0.086 to 0.120 V after start-up at the four corners (input_seq).
@@ -153,47 +214,55 @@ section Layout against the plan).
 
 Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
 capacitors), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low).
-Sign-off run at commit 14f6337, ota and cmfb_amp extracted.
+Sign-off run at commit bb36d35, ota and cmfb_amp extracted, gain 4.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| gain, V/V | 3.9996 | 3.9994 | 3.9993 | 3.9997 | 3.96 to 4.04 |
+| gain, V/V | 3.9991 | 3.9972 | 3.9983 | 3.9994 | 3.96 to 4.04 |
 | output common-mode error, mV | 2.2 | 3.3 | 5.5 | 5.7 | at most 25 |
-| start-up, us | 8.8 | 11.1 | 10.4 | 8.2 | at most 20 |
-| noise at 100 kHz, nV/rtHz | 15.96 | 14.81 | 18.94 | 16.38 | at most 20 |
+| start-up, us | 9.1 | 11.5 | 10.4 | 8.2 | at most 20 |
+| noise at 100 kHz, nV/rtHz | 15.99 | 14.91 | 19.02 | 16.41 | at most 20 |
 | OTA DC gain, dB | 116.3 | 117.3 | 112.9 | 115.2 | at least 66 |
-| bandwidth, MHz | 13.3 | 9.85 | 9.90 | 17.9 | at least 3 |
-| phase margin, differential, deg | 65.8 | 70.0 | 68.5 | 61.1 | at least 55 |
-| phase margin, common mode, deg | 62.7 | 66.3 | 66.1 | 57.9 | at least 45 |
-| offset sigma, 50 samples, mV | 0.85 | 0.87 | 0.89 | 0.85 | at most 3 |
-| THD, dBc | | -111.4 | | | at most -60 |
+| bandwidth, MHz | 8.05 | 5.98 | 5.94 | 10.97 | at least 3 |
+| phase margin, differential, deg | 80.6 | 86.7 | 83.7 | 76.0 | at least 55 |
+| phase margin, common mode, deg | 60.7 | 64.2 | 63.9 | 55.9 | at least 45 |
+| offset sigma, 50 samples, mV | 0.85 | 0.87 | 0.88 | 0.85 | at most 3 |
+| THD, dBc | | -79.6 | | | at most -60 |
 | supply current, mA | 0.715 | 0.520 | 0.666 | 0.983 | at most 0.8 at tt |
-| noise at 1 kHz, nV/rtHz (stretch) | 57.4 | 51.2 | 63.1 | 62.5 | at most 60 |
-| PSRR at 100 kHz, worst of 20 mismatch samples, dB (stretch) | 68.0 | 59.7 | 64.1 | 71.3 | at least 40 |
+| noise at 1 kHz, nV/rtHz (stretch) | 57.4 | 51.2 | 63.2 | 62.5 | at most 60 |
+| PSRR at 100 kHz, worst of 20 mismatch samples, dB (stretch) | 67.5 | 60.7 | 64.3 | 70.8 | at least 40 |
 | gm1, mS (ota_ac) | 1.59 | 1.21 | 1.19 | 2.15 | |
 | GBW, MHz (ota_ac) | 50.7 | 38.4 | 38.0 | 68.3 | |
-| p2, MHz (ota_ac) | 81.3 | 71.2 | 65.8 | 95.3 | |
-| 0.5 V step, 0.1 % settling, ns, up / down (transistors) | 214.0 / 214.1 | 299.0 / 301.7 | 251.8 / 252.5 | 154.6 / 154.2 | |
-| 0.5 V step, common-mode excursion, mV, up / down | 42.3 / 44.3 | 44.2 / 46.6 | 37.4 / 39.3 | 40.8 / 42.6 | |
-| differential slew rate, V/us, up / down (model_slew) | 5.30 / 5.21 | 2.73 / 2.64 | 4.20 / 4.05 | 8.63 / 8.60 | |
-| model against transistors, 0.1 % settling, % | 11.6 | 2.0 | 7.9 | 1.9 | at most 15 |
+| p2, MHz (ota_ac) | 81.1 | 71.1 | 65.7 | 95.1 | |
+| 0.5 V step, 0.1 % settling, ns, up / down (transistors) | 201.7 / 201.8 | 302.7 / 302.5 | 256.0 / 256.0 | 175.4 / 174.2 | |
+| 0.5 V step, common-mode excursion, mV, up / down | 33.0 / 34.7 | 37.3 / 39.5 | 29.0 / 30.8 | 34.3 / 35.1 | |
+| differential slew rate, V/us, up / down (model_slew) | 5.21 / 5.15 | 2.68 / 2.59 | 4.13 / 3.97 | 8.56 / 8.49 | |
+| model against transistors, 0.1 % settling, % | 8.4 | 4.0 | 2.7 | 13.6 | at most 15 |
+
+The supply current at ss_cold, ss_hot and ff_hot is from `signoff sim
+signoff/wealdamp.toml supply_corners --corner C --at gset=1,2,4` on the design
+of commit fe74a8f (the same gain-4 circuit). The gains moved the gain-4 figures
+where they touch the loop: the transmission gates and the lead capacitor
+raised pm_dm (61.1 to 76.0 degrees worst) and lowered the bandwidth (9.85 to
+5.94 MHz worst) and THD at ss_cold (-111.4 to -79.6 dBc: each gate's on-resistance
+moves with its own drop, most near the middle of its range at ss_cold, where the
+summing node sits). Noise at 100 kHz rose 0.4 % at ss_hot.
 
 The project's own rows hold the gain and the output common mode with the pins at
-VCM - 0.2 V and VCM + 0.5 V (3.9993 V/V and 13.8 mV worst, ss_hot at VCM + 0.5 V),
-and the recovery from inputs held at 0 V through start-up (11.6 mV, ss_cold).
+VCM - 0.2 V and VCM + 0.5 V (3.9985 V/V worst at ss_hot, VCM - 0.2 V, and 13.8
+mV worst at ss_hot, VCM + 0.5 V), and the recovery from inputs held at 0 V
+through start-up (11.6 mV, ss_cold).
 
-The 100 kHz noise keeps 5.3 % under its limit at ss_hot. There the input
-resistors give 51 % of the noise power (25.7 % a side) and each of the eight Rf
-units 1.67 %; on the extracted ota the pair is several drawn devices, so its
+The 100 kHz noise keeps 4.9 % under its limit at ss_hot. There the input
+resistors give about half of the noise power and each of the gain-4 path's
+units under 2 %; on the extracted ota the pair is several drawn devices, so its
 share is spread over parts that the bench's five-part list does not reach. The 1
 kHz stretch figure is missed at ss_hot and ff_hot; the sinks and the top
 sources' mirrors were given small gates for the stability of their own loops,
 which raises their flicker noise (doc/notes/ota-noise-100k-margin.md).
 
-The supply current is a row at tt only, as the specification states it; the other
-corners are from `signoff sim` of the supply deck at each corner on the design of
-commit 14f6337 (`make characterise` repeats it).
-At ff_hot the bias core's constant-gm current rises with the fast process and
+The supply current is a row at tt only, as the specification states it (`make
+characterise` repeats the supply deck at every corner). At ff_hot the bias core's constant-gm current rises with the fast process and
 the 1.98 V supply, and the amplifier draws 0.983 mA.
 
 The PSRR row runs 20 fixed-seed mismatch samples at each corner; without
@@ -201,7 +270,7 @@ mismatch the balanced circuit passes no supply signal to the differential
 output.
 
 The plots are written by doc/plots/plots.py from the sign-off run at commit
-14f6337 (`make plots`).
+bb36d35 (`make plots`), at gain 4.
 
 ![loop gain at the corner of least phase margin](plots/loop_gain.png)
 
@@ -218,8 +287,13 @@ runs each block's shortest bench at ss, -40 C, 1.62 V with low passives; ff, 85
 C, 1.62 V with high ones; ff, -40 C, 1.98 V and ss, 85 C, 1.98 V with low ones.
 Every figure holds its limit there; the worst are noise 19.13 nV/rtHz (ff, 85 C,
 1.62 V), pm_cm 55.5 degrees and output common-mode error 15.7 mV (ss, -40 C,
-1.62 V, low), pm_dm 60.0 degrees (ss, 85 C, 1.98 V). signoff/crossings.toml
-keeps input_sequence and output_cm_icm as rows at the four crossings, in CI.
+1.62 V, low), pm_dm 60.0 degrees (ss, 85 C, 1.98 V), at commit 89ddc2e, before
+the gains. At gains 1 and 8 (commit fe74a8f) every gain, bandwidth and phase
+margin holds at the four crossings: gain error within 0.083 %, bandwidth at
+least 4.07 MHz, pm_dm at least 74.0 and pm_cm at least 54.2 degrees, output
+common-mode error at most 20.4 mV (gain 8, ss, -40 C, 1.62 V, low, pins at
+VCM - 0.2 V). signoff/crossings.toml keeps input_sequence and output_cm_icm as
+rows at the four crossings, in CI.
 
 ## Design checks without rows
 
@@ -290,23 +364,33 @@ set below.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| RIN, ohm | 4141 | 4565 | 4848 | 3661 |
+| RIN, ohm (with its gate) | 4172 | 4690 | 4913 | 3682 |
+| RF, ohm (the gain-4 path with its gate) | 16687 | 18757 | 19653 | 14729 |
+| CF, fF (the gain-4 path's lead) | 613 | 664 | 682 | 542 |
 | A0, dB | 116.3 | 117.3 | 112.9 | 115.2 |
-| F1, Hz | 71.7 | 48.7 | 79.9 | 108.2 |
-| GBW = A0 F1, MHz | 46.7 | 35.8 | 35.2 | 61.9 |
-| F2, MHz | 81.3 | 71.2 | 65.8 | 95.3 |
-| F3, MHz | 27.1 | 26.8 | 24.2 | 28.1 |
-| SR, V/us | 5.26 | 2.69 | 4.13 | 8.61 |
-| VREC, mV | 163 | 127 | 131 | 196 |
-| EN, nV/rtHz | 15.96 | 14.81 | 18.94 | 16.38 |
-| FC, kHz | 13.7 | 12.4 | 11.4 | 15.9 |
-| 0.1 % settling of the 0.5 V step, model, ns | 189.2 | 295.8 | 232.5 | 157.1 |
-| 0.1 % settling, transistors, worse direction, ns | 214.1 | 301.7 | 252.5 | 154.2 |
-| difference, % (row model_settling, at most 15) | 11.6 | 2.0 | 7.9 | 1.9 |
+| F1, Hz | 69.6 | 47.7 | 77.7 | 105.7 |
+| GBW = A0 F1, MHz | 45.3 | 35.0 | 34.3 | 60.5 |
+| F2, MHz | 81.1 | 71.1 | 65.7 | 95.1 |
+| F3, MHz | 13.7 | 14.1 | 11.7 | 15.0 |
+| summing node Cin from F3 and CF, fF | 2871 | 2337 | 2776 | 3065 |
+| SR, V/us | 5.18 | 2.63 | 4.05 | 8.53 |
+| VREC, mV | 173 | 141 | 144 | 210 |
+| EN, nV/rtHz | 15.99 | 14.91 | 19.02 | 16.41 |
+| FC, kHz | 13.6 | 12.3 | 11.3 | 15.8 |
+| 0.1 % settling of the 0.5 V step, model, ns | 184.8 | 290.7 | 249.1 | 151.5 |
+| 0.1 % settling, transistors, worse direction, ns | 201.8 | 302.7 | 256.0 | 175.4 |
+| difference, % (row model_settling, at most 15) | 8.4 | 4.0 | 2.7 | 13.6 |
 
-RF is 4 RIN at every corner (four units of the same resistor). The
-transistors settle within 1 ps of the same time at reltol 1e-6 (tt, run once
-outside CI), and the model within 0.1 % at half its step.
+RF is 4 RIN at every corner (four units and a gate a quarter of Rin's). The
+model's summing node relaxes with pole F3 = 1/(2 pi (RIN || RF)(Cin + CF))
+and follows the output's change by CF/(Cin + CF), the lead capacitor's share; its
+loop gain carries the feedback zero at 1/(2 pi RF CF), and the fit places GBW
+and F3 so that the loop crosses unity at loop_dm's crossover with its phase. The
+model settles within 0.1 % at half its step. At ff_hot it settles 24 ns before
+the transistors: it slews at one rate where the first stage starts faster and
+slows, so its last ringing extremum comes early (doc/notes/model-lead-capacitor.md).
+The transistors settled within 1 ps of the same time at reltol 1e-6 (tt, run
+once outside CI, before the gains).
 
 The model leaves out what the chip's simulation of an ADC driver should not
 depend on, and a user must not rely on it for these:
