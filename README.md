@@ -22,32 +22,6 @@ supply still leaves the ADC a 1.6 Vpp differential swing.
 ```
 
 OUTP - OUTN = -G (INP - INN), and the outputs' common mode follows the VCM pin.
-Rin is one resistor unit a side with an always-on transmission gate (TG); each
-gain has its own feedback path of G units and a TG at the summing node, sized so
-that the gain is a ratio of matched units and gates. With every gain pin low the
-gain-4 path closes, so the loop never opens. At gains 1 and 2, boost legs add
-output current for the heavier feedback load.
-
-The seven leaf cells (bias, ota, cmfb_amp, cm_sense, fbnet, gain_drv, boost)
-are xschem schematics of kit devices (xschem/), generated from the leaf netlists
-in leaves/ by xschem/sch_from_spice.py; the level above is spice/wealdamp.spice.
-ota and cmfb_amp are drawn by Magic Tcl scripts (layout/ota.tcl,
-layout/cmfb_amp.tcl); the other five are not drawn yet. doc/datasheet.md
-describes the design, its sizing and layout, and doc/design_review.rst the
-reviews of the plan, the layout against it and the crossings beyond the locked
-corners.
-
-![ota layout](doc/plots/ota_layout.png)
-
-## Pins
-
-| Pin | Direction | Range | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | |
-| INP, INN | input | common mode VCM - 0.2 V to VCM + 0.5 V; 0.4 V peak a side at gain 1 for full scale (0.4/G V at gain G) | through Rin to the OTA's virtual grounds |
-| OUTP, OUTN | output | 0.8 Vpp each around VCM, 1.6 Vpp differential | to the ADC; OUTP - OUTN = -G (INP - INN) |
-| VCM | input (gate) | nominally VDD/2 | the outputs' common mode |
-| S1, S2, S4, S8 | input, logic | VSS or VDD, one-hot: exactly one high | 1 selects the feedback path of gain 1, 2, 4 or 8; driven from the control block's outputs |
 
 ## Results
 
@@ -125,6 +99,35 @@ The ADC's 2 pF sampling capacitor a side is not inside wealdamp, as the
 specification's description of the feedback network has it: the benches load the
 outputs with spice/adc_load.spice (2 pF cap_mim_m3_1 and 50 fF of wire a side),
 so that the chip does not carry the ADC's load twice.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| INP, INN | input | common mode VCM - 0.2 V to VCM + 0.5 V; 0.4 V peak a side at gain 1 for full scale (0.4/G V at gain G) | through Rin to the OTA's virtual grounds |
+| OUTP, OUTN | output | 0.8 Vpp each around VCM, 1.6 Vpp differential | to the ADC; OUTP - OUTN = -G (INP - INN) |
+| VCM | input (gate) | nominally VDD/2 | the outputs' common mode |
+| S1, S2, S4, S8 | input, logic | VSS or VDD, one-hot: exactly one high | 1 selects the feedback path of gain 1, 2, 4 or 8 (all low: gain 4); driven from the control block's outputs |
+
+## Design
+
+Rin is one resistor unit a side with an always-on transmission gate (TG); each
+gain has its own feedback path of G units and a TG at the summing node, sized so
+that the gain is a ratio of matched units and gates. With every gain pin low the
+gain-4 path closes, so the loop never opens. At gains 1 and 2, boost legs add
+output current for the heavier feedback load.
+
+The seven leaf cells (bias, ota, cmfb_amp, cm_sense, fbnet, gain_drv, boost)
+are xschem schematics of kit devices (xschem/), generated from the leaf netlists
+in leaves/ by xschem/sch_from_spice.py; the level above is spice/wealdamp.spice.
+ota and cmfb_amp are drawn by Magic Tcl scripts (layout/ota.tcl,
+layout/cmfb_amp.tcl); the other five are not drawn yet. doc/datasheet.md
+describes the design, its sizing and layout, and doc/design_review.rst the
+reviews of the plan, the layout against it and the crossings beyond the locked
+corners.
+
+![ota layout](doc/plots/ota_layout.png)
 
 ## Use
 
