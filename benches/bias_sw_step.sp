@@ -4,7 +4,11 @@ wealdamp bias_sw_step: super-wilson settling after load current steps on ibn and
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 1
 
-xbias vdd 0 ibn ibp ibc bias
+* the power-down pin held low through 1 kohm
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+xpd vdd 0 pd pdn pdx pd_drv
+xbias vdd 0 ibn ibp ibc pdn pdx bias
 
 * loads: the ota's pfet reference diode on ibn, its nfet reference and the cmfb tail diode on ibp and ibc
 XLN ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

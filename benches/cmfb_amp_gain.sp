@@ -3,9 +3,14 @@ wealdamp cmfb_amp_gain: dc gain from VCMS to CMC of cmfb_amp alone, fed by the b
 * the block, its tail current from the bias leaf's IBC output (vibc reads it); the bias
 * leaf is not a cell of this configuration, so its schematic comes in from leaves/
 .include leaves/bias.spice
-xbias vdd 0 ibn ibp ibcb bias
+.include leaves/pd_drv.spice
+* the power-down pin held low through 1 kohm
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+xpd vdd 0 pd pdn pdx pd_drv
+xbias vdd 0 ibn ibp ibcb pdn pdx bias
 vibc ibcb ibc 0
-xdut vdd 0 vcms vcm cmc clp ibc cmfb_amp
+xdut vdd 0 vcms vcm cmc clp ibc pdn pdx cmfb_amp
 
 * load on CMC: the ota's two CMC pfets (XMCMA, XMCMB), drains held near mid-supply
 xcma fa cmc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -25,8 +25,11 @@ rsel1 sel1 s1 1k
 rsel2 sel2 s2 1k
 rsel4 sel4 s4 1k
 rsel8 sel8 s8 1k
+* the power-down pin held low through 1 kohm
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
 xload outp outn 0 adc_load
 
 * the band at gain 1 is 0.1 mV: reltol 1e-5 and a 0.2 ns step, which read within 0.01 % of a 50 ps step at tt
@@ -38,7 +41,7 @@ set wr_singlescale
 optran 0 0 0 100n 40u 10u
 op
 let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
-let tail_v = v(xdut.xota.tail)
+let tail_v = v(xdut.xblk.xota.tail)
 let idd_ma = -1000*i(vsup)
 print vocm_err_mv tail_v idd_ma
 if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2 & idd_ma > 0.3

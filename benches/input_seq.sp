@@ -1,7 +1,7 @@
 wealdamp input_seq: inputs held at 0 v through start-up, then raised to the bottom of their range
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
-.include benches/gain_pins.inc
+.include benches/pins.inc
 .param pins_ramp=1
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
@@ -15,7 +15,7 @@ vinn sn 0 pwl(0 0 30u 0 40u {vdd/2-0.2})
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
 xload outp outn 0 adc_load
 
 .tran 10n 80u 0 50n
@@ -26,7 +26,7 @@ xload outp outn 0 adc_load
 .meas tran cm_max_end max par('(v(outp)+v(outn))/2') from=60u to=80u
 .meas tran cm_min_end min par('(v(outp)+v(outn))/2') from=60u to=80u
 .meas tran cm_pp_end_mv param='1000*(cm_max_end-cm_min_end)'
-.meas tran clp_max_end max v(xdut.clp) from=60u to=80u
+.meas tran clp_max_end max v(xdut.xblk.clp) from=60u to=80u
 .meas tran cm_err max par('abs((v(outp)+v(outn))/2-v(vcm))') from=60u to=80u
 .meas tran vocm_err_mv param='1000*cm_err'
 .end

@@ -1,17 +1,18 @@
 * wealdamp with its loops broken at the ota outputs for tian's injection
 * the including deck sets inj_phase: 180 measures the differential loop, 0 the common-mode loop
 
-xbias vdd 0 ibn ibp ibc bias
-xota vdd 0 vip vin op on cmc clp ibn ibp ota
-xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
+xpd vdd 0 pd pdn pdx pd_drv
+xbias vdd 0 ibn ibp ibc pdn pdx bias
+xota vdd 0 vip vin op on cmc clp ibn ibp pdn pdx ota
+xcmfb vdd 0 vcms vcm cmc clp ibc pdn pdx cmfb_amp
 xsense outp outn vcms 0 cm_sense
-xsel vdd 0 s1 s2 s4 s8 s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin outp outn vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
 xboost vdd 0 op on ibn s1n s2n boost
 xload outp outn 0 adc_load
 xwires vip vin outp outn cmc clp 0 wires
 
-.include benches/gain_pins.inc
+.include benches/pins.inc
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
 vref vcmsrc 0 {vdd/2}

@@ -155,9 +155,9 @@ def lead_zero(rf, cf_ff):
 
 
 def lead(rin, rf, f3, cf):
-    """KF = Cf/(Cin + Cf) and Cin of the summing node whose pole F3 = 1/(2 pi (Rin || Rf)(Cin + Cf))."""
-    if not (math.isfinite(cf) and cf >= 0):
-        raise BenchError(f"model_fbnet: the lead capacitor reads {cf * 1e15:.4g} fF, not a capacitance")
+    """KF = Cf/(Cin + Cf) and Cin of the summing node whose pole F3 = 1/(2 pi (Rin || Rf)(Cin + Cf)).
+
+    cf is lead_zero's, which has checked the reading."""
     total = 1 / (2 * math.pi * (rin * rf / (rin + rf)) * f3)
     if not cf < total:
         raise BenchError(f"the fitted summing-node pole {f3 / 1e6:.3f} MHz leaves {total * 1e15:.1f} fF on the "

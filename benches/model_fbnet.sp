@@ -2,10 +2,11 @@ wealdamp model_fbnet: the feedback network's resistances and lead capacitor at t
 * fbnet alone with its pins at the closed loop's own levels: the summing nodes at VCM,
 * 50 mV across each Rin and 200 mV across each Rf (half a 0.5 V differential output step)
 * the sources are this bench's meters: the network's own resistors and switches carry the current
-.include benches/gain_pins.inc
+.include benches/pins.inc
 vsup vdd 0 {vdd}
 
-xsel vdd 0 s1 s2 s4 s8 s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xpd vdd 0 pd pdn pdx pd_drv
+xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin vop von vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
 
 vinp inp 0 {vdd/2 + 0.05}

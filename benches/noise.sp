@@ -1,7 +1,7 @@
 wealdamp noise: input-referred noise at the pins
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
-.include benches/gain_pins.inc
+.include benches/pins.inc
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
@@ -13,7 +13,7 @@ vinn sn 0 dc {vdd/2} ac -0.5
 rsp sp inp 100 noisy=0
 rsn sn inn 100 noisy=0
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
 xload outp outn 0 adc_load
 
 .control
@@ -22,7 +22,7 @@ xload outp outn 0 adc_load
 optran 0 0 0 100n 40u 10u
 op
 let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))
-let tail_v = v(xdut.xota.tail)
+let tail_v = v(xdut.xblk.xota.tail)
 let idd_ma = -1000*i(vsup)
 print vocm_err_mv tail_v idd_ma
 if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2 & idd_ma > 0.3

@@ -1,7 +1,7 @@
 wealdamp ota_alone: open-loop gain of the ota alone, fed from the bias leaf, its common-mode loop closed
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
-.include benches/gain_pins.inc
+.include benches/pins.inc
 * the blocks round the ota are not cells of this configuration: their schematic netlists come in
 * from build/xschem (make netlist)
 .include build/xschem/bias.sub.spice
@@ -10,14 +10,16 @@ wealdamp ota_alone: open-loop gain of the ota alone, fed from the bias leaf, its
 .include build/xschem/fbnet.sub.spice
 .include build/xschem/gain_drv.sub.spice
 .include build/xschem/boost.sub.spice
+.include build/xschem/pd_drv.sub.spice
 
 * the ota under test, its bias, and the cm loop that sets its output common mode;
 * the feedback network closes the differential loop at dc only, through 1 MH
-xbias vdd 0 ibn ibp ibc bias
-xota vdd 0 vip vin vop von cmc clp ibn ibp ota
-xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
+xpd vdd 0 pd pdn pdx pd_drv
+xbias vdd 0 ibn ibp ibc pdn pdx bias
+xota vdd 0 vip vin vop von cmc clp ibn ibp pdn pdx ota
+xcmfb vdd 0 vcms vcm cmc clp ibc pdn pdx cmfb_amp
 xsense vop von vcms 0 cm_sense
-xsel vdd 0 s1 s2 s4 s8 s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin fop fon vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
 xboost vdd 0 vop von ibn s1n s2n boost
 xload vop von 0 adc_load

@@ -1,7 +1,7 @@
 wealdamp source_r: differential input impedance and the gain from a source of rsrc a side, 1 kHz
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
-.include benches/gain_pins.inc
+.include benches/pins.inc
 .param pins_ramp=1 rsrc=100
 
 * a transient from a supply ramp, not op and ac: at ss_cold and gain 1 the operating point
@@ -22,7 +22,7 @@ rsn sn mn {rsrc}
 vmp mp inp 0
 vmn mn inn 0
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
 xload outp outn 0 adc_load
 
 * one period, by correlation with the pins' and the source's differential voltage

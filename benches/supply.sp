@@ -1,7 +1,7 @@
 wealdamp supply: supply current at idle after a supply ramp
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
-.include benches/gain_pins.inc
+.include benches/pins.inc
 .param pins_ramp=1
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
@@ -13,7 +13,7 @@ vinn sn 0 pwl(0 0 10u {vdd/2})
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
 xload outp outn 0 adc_load
 
 .tran 10n 30u 0 50n

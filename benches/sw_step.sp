@@ -1,13 +1,14 @@
 wealdamp sw_step: each low-voltage super-wilson of the ota answers a step of its input current, seen at its nodes
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
-.include benches/gain_pins.inc
+.include benches/pins.inc
 
-xbias vdd 0 ibn ibp ibc bias
-xota vdd 0 vip vin outp outn cmc clp ibn ibp ota
-xcmfb vdd 0 vcms vcm cmc clp ibc cmfb_amp
+xpd vdd 0 pd pdn pdx pd_drv
+xbias vdd 0 ibn ibp ibc pdn pdx bias
+xota vdd 0 vip vin outp outn cmc clp ibn ibp pdn pdx ota
+xcmfb vdd 0 vcms vcm cmc clp ibc pdn pdx cmfb_amp
 xsense outp outn vcms 0 cm_sense
-xsel vdd 0 s1 s2 s4 s8 s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin outp outn vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
 xboost vdd 0 outp outn ibn s1n s2n boost
 xload outp outn 0 adc_load

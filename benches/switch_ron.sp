@@ -1,7 +1,7 @@
 wealdamp switch_ron: each transmission gate's on-resistance against its units, over the pins' common-mode range
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
-.include benches/gain_pins.inc
+.include benches/pins.inc
 .param pins_ramp=1
 * a gate drops a few mV of a node near 1 V: solve the nodes to ~10 uV
 .options reltol=1e-5
@@ -26,7 +26,7 @@ vdn sn cms pwl(0 0 10u {-0.2/gset} 130u {-0.2/gset} 135u {0.2/gset})
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
 xload outp outn 0 adc_load
 
 .csparam gsel={gset}
@@ -47,20 +47,20 @@ tran 0.5u 250u 30u 0.2u
 linearize
 
 * fraction of each gate against its unit, from the voltages across both at one current
-let vsum_p = v(xdut.vin)
-let vsum_n = v(xdut.vip)
+let vsum_p = v(xdut.xblk.vin)
+let vsum_n = v(xdut.xblk.vip)
 let i_p = (v(sp) - v(inp))/100
 let i_n = (v(sn) - v(inn))/100
-let x_in_p = (v(xdut.xfb.rip) - vsum_p)/(v(inp) - v(xdut.xfb.rip))
-let x_in_n = (v(xdut.xfb.rin) - vsum_n)/(v(inn) - v(xdut.xfb.rin))
-let x_path_p = (v(xdut.xfb.{$path}p) - vsum_p)/(v(outp) - v(xdut.xfb.{$path}p))
-let x_path_n = (v(xdut.xfb.{$path}n) - vsum_n)/(v(outn) - v(xdut.xfb.{$path}n))
-let ron_in_p = (v(xdut.xfb.rip) - vsum_p)/i_p
-let ron_in_n = (v(xdut.xfb.rin) - vsum_n)/i_n
-let ron_path_p = (vsum_p - v(xdut.xfb.{$path}p))/i_p
-let ron_path_n = (vsum_n - v(xdut.xfb.{$path}n))/i_n
+let x_in_p = (v(xdut.xblk.xfb.rip) - vsum_p)/(v(inp) - v(xdut.xblk.xfb.rip))
+let x_in_n = (v(xdut.xblk.xfb.rin) - vsum_n)/(v(inn) - v(xdut.xblk.xfb.rin))
+let x_path_p = (v(xdut.xblk.xfb.{$path}p) - vsum_p)/(v(outp) - v(xdut.xblk.xfb.{$path}p))
+let x_path_n = (v(xdut.xblk.xfb.{$path}n) - vsum_n)/(v(outn) - v(xdut.xblk.xfb.{$path}n))
+let ron_in_p = (v(xdut.xblk.xfb.rip) - vsum_p)/i_p
+let ron_in_n = (v(xdut.xblk.xfb.rin) - vsum_n)/i_n
+let ron_path_p = (vsum_p - v(xdut.xblk.xfb.{$path}p))/i_p
+let ron_path_n = (vsum_n - v(xdut.xblk.xfb.{$path}n))/i_n
 let cm_err = (v(outp) + v(outn))/2 - v(vcm)
-let tail = v(xdut.xota.tail)
+let tail = v(xdut.xblk.xota.tail)
 
 * 0.5 us steps from 30 us: ramp a at 0 to 200, ramp b at 240 to 440, 3.5 mV of shift a step
 * each side from the ramp in which its gates carry more current

@@ -1,7 +1,7 @@
 wealdamp tran: start-up from a supply ramp, then gain and output common mode
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
-.include benches/gain_pins.inc
+.include benches/pins.inc
 .param pins_ramp=1
 
 * supply and vcm ramp together over 10 us, as from the chip's regulator and the adc reference
@@ -20,7 +20,7 @@ vsign sn cmn sin(0 {-0.4/gexp} 100k 20u)
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
 xload outp outn 0 adc_load
 
 .tran 10n 60u 0 20n

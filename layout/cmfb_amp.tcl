@@ -3,12 +3,15 @@
 # `make build/layout/cmfb_amp.gds`; writes cmfb_amp.gds in the current folder.
 #
 # Floorplan (um, y up), centred on the pair's axis x = 0:
-#   y 15.4  pfet row, n-well ring to VDD:  XMCP | XMLA XMLB
+#   y 15.4  pfet row, n-well ring to VDD:  XMCP | XMLA XMLB | XMPDB XMPDA
 #   y  6.8  lvt pair:                      dummy | XMPA XMPB XMPB XMPA | dummy
+#   y  4.6  CLP's pull, left of the pair:  XMPDC
 #   y  0    tail and detector:             XMDN | XMCN | XMTD XMT
 # The pair and the tail row share one p-tap ring to VSS. The pair is a common-centroid
 # quad of 4 um fingers in one diffusion (both centroids on x = 0); the pair's drains
-# (CMC, dvcm) run up on metal1 into the diode loads.
+# (CMC, dvcm) run up on metal1 into the diode loads. Power-down pulls (W 1 L 0.5 a
+# finger): XMPDB and XMPDA as one two-finger pfet (dvcm VDD CMC, gate PDN) beside the
+# loads, XMPDC (VSS CLP, gate PDX) above XMDN.
 
 set cell cmfb_amp
 # start from an empty cell, whatever an earlier run left in this folder
@@ -95,13 +98,21 @@ place tl nfet_01v8 nmos 1.5 $yt w 4 l 2 nf 2 topc 1 botc 0
 # detector nfets; gate contacts in line with the tail's, sources down to the ring
 place cn nfet_01v8 nmos -2.525 [expr {$yt + 0.5}] w 3 l 2 nf 1 topc 1 botc 0
 place dn nfet_01v8 nmos -5.405 [expr {$yt + 1.0}] w 2 l 2 nf 1 topc 1 botc 0
+# power-down pulls, gate contacts below: dvcm and CMC to VDD beside XMLB (strips dvcm
+# VDD CMC), CLP to VSS between the ring and CLP's wire (strips VSS CLP)
+set xpd 3.0
+set ypd 16.4
+place pd pfet_01v8 pmos $xpd $ypd w 1 l 0.5 nf 2 topc 0 botc 1
+set xpc -6.2
+set ypc 4.6
+place pc nfet_01v8 nmos $xpc $ypc w 1 l 0.5 nf 1 topc 0 botc 1
 
 # ---- tap rings ----
 # p-tap ring round pair and tail, metal1 on left, right and bottom sides (VSS)
 ring p -7.3 -2.7 5.6 [expr {$yp + 2.6}] viagb 90 viagl 90 viagr 90
 # n-tap ring round the pfets, metal1 on left, right and top sides (VDD), in one n-well
-ring n -4.2 [expr {$yq - 4.9}] 2.2 [expr {$yq + 5.5}] viagt 90 viagl 90 viagr 90
-rect nwell -4.6 [expr {$yq - 5.3}] 2.6 [expr {$yq + 5.9}]
+ring n -4.2 [expr {$yq - 4.9}] 4.7 [expr {$yq + 5.5}] viagt 90 viagl 90 viagr 90
+rect nwell -4.6 [expr {$yq - 5.3}] 5.1 [expr {$yq + 5.9}]
 
 # ---- CMC and dvcm: pair drains up into the diode loads ----
 # the pair's two CMC strips joined on metal2 across the row
@@ -136,8 +147,30 @@ rect m2 -2.755 [expr {$yd - 0.13}] 0.775 [expr {$yd + 0.13}]
 
 # ---- VDD: sources of the loads and XMCP to the ring's sides on metal2 ----
 set yv [expr {$yq + 1.0}]
-foreach x {0 -1.98 -4.2 2.2} { via $x $yv }
-rect m2 -4.33 [expr {$yv - 0.13}] 2.33 [expr {$yv + 0.13}]
+foreach x [list 0 -1.98 -4.2 $xpd 4.7] { via $x $yv }
+rect m2 -4.33 [expr {$yv - 0.13}] 4.83 [expr {$yv + 0.13}]
+
+# ---- power-down pulls ----
+# dvcm strip up to the dvcm link, CMC strip up and over on metal2 to XMLA's strip
+set xdv [expr {$xpd - 0.79}]
+set xcm [expr {$xpd + 0.79}]
+set ycm [expr {$yq + 3.6}]
+strip $xdv [expr {$ypd + 0.4}] [expr {$yd + 0.16}]
+via $xdv $yd
+rect m2 0.645 [expr {$yd - 0.13}] [expr {$xdv + 0.13}] [expr {$yd + 0.13}]
+strip $xcm [expr {$ypd + 0.4}] [expr {$ycm + 0.16}]
+via $xcm $ycm
+via -1.29 $ycm
+rect m2 -1.42 [expr {$ycm - 0.13}] [expr {$xcm + 0.13}] [expr {$ycm + 0.13}]
+# PDN: a bar over both gate contacts, its via in the middle
+set ypn [expr {$ypd - 0.82}]
+rect m1 [expr {$xpd - 0.595}] [expr {$ypn - 0.115}] [expr {$xpd + 0.595}] [expr {$ypn + 0.115}]
+via $xpd $ypn h
+# CLP's pull: VSS strip to the ring's left side, CLP strip to CLP's wire, PDX on its gate contact
+rect m1 -7.3 [expr {$ypc + 0.15}] [expr {$xpc - 0.395}] [expr {$ypc + 0.45}]
+rect m1 [expr {$xpc + 0.395}] [expr {$ypc + 0.15}] -5.3 [expr {$ypc + 0.45}]
+set ypx [expr {$ypc - 0.78}]
+via $xpc $ypx h
 
 # ---- CLP: XMCP's drain, down the left side to XMDN (diode) and XMCN ----
 strip -3.27 [expr {$yj - 0.115}] [expr {$yq - 4.0}]
@@ -194,6 +227,8 @@ pin VCM m2 -0.5 [expr {$ym - 0.1}] 0.5 [expr {$ym + 0.1}] 1
 pin CMC m2 -1.0 [expr {$yp + 0.9}] 1.0 [expr {$yp + 1.1}] 1
 pin CLP m1 -5.4 4.0 -5.2 6.0 1
 pin IBC m2 -1.5 [expr {$yi - 0.1}] -0.5 [expr {$yi + 0.1}] 1
+pin PDN m2 [expr {$xpd - 0.1}] [expr {$ypn - 0.1}] [expr {$xpd + 0.1}] [expr {$ypn + 0.1}] 1
+pin PDX m2 [expr {$xpc - 0.1}] [expr {$ypx - 0.1}] [expr {$xpc + 0.1}] [expr {$ypx + 0.1}] 1
 pin tc m2 4.9 2.0 5.1 4.0
 pin dvcm m2 -2.0 [expr {$yd - 0.1}] 0.0 [expr {$yd + 0.1}]
 
@@ -202,6 +237,7 @@ property FIXED_BBOX {}
 
 drc on
 select top cell
+puts "cmfb_amp: size [lmap v [box size] {magic::i2u $v}]"
 drc check
 drc catchup
 puts "cmfb_amp: magic drc count [drc listall count total]"

@@ -4,12 +4,14 @@
 #
 # Floorplan (y down the page), mirror-symmetric about the pair's axis x = 0:
 #   MIM band   Cc of side a (four 25 um units) | Cc of side b
-#   band 0     references, bias of the cascodes, their resistors
+#   band 0     references, bias of the cascodes, their resistors; the pulls of
+#              ndref and ntref at the left end, of pdref and vcasp at the right
 #   band 1..6  centre: tail (22 fingers) twice, the pair's two rows, tail twice;
-#              either side: output loads; top sources with their degenerated input
-#              reference (nfet and resistor); CMC and cascodes; sinks with theirs
-#              (pfet and resistor), the clamp and the output nfet; the nfets that
-#              feed the mirrors; Rk and Rz
+#              either side: output loads, the pull of ala and gla; top sources with
+#              their degenerated input reference (nfet and resistor), the pull of
+#              ata and gta; CMC and cascodes; sinks with theirs (pfet and resistor),
+#              the clamp and the output nfet; the nfets that feed the mirrors and
+#              the pulls of o1a and VOP, of asa and gsa; Rk and Rz
 #   MIM band   the mirrors' node-A capacitors
 # Every device row has a wiring channel below it: each pin (a source/drain strip, a
 # gate run, the guard ring) drops on metal2 to its net's metal3 track in that channel;
@@ -19,6 +21,8 @@
 # holds the gate wires (pairgates). The MIMs reach the channel next to them on
 # metal4. Side b is side a drawn through x -> -x.
 # Resistors are straight pieces in series (doc/notes/ota-layout-snake-resistors.md).
+# Power-down pulls: two to one rail share a two-finger device (W 1 L 0.5 a finger),
+# the rail on its middle strip: pfets to VDD, gate PDN; nfets to VSS, gate PDX.
 #
 # Matching: the pair is two rows A B B A over B A A B (10 fingers a group, w = 10),
 # a dummy finger at each row end; the rows' gate contacts face each other, and the
@@ -277,6 +281,7 @@ set bands [list \
     {mim cap_mim_m3_1 {w 25 l 25} {} {za VOP} {}} \
     {mim cap_mim_m3_1 {w 25 l 25} {} {za VOP} {}}]] \
   [list -1 [list \
+    [list p [list mos $nmos [nch 1 0.5 2] PDX {ndref VSS ntref} VSS]] \
     [list p [list mos $pmos [nch 8 2 6] IBN {VDD IBN VDD ntref VDD ndref VDD} VDD]] \
     [list p [list mos $pmos [nch 8 2 2] pdref {pdr0 pdref pdr0} VDD]] \
     [list p [list mos $pmos [nch 2 2 1] vcasp {VDD ncb} VDD]] \
@@ -286,13 +291,15 @@ set bands [list \
     [list p [list mos $lvt [nch 4 2 2] IBP {IBP VSS pdref} VSS]] \
     [list p [list mos $lvt [nch 4 2 1] IBP {VSS vcasp} VSS]] \
     {*}[lmap r [rchain res_high_po_0p69 0.69 10.6 {ndr0 rd1 ndr1 rd3 ndr2 rd5 ndr3 rd7 ndr4 rd9 VSS}] {list p $r}] \
-    {*}[lmap r [rchain res_high_po_0p69 0.69 7.075 {pdr0 rp1 pdr1 rp3 pdr2 rp5 VDD}] {list p $r}]] {}] \
+    {*}[lmap r [rchain res_high_po_0p69 0.69 7.075 {pdr0 rp1 pdr1 rp3 pdr2 rp5 VDD}] {list p $r}] \
+    [list p [list mos $pmos [nch 1 0.5 2] PDN {pdref VDD vcasp} VDD]]] {}] \
   [list -1 [list [list 0 $tailrow]] [list \
     [list mos $pmos [nch 5 1 10] gla {VDD xla VDD xla VDD bla VDD xla VDD xla VDD} VDD] \
     [list mos $pmos [nch 10 1 2] gla {xla gla xla} VDD] \
     [list mos $pmos [nch 10 1 1] gla {bla ala} VDD] \
     [list mos $pmos [nch 10 1 2] gla {xla gla xla} VDD] \
-    [list mos $pmos [nch 10 0.5 4] ala {xla VOP xla VOP xla} VDD]]] \
+    [list mos $pmos [nch 10 0.5 4] ala {xla VOP xla VOP xla} VDD] \
+    [list mos $pmos [nch 1 0.5 2] PDN {ala VDD gla} VDD]]] \
   [list -1 [list [list 0 $tailrow]] [list \
     [list mos $pmos [nch 6.6 1.6 8] gta {VDD bta VDD xta VDD xta VDD bta VDD} VDD] \
     [list mos $pmos [nch 13.2 1.6 1] gta {bta ata} VDD] \
@@ -300,7 +307,8 @@ set bands [list \
     [list mos $pmos [nch 13.2 1.6 1] gta {ata bta} VDD] \
     [list mos $lvt [nch 14.3 2 2] ndref {sta bta sta} VSS] \
     {*}[rchain res_high_po_0p69 0.69 6.95 {sta sta1 VSS}] \
-    [list mos $pmos [nch 10 0.5 12] ata [alt xta fa 12] VDD]]] \
+    [list mos $pmos [nch 10 0.5 12] ata [alt xta fa 12] VDD] \
+    [list mos $pmos [nch 1 0.5 2] PDN {ata VDD gta} VDD]]] \
   [list -1 [list [list 0 [pairrow {A B B A} bot] 1] [list -27.345 $dummyb 1] [list 27.345 $dummyb 1]] [list \
     [list mos $pmos [nch 8 1 6] CMC [alt VDD fa 6] VDD] \
     [list mos $pmos [nch 10 0.5 4] vcasp {fa o1a fa o1a fa} fa] \
@@ -319,7 +327,9 @@ set bands [list \
     [list mos $lvt [nch 1.1 2 2] IBP {ata VSS gta} VSS] \
     [list mos $lvt [nch 8 2 1] IBP {VSS bla} VSS] \
     [list mos $lvt [nch 1 2 1] IBP {VSS ala} VSS] \
-    [list mos $lvt [nch 4 2 1] IBP {VSS gla} VSS]]] \
+    [list mos $lvt [nch 4 2 1] IBP {VSS gla} VSS] \
+    [list mos $nmos [nch 1 0.5 2] PDX {o1a VSS VOP} VSS] \
+    [list mos $nmos [nch 1 0.5 2] PDX {asa VSS gsa} VSS]]] \
   [list -1 [list [list 0 $tailrow]] [list \
     {*}[rchain res_high_po_0p35 0.35 10.75 {ata kta1 kta}] \
     {*}[rchain res_high_po_1p41 1.41 8.7 {o1a za}]]] \
@@ -603,7 +613,7 @@ dict for {net tv} $trunk {
 
 # ---------------------------------------------------------------- labels
 # every net on its first track; the ports in the schematic's order
-set ports {VDD VSS VIP VIN VOP VON CMC CLP IBN IBP}
+set ports {VDD VSS VIP VIN VOP VON CMC CLP IBN IBP PDN PDX}
 set labelled {}
 for {set c 0} {$c <= $nch} {incr c} {
     dict for {net iv} [dict get $ivl $c] {

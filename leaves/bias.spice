@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IBN IBP IBC
+.subckt bias VDD VSS IBN IBP IBC PDN PDX
 
 * constant-gm core
 * core nfet 1:4, L = 2 for matching, moderate inversion (IC ~ 2 at 27 C, gm/id 14.5)
@@ -30,7 +30,10 @@ XCA AZ VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * start-up
 * sense: on while G - VN > vt, only in the zero-current state
-XMSS SUH VN G VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1
+XMSS SUH VN SG VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1
+* the sense's series switch, open in power-down, where G at VDD and VN at VSS would turn the sense
+* full on against the held latch (~70 uA); 4x the sense's width, so that it adds little to its path
+XMSW SG PDX G VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
 * injection into the core nfet, 4 to 8 uA peak while SU is low
 XMSI VN SU VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1
 * copy of the injection, 1/4, holds SU low
@@ -88,4 +91,23 @@ XCAN ANZ VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=23
 C1 IBN VSS 50f
 C2 IBP VSS 50f
 C3 IBC VSS 50f
+
+* power-down
+* PDN low and PDX high hold the core's gates, both super-Wilsons' and the outputs' at their off rails,
+* and the latch SU at VDD (injection off); with the sense's switch open no branch conducts. All let
+* go on one edge, from the zero-current state that the sense detects, so the start-up fires as on a
+* supply ramp. W 1 L 0.5: on, each node discharges in well under 1 us; off, under 1 nA of leakage
+XMPG G PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+* A, the pfet cascodes' gate, to VSS as at the foot of a supply ramp: G at VDD holds their mirrors off,
+* and from VSS the cascodes come up with them (from VDD, A's 2 pF came down on the starved core's
+* copies and the wake-up took 10.5 us at ss_cold)
+XMPA A PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPN VN PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPSU SU PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPGN GN PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPAN AN PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+* the outputs: the ota's pfet reference to VDD, its and cmfb_amp's nfet references to VSS
+XMPIN IBN PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPIP IBP PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPIC IBC PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 .ends

@@ -1,4 +1,4 @@
-.subckt cmfb_amp VDD VSS VCMS VCM CMC CLP IBC
+.subckt cmfb_amp VDD VSS VCMS VCM CMC CLP IBC PDN PDX
 
 * tail
 * plain nfet diode for IBC, 10 uA at 1.25 uA/sq
@@ -20,5 +20,11 @@ XMCP CLP dvcm VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
 XMCN CLP IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1
 * takes only the excess, up to 2.5 uA: CLP is a diode node, so the clamps add no second integrator (the high-impedance form oscillated)
 XMDN CLP CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
+
+* power-down: the diode loads' gates to VDD and the clamps' gate to VSS (IBC goes to VSS in bias);
+* W 1 L 0.5 as in the ota
+XMPDA CMC PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDB dvcm PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDC CLP PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 
 .ends

@@ -1,4 +1,4 @@
-.subckt ota VDD VSS VIP VIN VOP VON CMC CLP IBN IBP
+.subckt ota VDD VSS VIP VIN VOP VON CMC CLP IBN IBP PDN PDX
 
 * references
 * lvt diode for every nfet current sink, 10 uA from IBP; 5 uA/sq, L = 2 to track the L = 2 sinks
@@ -157,4 +157,29 @@ XCKLB alb VDD sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 XMLBI blb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=1
 XMLBA alb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1
 XMLBG glb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
+
+* power-down: PDN low and PDX high pull every gate of a mirror and of the output stage to its off rail,
+* so that no node floats and no branch conducts; the outputs go to VSS, with the feedback paths open
+* (gain_drv). W 1 L 0.5: off they leak under 1 nA into nodes of 1 uA or more, on they discharge each
+* node in well under the 5 us of a power-down
+XMPDR1 ntref PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPDR2 ndref PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPDR3 pdref PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDR4 vcasp PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDTA1 gta PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDTA2 ata PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDTB1 gtb PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDTB2 atb PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDSA1 gsa PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPDSA2 asa PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPDSB1 gsb PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPDSB2 asb PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPDLA1 gla PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDLA2 ala PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDLB1 glb PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDLB2 alb PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+XMPDOA1 o1a PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPDOA2 VOP PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPDOB1 o1b PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMPDOB2 VON PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 .ends

@@ -22,7 +22,7 @@ def run_bench(tmp_path, bench, stub, params=None):
     (tmp_path / "benches").mkdir()
     (tmp_path / "spice/wealdamp.spice").write_text(stub)
     shutil.copy(ROOT / "spice/adc_load.spice", tmp_path / "spice/adc_load.spice")
-    shutil.copy(ROOT / "benches/gain_pins.inc", tmp_path / "benches/gain_pins.inc")
+    shutil.copy(ROOT / "benches/pins.inc", tmp_path / "benches/pins.inc")
     title, _, body = (ROOT / f"benches/{bench}.sp").read_text().partition("\n")
     body = re.sub(r"(?m)^\.end\s*\Z", "", body.rstrip() + "\n")
     settings = {"vdd": 1.8, **(params or {})}

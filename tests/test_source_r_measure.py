@@ -18,7 +18,7 @@ def run_source_r(tmp_path, rsrc, gain=-4, rp="4k", rn="4k", gset=4):
     stub = stub.replace(STUB_PARAMS, f".param stub_gain={gain} stub_rp={rp} stub_rn={rn}")
     (tmp_path / "spice/wealdamp.spice").write_text(stub)
     shutil.copy(ROOT / "spice/adc_load.spice", tmp_path / "spice/adc_load.spice")
-    shutil.copy(ROOT / "benches/gain_pins.inc", tmp_path / "benches/gain_pins.inc")
+    shutil.copy(ROOT / "benches/pins.inc", tmp_path / "benches/pins.inc")
     title, _, body = (ROOT / "benches/source_r.sp").read_text().partition("\n")
     assert ".param pins_ramp=1 rsrc=100" in body
     body = body.replace(".param pins_ramp=1 rsrc=100", f".param pins_ramp=1 rsrc={rsrc}")

@@ -70,7 +70,7 @@ class TestGainError:
         assert high["gain_err_pct"] == pytest.approx(1.0, abs=0.05)
 
     def test_stub_without_gain_pins_fails(self, tmp_path):
-        stub = stub_text("stub_wealdamp.spice").replace(" VCM S1 S2 S4 S8\n", " VCM\n")
+        stub = stub_text("stub_wealdamp.spice").replace(" VCM S1 S2 S4 S8 PD\n", " VCM PD\n")
         figures, log = run_bench(tmp_path, "tran", stub, {"gset": 2})
         assert "gain_err_pct" not in figures
         assert "gain" not in figures

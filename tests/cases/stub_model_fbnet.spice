@@ -1,9 +1,10 @@
 * test stand-in for benches/model_fbnet.sp: fbnet's pins on ideal resistors, a known lead
 * capacitor across each feedback resistor, a series gate resistance and shunt capacitance
-* at every pin; gain_drv only loads its pins
+* at every pin; gain_drv and pd_drv only load their pins
 .param stub_rin=4k stub_rf=16k stub_ron=1m stub_cfp=0.5p stub_cfn=0.5p stub_cshunt=2p
 
-.subckt gain_drv VDD VSS S1 S2 S4 S8 S1N S1P S2N S2P S4N S4P S8N S8P
+.subckt gain_drv VDD VSS S1 S2 S4 S8 PDN S1N S1P S2N S2P S4N S4P S8N S8P
+RPDN PDN VSS 1meg
 R1 S1 VSS 1meg
 R2 S2 VSS 1meg
 R4 S4 VSS 1meg
@@ -16,6 +17,12 @@ R4N S4N VSS 1meg
 R4P S4P VSS 1meg
 R8N S8N VSS 1meg
 R8P S8P VSS 1meg
+.ends
+
+.subckt pd_drv VDD VSS PD PDN PDX
+RPD PD VSS 1meg
+RPDN PDN VSS 1meg
+RPDX PDX VSS 1meg
 .ends
 
 .subckt fbnet INP INN VIP VIN VOP VON VDD VSS S1N S1P S2N S2P S4N S4P S8N S8P
