@@ -75,7 +75,7 @@ checks: netlist
 
 # the crossings beyond the signed-off corners, once, outside CI; figures go to doc/design_review.rst
 CROSSINGS = ss_cold_low ff_hot_1v62 ff_cold ss_hot_1v98
-CROSSING_BENCHES = ota_ac cl_ac noise loop_dm loop_cm thd input_seq bias_sw_step wake
+CROSSING_BENCHES = ota_ac cl_ac noise loop_dm loop_cm thd input_seq bias_sw_step pd_supply wake
 # gain, bandwidth and phase margins at the ends of the gain range
 CROSSING_GAIN_BENCHES = tran cl_ac loop_dm loop_cm
 crossings: netlist layout

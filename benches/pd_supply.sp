@@ -18,9 +18,11 @@ vfb vdd vdd_fb 0
 vref vcmsrc 0 pwl(0 0 10u {vdd/2})
 rref vcmsrc vcm 100
 
-* 0.1 v differential at vcm through 100 ohm: the inputs' sources must see no current in power-down
-vsp sp 0 pwl(0 0 10u {vdd/2+0.05})
-vsn sn 0 pwl(0 0 10u {vdd/2-0.05})
+* 0.1 v differential through 100 ohm: the inputs' sources must see no current in power-down beyond the
+* open switches' leakage; icm_shift moves the pins' common mode off vcm, over -0.2 to +0.5 v
+.param icm_shift=0
+vsp sp 0 pwl(0 0 10u {vdd/2+icm_shift+0.05})
+vsn sn 0 pwl(0 0 10u {vdd/2+icm_shift-0.05})
 rsp sp inp 100
 rsn sn inn 100
 

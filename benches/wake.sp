@@ -13,9 +13,11 @@ rsup vsrc vdd 0.5
 vref vcmsrc 0 pwl(0 0 10u {vdd/2})
 rref vcmsrc vcm 100
 
-* a held differential input that makes 0.4 v differential at the outputs at every gain
-vsp sp 0 pwl(0 0 10u {vdd/2+0.2/gexp})
-vsn sn 0 pwl(0 0 10u {vdd/2-0.2/gexp})
+* a held differential input that makes 0.4 v differential at the outputs at every gain; icm_shift moves
+* the pins' common mode off vcm, over the input range of -0.2 to +0.5 v
+.param icm_shift=0
+vsp sp 0 pwl(0 0 10u {vdd/2+icm_shift+0.2/gexp})
+vsn sn 0 pwl(0 0 10u {vdd/2+icm_shift-0.2/gexp})
 rsp sp inp 100
 rsn sn inn 100
 

@@ -5,7 +5,8 @@
 # Floorplan (y down the page), mirror-symmetric about the pair's axis x = 0:
 #   MIM band   Cc of side a (four 25 um units) | Cc of side b
 #   band 0     references, bias of the cascodes, their resistors; the pulls of
-#              ndref and ntref at the left end, of pdref and vcasp at the right
+#              ndref and ntref at the left end, of pdref and vcasp and of the
+#              tail at the right
 #   band 1..6  centre: tail (22 fingers) twice, the pair's two rows, tail twice;
 #              either side: output loads, the pull of ala and gla; top sources with
 #              their degenerated input reference (nfet and resistor), the pull of
@@ -292,7 +293,8 @@ set bands [list \
     [list p [list mos $lvt [nch 4 2 1] IBP {VSS vcasp} VSS]] \
     {*}[lmap r [rchain res_high_po_0p69 0.69 10.6 {ndr0 rd1 ndr1 rd3 ndr2 rd5 ndr3 rd7 ndr4 rd9 VSS}] {list p $r}] \
     {*}[lmap r [rchain res_high_po_0p69 0.69 7.075 {pdr0 rp1 pdr1 rp3 pdr2 rp5 VDD}] {list p $r}] \
-    [list p [list mos $pmos [nch 1 0.5 2] PDN {pdref VDD vcasp} VDD]]] {}] \
+    [list p [list mos $pmos [nch 1 0.5 2] PDN {pdref VDD vcasp} VDD]] \
+    [list p [list mos $nmos [nch 1 0.5 1] PDX {tail VSS} VSS]]] {}] \
   [list -1 [list [list 0 $tailrow]] [list \
     [list mos $pmos [nch 5 1 10] gla {VDD xla VDD xla VDD bla VDD xla VDD xla VDD} VDD] \
     [list mos $pmos [nch 10 1 2] gla {xla gla xla} VDD] \

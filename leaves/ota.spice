@@ -163,6 +163,9 @@ XMLBG glb IBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
 * (gain_drv). W 1 L 0.5: off they leak under 1 nA into nodes of 1 uA or more, on they discharge each
 * node in well under the 5 us of a power-down
 XMPDR1 ntref PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+* the pair's tail, and through the pair (its gates at the pins) the folding nodes fa, fb, which the
+* off tail, top sources, CMC devices and cascodes would leave to leakage
+XMPDTL tail PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 XMPDR2 ndref PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 XMPDR3 pdref PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
 XMPDR4 vcasp PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
