@@ -1,7 +1,8 @@
 # wealdamp
 
 wealdamp is a fully differential, inverting ADC driver for a SKY130
-microcontroller, with a gain of 1, 2, 4 or 8 chosen by four one-hot pins. It
+microcontroller, with a gain of 1, 2, 4 or 8 chosen by four one-hot pins and a
+power-down pin. It
 takes a sensor bridge or an external pin to the chip's SAR ADC with 20 nV/rtHz
 or less at its input at 100 kHz at gain 4, from one supply of 1.62 to 1.98 V.
 Every headroom-critical current source is a low-voltage super-Wilson mirror
@@ -19,9 +20,11 @@ supply still leaves the ADC a 1.6 Vpp differential swing.
                         |   +-CMC, CLP--[ cmfb_amp ]<-- VCM
                      [ bias ] -- IBN, IBP --> ota ; IBC --> cmfb_amp
    S1 S2 S4 S8 --> [ gain_drv ] --> path gates (fbnet), boost legs (boost, IBN) --> OUTP, OUTN
+   PD ----------> [ pd_drv ] --> PDN, PDX: pulls in bias, ota, cmfb_amp; gain_drv opens every path
 ```
 
 OUTP - OUTN = -G (INP - INN), and the outputs' common mode follows the VCM pin.
+With PD high every branch is off and the outputs are held at VSS.
 
 ## Results
 
@@ -109,6 +112,7 @@ so that the chip does not carry the ADC's load twice.
 | OUTP, OUTN | output | 0.8 Vpp each around VCM, 1.6 Vpp differential | to the ADC; OUTP - OUTN = -G (INP - INN) |
 | VCM | input (gate) | nominally VDD/2 | the outputs' common mode |
 | S1, S2, S4, S8 | input, logic | VSS or VDD, one-hot: exactly one high | 1 selects the feedback path of gain 1, 2, 4 or 8 (all low: gain 4); driven from the control block's outputs |
+| PD | input, logic | VSS or VDD | 1 powers down: every branch off, the feedback paths open and the outputs held at VSS; wakes within 10 us of its fall |
 
 ## Design
 
@@ -116,13 +120,17 @@ Rin is one resistor unit a side with an always-on transmission gate (TG); each
 gain has its own feedback path of G units and a TG at the summing node, sized so
 that the gain is a ratio of matched units and gates. With every gain pin low the
 gain-4 path closes, so the loop never opens. At gains 1 and 2, boost legs add
-output current for the heavier feedback load.
+output current for the heavier feedback load. PD pulls every mirror's gate and
+the output stage's gates to their rails, holds the start-up's latch and opens
+its sense, so that on PD's fall the bias starts as from a supply ramp.
 
-The seven leaf cells (bias, ota, cmfb_amp, cm_sense, fbnet, gain_drv, boost)
-are xschem schematics of kit devices (xschem/), generated from the leaf netlists
-in leaves/ by xschem/sch_from_spice.py; the level above is spice/wealdamp.spice.
+The eight leaf cells (bias, ota, cmfb_amp, cm_sense, fbnet, gain_drv, boost,
+pd_drv) are xschem schematics of kit devices (xschem/), generated from the leaf
+netlists in leaves/ by xschem/sch_from_spice.py; the level above is
+spice/wealdamp.spice, which puts each block on its own supply strap
+(wealdamp_blocks) and joins the straps at VDD.
 ota and cmfb_amp are drawn by Magic Tcl scripts (layout/ota.tcl,
-layout/cmfb_amp.tcl); the other five are not drawn yet. doc/datasheet.md
+layout/cmfb_amp.tcl); the other six are not drawn yet. doc/datasheet.md
 describes the design, its sizing and layout, and doc/design_review.rst the
 reviews of the plan, the layout against it and the crossings beyond the locked
 corners.

@@ -26,6 +26,7 @@ subcircuits of spice/wealdamp.spice). Lines that name another run say so.
 | OUTP, OUTN | output | 0.8 Vpp each around VCM | to the ADC; OUTP - OUTN = -G (INP - INN) |
 | VCM | input (gate) | nominally VDD/2 | output common mode, from the ADC's reference |
 | S1, S2, S4, S8 | input, logic | VSS or VDD, one-hot | 1 closes the feedback path of gain 1, 2, 4 or 8; with every pin low the gain-4 path closes |
+| PD | input, logic | VSS or VDD | 1 powers down: every branch off, the feedback paths open, the outputs held at VSS (section Power-down) |
 
 The ADC's 2 pF sampling capacitor a side is the load that every bench applies
 (spice/adc_load.spice, with 50 fF of wire); it is not part of wealdamp, so the
@@ -131,12 +132,13 @@ um2, a fifth of the drawn ota.
 
 | Leaf | Ports | Contents | Source in the sign-off run |
 |---|---|---|---|
-| bias | VDD VSS IBN IBP IBC | constant-gm core (nfet 1:4, RS res_high_po 1.41/61) with a PMOS low-voltage super-Wilson mirror, a latched start-up branch, IBN as an NMOS super-Wilson (K = 2), IBP and IBC as copies of the core's output stack | schematic |
-| ota | VDD VSS VIP VIN VOP VON CMC CLP IBN IBP | nfet_01v8_lvt pair 400/1 on a plain nfet tail 1038.4/4; PMOS super-Wilson top sources; pfet CMC devices; PMOS cascodes; NMOS super-Wilson sinks; two start-up clamps; class-A nfet outputs on PMOS super-Wilson loads (K = 4); Cc 5 pF (four 25 x 25 um MIM units) with Rz ~2 kohm | extracted, layout/ota.tcl |
-| cmfb_amp | VDD VSS VCMS VCM CMC CLP IBC | lvt pair, nfet tail, two pfet diode loads (CMC is the VCMS side's), and the start-up detector: a copy of the VCM side against 3/4 of the tail, its excess into the diode CLP | extracted, layout/cmfb_amp.tcl |
+| bias | VDD VSS IBN IBP IBC PDN PDX | constant-gm core (nfet 1:4, RS res_high_po 1.41/61) with a PMOS low-voltage super-Wilson mirror, a latched start-up branch whose sense opens in power-down, IBN as an NMOS super-Wilson (K = 2), IBP and IBC as copies of the core's output stack; power-down pulls on G, SU and IBN (to VDD), on VN, A, GN, AN, IBP and IBC (to VSS) | schematic |
+| ota | VDD VSS VIP VIN VOP VON CMC CLP IBN IBP PDN PDX | nfet_01v8_lvt pair 400/1 on a plain nfet tail 1038.4/4; PMOS super-Wilson top sources; pfet CMC devices; PMOS cascodes; NMOS super-Wilson sinks; two start-up clamps; class-A nfet outputs on PMOS super-Wilson loads (K = 4); Cc 5 pF (four 25 x 25 um MIM units) with Rz ~2 kohm; 21 power-down pulls (W 1 L 0.5) on every mirror's gate, the output stage's gates, the outputs and the tail | extracted, layout/ota.tcl |
+| cmfb_amp | VDD VSS VCMS VCM CMC CLP IBC PDN PDX | lvt pair, nfet tail, two pfet diode loads (CMC is the VCMS side's), and the start-up detector: a copy of the VCM side against 3/4 of the tail, its excess into the diode CLP; power-down pulls on CMC, dvcm and CLP | extracted, layout/cmfb_amp.tcl |
 | cm_sense | VOP VON VCMS VSS | two 100 kohm res_high_po | schematic |
 | fbnet | INP INN VIP VIN VOP VON VDD VSS S1N S1P S2N S2P S4N S4P S8N S8P | a side: Rin, one res_high_po unit 2.85/35.1 (~4.0 kohm), with an always-on transmission gate of eight units to the summing node; one feedback path a gain of G units, a gate of 8/G units at the summing node and a MIM lead capacitor across the units (about 2, 1, 0.5 and 0.25 pF at gains 1, 2, 4, 8); gate unit nfet_01v8_lvt 8/0.15 with pfet_01v8_lvt 24/0.35 | schematic |
-| gain_drv | VDD VSS S1 S2 S4 S8 S1N S1P S2N S2P S4N S4P S8N S8P | two inverters on VDD a pin, making the gates' drive and its complement; the gain-4 pair takes S4 or none of S1, S2, S8 | schematic |
+| gain_drv | VDD VSS S1 S2 S4 S8 PDN S1N S1P S2N S2P S4N S4P S8N S8P | a NAND of each pin with PDN and an inverter on VDD, making the gates' drive and its complement; the gain-4 pair takes S4 or none of S1, S2, S8; in power-down every path opens | schematic |
+| pd_drv | VDD VSS PD PDN PDX | two inverters on VDD: PDN low and PDX high in power-down | schematic |
 | boost | VDD VSS VOP VON IBN S1N S2N | two pfet legs a side (12/0.5 at gains 1 and 2, 18/0.5 at gain 1) mirrored from the ota's pfet reference IBN, gates passed from IBN or held at VDD; 2 pF MIM holding IBN | schematic |
 
 The start-up clamps (nfet 48/2, 24x the detector's diode) are off in operation:
