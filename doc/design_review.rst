@@ -6,8 +6,8 @@ specification and the plan only (DR1 to DR11). A second review of the plan
 followed, with four cases (R2-1 to R2-4), and the plan as changed by this design
 was reviewed once more by a reviewer who saw only the specification and the
 changed plan (R3-1 to R3-6). The plan's layout and model sections were reviewed
-last (L1 to L9), then the plan's modes (M1 to M7) and the gains as built (G1 to
-G6). Each table gives the failing case, its severity, the fix or the reason for
+last (L1 to L9), then the plan's modes (M1 to M7), the gains as built (G1 to
+G6) and the power-down as built (PD1 to PD6). Each table gives the failing case, its severity, the fix or the reason for
 none, and the run or test that covers it. Runs named ``signoff sim
 BENCH --corner C`` are ``signoff sim signoff/wealdamp.toml BENCH --corner C``;
 "the sign-off run" is ``signoff run signoff/wealdamp.toml``, which CI repeats.
@@ -374,7 +374,7 @@ Review of the modes plan
 The plan's section on modes (programmable gain, power-down and the control
 block) was reviewed before it was built, by a reviewer who read the
 specification, the plan and the landed design and worked by hand (M1 to M7).
-Only the gains are built; power-down, the control block and the chopper are
+The gains and power-down are built; the control block and the chopper are
 not, and signoff/pending lists them. Unless an entry says otherwise, figures are
 from the sign-off run at commit bb36d35 with ota and cmfb_amp extracted and the
 other five leaves from their schematics.
@@ -422,13 +422,31 @@ other five leaves from their schematics.
      - In power-down the start-up branch draws about 70 uA and can never
        release.
      - serious
-     - Not built yet (power-down).
-     - signoff/pending: power_down.
+     - PD (pd_drv's PDN and PDX) holds the latch SU at VDD and opens the
+       sense with a series pfet (XMSW) between G and the sense, and pulls the
+       core's G to VDD and VN to VSS; all let go on PD's one edge, so the
+       sense finds the zero-current state and the start-up fires as on a
+       supply ramp.
+     - Sign-off run at commit b0d10d3: row power_down_current_tt 0.0026 uA
+       at tt (limit 1), power_down_current 0.530 uA worst (ff_hot, limit 10);
+       the start-up's branches read 3 to 5 pA at every corner (bench
+       pd_supply). Rows wake_up, wake_up_gains and wake_up_icm_gains, three
+       power-down cycles in one run: 2.66 us worst (ss_cold, gain 8, pins at
+       VCM - 0.2 V; limit 10), and SU falls to VSS after every release.
+       Fault pd_sense (the sense wired to G again, its switch left out) draws
+       17.4 uA at tt in power-down, 13.9 uA of it in the start-up's branches
+       (``signoff sim pd_supply --corner tt`` on the patched copy, commit
+       97d5a51), and fails power_down_current_tt.
    * - M4
      - A running clock alone breaks the 1 uA power-down budget.
      - serious
-     - Not built yet (the control block and its clock gate).
-     - signoff/pending: control_block.
+     - The part on VDD is built: PD turns off every branch on VDD, and the
+       pin buffers (gain_drv, pd_drv) are static CMOS on VDD. The clock gate
+       and VDDD come with the control block.
+     - On VDD: power_down_current above, with the gain pins held (a pin high
+       at gain 4); the buffers' leakage is 0.53 uA at ff_hot, nearly all of
+       the figure. The logic's clock and its current: signoff/pending,
+       control_block.
    * - M5
      - A chopper sampled always in one phase removes no offset.
      - minor
@@ -496,7 +514,15 @@ hand and with single-device ngspice checks on the kit.
      - minor
      - 2 pF of MIM from IBN to VDD in boost.
      - Bench gain_step prints the output common mode's largest excursion in
-       each change: at most 9.7 mV from VCM (4 to 1, ff_hot), 9.0 mV (1 to 8, ss_cold) and 7.2 mV (8 to 1, ff_hot). With the legs switched at their sources and no hold on IBN, the 1 to 8 change moved it 95 to 132 mV.
+       each change. This entry first read 9.7, 9.0 and 7.2 mV, ten times too
+       small: the sign-off run at commit b0d10d3 reads at most 99.7 mV from
+       VCM (4 to 1, ff_hot), 127.3 mV (1 to 8, ff_hot) and 72.1 mV (8 to 1,
+       ff_hot), and the run at bb36d35 read within a few mV of these. With
+       the legs switched at their sources and no hold on IBN, the 1 to 8
+       change moved it 95 to 132 mV, so these figures do not show the hold
+       shrinking the excursion, as this entry claimed. gain_step does not measure when the common mode is
+       back within 25 mV of VCM; the control block's transistor bench, which
+       checks the output common mode after each rise of ready, will.
    * - G5
      - Closing a path shares its lead capacitor's charge into the summing
        node: 8 to 1 at the output's peak puts ~0.34 V differential on the
@@ -515,6 +541,87 @@ hand and with single-device ngspice checks on the kit.
        gain and common mode); THD at gains 1, 2 and 8 runs at ss_cold only.
      - CI time on 8 cores: the sign-off run of signoff/wealdamp.toml took 739 s and pytest 220 s (345 tests) on 8 cores; the longest single runs are thd (about 5 minutes) and the model bench (about 5 minutes a corner).
 
+Review of the power-down as built
+---------------------------------
+
+Power-down as built (pd_drv; pulls in bias, ota and cmfb_amp; the start-up's
+latch held and its sense opened; gain_drv's NAND stages opening every path; the
+outputs held at VSS; the bias cascodes' gate A held at VSS rather than VDD)
+changed the plan in its details, and a reviewer who saw only the specification,
+the plan and a description of the power-down as built tried to break it (PD1 to
+PD6). It worked by hand and with single-stage and single-device ngspice checks
+on the kit; it had no netlist of the amplifier. Unless an entry says otherwise,
+figures are from the sign-off run at commit b0d10d3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PD1
+     - PD driven from a logic supply VDDD of 1.62 V while VDD is 1.98 V
+       leaves pd_drv's first pfet at 0.36 V of VSG: 10.8 uA at ff, 85 C in that
+       stage alone, over the 10 uA budget (the reviewer's single-stage deck;
+       0.15 uA at a 0 V split).
+     - major once VDDD exists
+     - None yet: VDDD comes with the control block. A level shifter on VDD,
+       or a power-down that is a low level on every pin, comes with it (as
+       G1 for the gain pins).
+     - signoff/pending: gain_pin_levels. The benches drive PD at VDD.
+   * - PD2
+     - With VDDD off while VDD is on, the driver leaves PD near VSS or
+       floating: the part wakes (0.7 mA) or pd_drv's first stage conducts (59
+       uA at tt, 183 uA at ff_hot with PD at mid-rail, the reviewer's deck).
+     - minor now
+     - None yet: a fail-safe for VDDD off comes with the control block.
+     - signoff/pending: gain_pin_levels.
+   * - PD3
+     - The outputs held at VSS pull the summing node to G Vpin/(1 + G) as
+       soon as a path closes, below the pair's input range at ss_cold with the
+       pins at VCM - 0.2 V; the wake-up might rest on the common-mode loop alone
+       and be slow.
+     - minor
+     - None needed: the start-up clamps and the common-mode loop bring it
+       back as on a supply ramp.
+     - Row wake_up_icm_gains (gains 1 and 8, pins at VCM - 0.2 V and VCM +
+       0.5 V, every corner): 2.66 us worst (ss_cold, gain 8, VCM - 0.2 V),
+       against 2.62 us at gain 4 with the pins at VCM.
+   * - PD4
+     - Rows not shown at every corner: the wake-up at ff_hot and at gain 2,
+       the power-down current at ff, -40 C; the ota's layout changed, so its
+       DRC, LVS and every extracted row were stale.
+     - coverage
+     - The whole sign-off run on the new layouts; pd_supply and wake at the
+       four crossings. Gain 2's wake-up has no row: its path and boost leg lie
+       between gains 1 and 4, which have rows.
+     - Sign-off run at b0d10d3, every row met (37 of 37); signoff/ota.toml
+       and signoff/cmfb_amp.toml SIGNOFF PASS. Crossings: section Crossings
+       in power-down below.
+   * - PD5
+     - The pair's tail and the folding nodes fa, fb are left to leakage in
+       power-down (tail, top sources, CMC devices and cascodes all off), and
+       the sense's node between its switch and XMSS and SUH are held only by
+       leakage and a diode; the 45 to 50 us window may not be steady state.
+     - minor
+     - An nfet pull (W 1 L 0.5, PDX) on the tail: with the pair's gates at
+       the pins it takes fa and fb with it. The sense's node has no gate on
+       it, and SUH is its diode's gate and drain, so neither carries a
+       current path.
+     - Layout and LVS with the tail's pull (signoff/ota.toml, SIGNOFF PASS);
+       power_down_current as above, the currents 25 to 30 us after PD's rise.
+       A steady state further out was not run.
+   * - PD6
+     - The inputs' sources see more than the datasheet's 71 nA at the top of
+       the pin range: the open gates' lvt nfets see a larger drop.
+     - minor
+     - The datasheet states the figure at both ends of the pin range.
+     - ``signoff sim pd_supply --corner ff_hot --at
+       icm_shift=-0.2,0,0.5`` at commit 97d5a51: 46, 70 and 200 nA.
+
 Layout against the plan
 -----------------------
 
@@ -525,9 +632,10 @@ Where the drawn layouts depart from architecture.md section 7, at commit
   the device rows, not over the devices: the rows' wiring channels use metal3
   tracks and metal4 columns over the device area. The ota measures 236.1 x
   206.9 um (48,853 um2) against the plan's estimate of ~150 x 120 um (~18,000
-  um2), 2.7 times. No row of the specification binds area; the extracted
-  netlist carries the capacitance of the longer wires, and every row is met on
-  it.
+  um2), 2.7 times; with the power-down pulls (commit b0d10d3) it measures
+  236.65 x 216.5 um (51,235 um2), 2.8 times. No row of the specification binds
+  area; the extracted netlist carries the capacitance of the longer wires, and
+  every row is met on it.
 - Guard rings: every kit device but the input pair's fingers and dummies
   carries the generator's own ring (guard = 1), and each row of the input pair
   has one p-tap ring round it; there is no separate n-well
@@ -740,6 +848,54 @@ Every figure holds its limit at both gains and every crossing. The output
 common mode at gain 8 with the pins at VCM - 0.2 V and low resistors (20.4 mV at
 ss_cold_low) is the nearest to its limit: the summing node sits lowest at gain
 8 and the tail has the least room there.
+
+Crossings in power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` also runs pd_supply and wake at the four crossings, gain 4.
+Figures from ``signoff sim signoff/crossings.toml pd_supply --corner C`` and
+``signoff sim signoff/crossings.toml wake --corner C`` for each crossing C (the
+two benches that ``make crossings`` runs for power-down), on the design of
+commit b0d10d3, ota and cmfb_amp extracted; the other benches of ``make
+crossings`` were not rerun with power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14 10
+
+   * - Figure (bench)
+     - ss_cold_low
+     - ff_hot_1v62
+     - ff_cold
+     - ss_hot_1v98
+     - Limit
+   * - supply current with PD high, uA (pd_supply)
+     - 0.0003
+     - 0.258
+     - 0.0011
+     - 0.0092
+     - 10
+   * - of it the pin buffers, uA
+     - 0.00004
+     - 0.257
+     - 0.0006
+     - 0.0083
+     -
+   * - the inputs' sources in power-down, nA, pins at VCM
+     - 0.001
+     - 47.9
+     - 0.06
+     - 2.6
+     -
+   * - wake-up, worst of three cycles, us (wake)
+     - 1.80
+     - 1.49
+     - 0.95
+     - 1.07
+     - 10
+
+The latch node SU fell to VSS after each of the three releases at every
+crossing. Every figure holds the limits of the locked corners' rows.
 
 Recorded run: headroom at ss_cold
 ---------------------------------

@@ -29,34 +29,34 @@ With PD high every branch is off and the outputs are held at VSS.
 ## Results
 
 Figures of the sign-off run `signoff run signoff/wealdamp.toml` at commit
-bb36d35, worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
+b0d10d3, worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
 resistors), ss_hot (1.62 V, 85 C, high resistors) and ff_hot (1.98 V, 85 C, low
 resistors). ota and cmfb_amp run **extracted** from their Magic layouts in every
-row; bias, cm_sense, fbnet, gain_drv and boost run from their **schematics**;
-model_settling compares the **model** with those transistors. In a
-configuration of kind models, signoff reads "met on the schematic" for a row as
+row; bias, cm_sense, fbnet, gain_drv, boost and pd_drv run from their
+**schematics**; model_settling compares the **model** with those transistors. In
+a configuration of kind models, signoff reads "met on the schematic" for a row as
 long as any cell of the configuration is simulated from its schematic: bias,
-cm_sense, fbnet, gain_drv and boost are not drawn yet (the last line of `signoff
-sim` names them, "Schematic of bias, cm_sense, gain_drv, fbnet, boost"), while
-every row runs on the extracted ota and cmfb_amp. The locked rows run at gain 4.
+cm_sense, fbnet, gain_drv, boost and pd_drv are not drawn yet (the last line of
+`signoff sim` names them), while every row runs on the extracted ota and
+cmfb_amp. The locked rows run at gain 4 with PD low.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
 | Closed-loop gain, typical (function_tt) | 3.96 to 4.04 V/V | 3.9991 | tt | 0.039 V/V |
 | Closed-loop gain (function) | 3.96 to 4.04 V/V | 3.9972 | ss_cold | 0.037 V/V |
 | Output common-mode error (output_cm) | at most 25 mV | 5.7 | ff_hot | 19.3 mV |
-| Start-up from a 10 us ramp (startup) | at most 20 us | 11.5 | ss_cold | 8.5 us |
-| Input noise at 100 kHz (noise_100k) | at most 20 nV/rtHz | 19.02 | ss_hot | 4.9 % |
+| Start-up from a 10 us ramp (startup) | at most 20 us | 11.6 | ss_cold | 8.4 us |
+| Input noise at 100 kHz (noise_100k) | at most 20 nV/rtHz | 19.01 | ss_hot | 5.0 % |
 | OTA DC gain, unloaded (ota_gain) | at least 66 dB | 112.9 | ss_hot | 46.9 dB |
-| Closed-loop bandwidth (bandwidth) | at least 3 MHz | 5.94 | ss_hot | 2.0x |
-| Differential phase margin (pm_dm) | at least 55 deg | 76.0 | ff_hot | 21.0 deg |
-| Common-mode phase margin (pm_cm) | at least 45 deg | 55.9 | ff_hot | 10.9 deg |
+| Closed-loop bandwidth (bandwidth) | at least 3 MHz | 5.97 | ss_hot | 2.0x |
+| Differential phase margin (pm_dm) | at least 55 deg | 75.7 | ff_hot | 20.7 deg |
+| Common-mode phase margin (pm_cm) | at least 45 deg | 55.5 | ff_hot | 10.5 deg |
 | THD, 1.6 Vpp, 10 kHz (thd) | at most -60 dBc | -79.6 | ss_cold | 19.6 dB |
-| Offset sigma, 50 samples (offset_sigma) | at most 3 mV | 0.88 | ss_hot | 2.12 mV |
+| Offset sigma, 50 samples (offset_sigma) | at most 3 mV | 0.97 | ss_hot | 2.03 mV |
 | Supply current (supply_current) | at most 0.8 mA | 0.715 | tt | 0.085 mA |
-| Model against transistors, 0.1 % settling of a 0.5 V step (model_settling) | at most 15 % | 13.6 | ff_hot | 1.4 % |
-| Noise at 1 kHz, stretch (noise_1k) | at most 60 nV/rtHz | 63.2 | ss_hot | missed by 3.2 |
-| PSRR at 100 kHz, stretch (psrr_100k) | at least 40 dB | 60.7 | ss_cold, mismatch sample | 20.7 dB |
+| Model against transistors, 0.1 % settling of a 0.5 V step (model_settling) | at most 15 % | 13.4 | ff_hot | 1.6 % |
+| Noise at 1 kHz, stretch (noise_1k) | at most 60 nV/rtHz | 63.1 | ss_hot | missed by 3.1 |
+| PSRR at 100 kHz, stretch (psrr_100k) | at least 40 dB | 61.7 | ss_cold, mismatch sample | 21.7 dB |
 
 The project's own rows, at every corner unless named:
 
@@ -69,27 +69,34 @@ The project's own rows, at every corner unless named:
 | Output CM error, pins at both ends (output_cm_icm) | at most 25 mV | 13.8 | ss_hot |
 | Gain error at gains 1 and 8, pins at both ends (function_icm_gains) | +-1 % | -0.075 % | ss_hot, gain 8 |
 | Output CM error at gains 1 and 8, pins at both ends (output_cm_icm_gains) | at most 25 mV | 14.6 | ss_hot, gain 8 |
-| Bandwidth at gains 1, 2, 8 (bandwidth_gains) | at least 3 MHz | 4.15 | ss_cold, gain 8 |
-| Differential phase margin at gains 1, 2, 8 (pm_dm_gains) | at least 55 deg | 74.9 | ff_hot, gain 8 |
-| Common-mode phase margin at gains 1, 2, 8 (pm_cm_gains) | at least 45 deg | 56.3 | ff_hot, gain 8 |
-| Noise at 100 kHz, gain 1 / 2 / 8 (noise_100k_g1, _g2, _g8) | 28 / 23 / 19 nV/rtHz | 26.63 / 21.60 / 17.68 | ss_hot |
+| Bandwidth at gains 1, 2, 8 (bandwidth_gains) | at least 3 MHz | 4.16 | ss_cold, gain 8 |
+| Differential phase margin at gains 1, 2, 8 (pm_dm_gains) | at least 55 deg | 74.8 | ff_hot, gain 8 |
+| Common-mode phase margin at gains 1, 2, 8 (pm_cm_gains) | at least 45 deg | 55.9 | ff_hot, gain 8 |
+| Noise at 100 kHz, gain 1 / 2 / 8 (noise_100k_g1, _g2, _g8) | 28 / 23 / 19 nV/rtHz | 26.63 / 21.62 / 17.69 | ss_hot |
 | THD at gains 1, 2, 8, ss_cold (thd_gains) | at most -60 dBc | -77.9 | gain 8 |
 | Gate on-resistance against its units, gains 1 to 8 (switch_ron) | at most 5 % | 3.18 | ss_cold, gain 8 |
-| Gain change 4 to 1, 0.1 % settling (gain_change_4to1) | at most 2 us | 0.21 | ss_cold |
+| Gain change 4 to 1, 0.1 % settling (gain_change_4to1) | at most 2 us | 0.22 | ss_cold |
 | Gain change 1 to 8 (gain_change_1to8) | at most 2 us | 0.46 | ss_cold |
 | Gain change 8 to 1 (gain_change_8to1) | at most 2 us | 0.27 | ss_cold |
 | Recovery from inputs held at 0 V through start-up (input_sequence) | at most 25 mV | 11.6 | ss_cold |
+| Supply current with PD high, tt (power_down_current_tt) | at most 1 uA | 0.0026 | tt |
+| Supply current with PD high (power_down_current) | at most 10 uA | 0.530 | ff_hot |
+| Wake-up from PD, three cycles, gain 4 (wake_up) | at most 10 us | 2.62 | ss_cold |
+| Wake-up at gains 1 and 8 (wake_up_gains) | at most 10 us | 2.65 | ss_cold, gain 8 |
+| Wake-up at gains 1 and 8, pins at both ends (wake_up_icm_gains) | at most 10 us | 2.66 | ss_cold, gain 8 |
 
-The faults check caught all five planted faults (no_startup, no_clamp,
-pair_swap, three_rf and gain_swap, the last with gains 1 and 2 wired to each
-other's paths). The verdict line of that run was `SIGNOFF PASS wealdamp: 3
-passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The
-stretch row noise_1k is missed and gates nothing; signoff/pending keeps it with
-its figure, with the parts not built yet (power-down, the control block, the
-drawn macro, the chopper). signoff/ota.toml and signoff/cmfb_amp.toml (DRC, LVS,
-extraction and a row on each block alone) end SIGNOFF PASS, and
-signoff/crossings.toml holds the start-up and common-mode rows at four
-crossings beyond the locked corners (doc/design_review.rst).
+Every row of that run was met. Its faults check stopped on two planted faults
+(no_startup and gain_swap) whose patches no longer applied to the changed bias
+and gain_drv; the next commit mended them, and each then failed its row on a
+patched copy (`signoff sim tran --corner tt --at gset=1,4`: startup 56 us,
+gain error 98.8 % at gain 1). The sixth fault, pd_sense, leaves the start-up's
+sense closed in power-down and fails power_down_current_tt. The stretch row
+noise_1k is missed and gates nothing; signoff/pending keeps it with its
+figure, with the parts not built yet (the control block, the drawn macro, the
+chopper). signoff/ota.toml and signoff/cmfb_amp.toml (DRC, LVS, extraction and a
+row on each block alone) end SIGNOFF PASS, and signoff/crossings.toml holds the
+start-up and common-mode rows at four crossings beyond the locked corners
+(doc/design_review.rst).
 
 Every bench that starts from an operating point takes it from a 10 us supply
 ramp (ngspice's transient operating point, `optran`), because Newton's method

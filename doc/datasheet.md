@@ -11,11 +11,14 @@ super-Wilson mirrors): it needs VGS + 2 VDSsat of supply and leaves 2 VDSsat of
 compliance.
 
 Unless a line names another run, the figures below are from the sign-off run
-`signoff run signoff/wealdamp.toml` at commit bb36d35, with ota and cmfb_amp
+`signoff run signoff/wealdamp.toml` at commit b0d10d3, with ota and cmfb_amp
 **extracted** from their Magic layouts (device and wire capacitance) and bias,
-cm_sense, fbnet, gain_drv and boost simulated from their **schematics** (the
-kit's junction areas; the wires between blocks are the `wires` and `gain_wires`
-subcircuits of spice/wealdamp.spice). Lines that name another run say so.
+cm_sense, fbnet, gain_drv, boost and pd_drv simulated from their **schematics**
+(the kit's junction areas; the wires between blocks are the `wires`,
+`gain_wires` and `pd_wires` subcircuits of spice/wealdamp.spice). Every row of
+that run was met (37 of 37); its faults check stopped on two planted faults whose
+patches no longer applied to the changed bias and gain_drv, mended in the next
+commit. Lines that name another run say so.
 
 ## Pins
 
@@ -88,13 +91,14 @@ control block will close the new path one clock before it opens the old one
 | Figure | Gain 1 | Gain 2 | Gain 4 | Gain 8 | Limit |
 |---|---|---|---|---|---|
 | gain error, %, worst corner (tran) | -0.020 | -0.047 | -0.069 | -0.085 | +-1 |
-| bandwidth, MHz, worst corner | 9.99 | 8.48 | 5.94 | 4.15 | at least 3 |
-| pm_dm, deg, worst corner (ff_hot) | 84.3 | 78.1 | 76.0 | 74.9 | at least 55 |
-| pm_cm, deg, worst corner (ff_hot) | 61.7 | 59.7 | 55.9 | 56.3 | at least 45 |
-| noise at 100 kHz, nV/rtHz, ss_hot | 26.63 | 21.60 | 19.02 | 17.68 | 28, 23, 20, 19 |
-| THD at ss_cold, 1.6 Vpp, 10 kHz, dBc | -103.5 | -83.4 | -79.6 | -77.9 | at most -60 |
+| bandwidth, MHz, worst corner | 10.02 | 8.49 | 5.97 | 4.16 | at least 3 |
+| pm_dm, deg, worst corner (ff_hot) | 83.8 | 77.7 | 75.7 | 74.8 | at least 55 |
+| pm_cm, deg, worst corner (ff_hot) | 61.2 | 59.3 | 55.5 | 55.9 | at least 45 |
+| noise at 100 kHz, nV/rtHz, ss_hot | 26.63 | 21.62 | 19.01 | 17.69 | 28, 23, 20, 19 |
+| THD at ss_cold, 1.6 Vpp, 10 kHz, dBc | -103.4 | -83.4 | -79.6 | -77.9 | at most -60 |
 | gate on-resistance against its units, %, ss_cold | 3.13 | 3.16 | 3.17 | 3.18 | at most 5 |
 | supply current at tt, mA | 0.953 | 0.810 | 0.715 | 0.715 | 0.8 at gain 4 |
+| wake-up from PD, us, worst corner (ss_cold) | 2.58 | | 2.62 | 2.65 | at most 10 |
 
 Gain 4's gain error is the function row's (3.9972 V/V at ss_cold). The supply
 current at gains 1 and 2 is from `signoff sim signoff/wealdamp.toml
@@ -109,14 +113,17 @@ commit fe74a8f).
 
 A gain change under a 0.1 V differential input, the new pin 20 ns ahead of the
 old one, settles to 0.1 % of its new output as follows (bench gain_step, rows
-gain_change_*; the output common mode's largest excursion beside it):
+gain_change_*, sign-off run at commit b0d10d3; the output common mode's largest
+excursion from VCM below it, which earlier versions of this sheet printed ten
+times too small; gain_step does not measure when the common mode is back within
+25 mV of VCM):
 
 | Change | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| 4 to 1, us | 0.11 | 0.21 | 0.14 | 0.10 | at most 2 |
+| 4 to 1, us | 0.11 | 0.22 | 0.14 | 0.10 | at most 2 |
 | 1 to 8, us | 0.33 | 0.46 | 0.41 | 0.28 | at most 2 |
 | 8 to 1, us | 0.20 | 0.27 | 0.19 | 0.14 | at most 2 |
-| output CM excursion, mV, 4 to 1 / 1 to 8 / 8 to 1 | 7.6 / 1.0 / 5.0 | 5.4 / 9.0 / 4.7 | 7.6 / 1.1 / 5.6 | 9.7 / 1.3 / 7.2 | |
+| output CM excursion, mV, 4 to 1 / 1 to 8 / 8 to 1 | 77.3 / 104.9 / 49.5 | 55.1 / 91.6 / 47.5 | 78.1 / 107.1 / 55.7 | 99.7 / 127.3 / 72.1 | |
 
 What the gains cost, against the gain-4 amplifier before them: at gain 4 the
 bandwidth fell from 9.85 to 5.94 MHz and THD at ss_cold from -111.4 to -79.6
@@ -127,6 +134,77 @@ drawn yet): 22 more resistor units (32 in all, ~100 um2 each with their
 spacing), 46 gate units (~30 um2 each), about 4,000 um2 of lead capacitors and 1,000
 um2 holding IBN, the boost legs and gain_drv's 24 small devices: about 10,000
 um2, a fifth of the drawn ota.
+
+## Power-down
+
+PD = 1 turns every branch off. pd_drv buffers PD on VDD into PDN (low in
+power-down) and PDX (high), and W 1 L 0.5 pulls hold every gate of a mirror and
+of the output stage at its off rail: the bias core's G at VDD and VN at VSS,
+both super-Wilsons of the bias, IBN at VDD, IBP and IBC at VSS, every mirror of
+the ota and cmfb_amp, the ota's output stage and its tail. The start-up's latch
+SU is held at VDD and its sense opened by a series pfet, so that it draws
+nothing against the held core (the plan's review, M3), and all of them let go on
+PD's one edge: the core is then in the zero-current state that the sense
+detects, and the start-up fires as on a supply ramp. The one gate held at the
+other rail is A, the bias core's pfet cascodes' gate: it goes to VSS, where a
+supply ramp starts it, while G at VDD holds their mirrors off; held at VDD it
+came down on the starved core's copies and the wake-up took 10.5 us at ss_cold
+(doc/notes/bias-pd-cascode-gate.md).
+
+Outputs in power-down: both are held at VSS by the ota's pulls, and gain_drv
+opens every feedback path, so the inputs' sources see Rin into the summing node,
+the pair's gates and the open gates' leakage only: at most 2.1 nA at tt, ss_cold
+and ss_hot and 70 nA at ff_hot with the pins at VCM and 0.1 V differential;
+0.20 uA at ff_hot with the pins at VCM + 0.5 V (`signoff sim
+signoff/wealdamp.toml pd_supply --corner ff_hot --at icm_shift=-0.2,0,0.5` at
+commit 97d5a51: 46, 70 and 200 nA). The ADC's 2 pF a side discharges to VSS.
+
+Supply current with PD high (bench pd_supply: from a supply ramp awake, PD rises
+at 20 us with the pins at VCM and 0.1 V differential; the means over 45 to 50
+us; each block's supply strap has its own meter):
+
+| Figure, uA | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| VDD, all (rows power_down_current_tt, power_down_current) | 0.0026 | 0.0003 | 0.0053 | 0.530 |
+| bias strap | 0.00017 | 0.00014 | 0.00028 | 0.00042 |
+| of it the start-up's branches (injection, copy, release, sense) | 0.000004 | 0.000003 | 0.000005 | 0.000005 |
+| ota | 0.00015 | 0.00010 | 0.00029 | 0.0011 |
+| cmfb_amp | 0.00003 | 0.00002 | 0.00004 | 0.00005 |
+| boost | 0.00002 | 0.00001 | 0.00002 | 0.00003 |
+| pin buffers (gain_drv, pd_drv) | 0.0022 | 0.00004 | 0.0047 | 0.528 |
+| fbnet's wells | 0.00003 | 0.00002 | 0.00004 | -0.00001 |
+
+The limits are 1 uA at tt and 10 uA at every corner. Almost all of it is the pin
+buffers' L 0.15 devices at ff, 85 C; the amplifier's own branches leak under 2
+nA. The buffers are fed at VDD levels here: driven from a logic supply VDDD
+below VDD, a high pin leaves a first stage's pfet partly on (about 11 uA in
+pd_drv alone at ff_hot with VDD 1.98 V and VDDD 1.62 V), which comes with the
+control block (signoff/pending, gain_pin_levels).
+
+Wake-up from PD falling (1 ns edge through 1 kohm) to the differential output
+within 0.1 % of its final value and the output common mode within 25 mV of VCM,
+with a held input that makes 0.4 V differential at the outputs: three power-down
+cycles in one run (6 us down, 16 us awake), the worst of the three (bench wake,
+post benches/wake.py):
+
+| Wake-up, us | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| gain 4 (wake_up) | 1.35 | 2.62 | 1.87 | 1.01 | at most 10 |
+| gain 1 (wake_up_gains) | 1.27 | 2.58 | 1.47 | 1.01 | at most 10 |
+| gain 8 (wake_up_gains) | 1.37 | 2.65 | 1.92 | 1.01 | at most 10 |
+| gains 1 and 8, pins at VCM - 0.2 V and VCM + 0.5 V (wake_up_icm_gains) | 1.37 | 2.66 | 1.92 | 1.16 | at most 10 |
+
+The three cycles of a run agree within 0.03 us except at tt, gain 1, where the
+first (after the supply ramp) settles its differential output in 0.87 us and the
+later ones in 1.27 us. The latch node SU falls to VSS after each release (the
+bench prints its minimum after each edge). At gain 4 the differential output
+binds, except at ff_hot, where the common mode does.
+
+What power-down costs: 21 pulls in the ota (its area from 48,853 to 51,235 um2,
++4.9 %, now 236.65 x 216.5 um), three in cmfb_amp (its area unchanged), nine and
+a series switch in bias, four devices in pd_drv and eight in gain_drv's NAND
+stages. Awake, the supply current at tt reads 0.715 mA, as before, and every
+locked row holds.
 
 ## Blocks
 
@@ -188,14 +266,15 @@ outside CI).
 ota and cmfb_amp are drawn by short Magic Tcl scripts (layout/ota.tcl,
 layout/cmfb_amp.tcl) from the kit's devices (`magic::gencell`); `make layout`
 writes build/layout/*.gds. signoff/ota.toml and signoff/cmfb_amp.toml run DRC,
-LVS and extraction at each run (SIGNOFF PASS on both at commit 14f6337) and one
+LVS and extraction at each run (SIGNOFF PASS on both with the power-down pulls,
+run on the layouts of commit b0d10d3) and one
 row on each block alone: the ota's unloaded DC gain with the bias leaf feeding it
 and its CM loop closed, 91.6 to 96.6 dB (at least 80, its own limit), and
 cmfb_amp's gain from VCMS to CMC, 0.70 to 0.80 V/V.
 
 | Block | Area | Matching |
 |---|---|---|
-| ota | 236.1 x 206.9 um = 48,853 um2 | input pair as two rows A B B A over B A A B (10 fingers a group) with a dummy at each row end, its gate wires of one length crossing once on the axis; the tail as four 22-finger rows centred on the axis; each super-Wilson's M1/M2 in one diffusion and M4/M5 interdigitated; side b drawn as side a mirrored; guard rings round every row; the pair's dummies and rings return on their own net (VSSP) to the VSS label |
+| ota | 236.65 x 216.5 um = 51,235 um2 | input pair as two rows A B B A over B A A B (10 fingers a group) with a dummy at each row end, its gate wires of one length crossing once on the axis; the tail as four 22-finger rows centred on the axis; each super-Wilson's M1/M2 in one diffusion and M4/M5 interdigitated; side b drawn as side a mirrored; guard rings round every row; the pair's dummies and rings return on their own net (VSSP) to the VSS label |
 | cmfb_amp | 13.3 x 24.2 um = 322 um2 | pair as a common-centroid quad of 4 um fingers with end dummies, one tap ring with the tail row |
 
 `make placement` reads the drawn pair and tail from the GDS (layout/centroid.py,
@@ -207,7 +286,7 @@ plots`).
 
 ![ota layout](plots/ota_layout.png)
 
-The ota is 2.7 times the area the plan estimated (~150 x 120 um): its MIM
+The ota is 2.8 times the area the plan estimated (~150 x 120 um): its MIM
 capacitors sit in bands above and below the device rows rather than over them,
 and the pair's own return VSSP shares the p-substrate with VSS (design_review.rst,
 section Layout against the plan).
@@ -216,34 +295,36 @@ section Layout against the plan).
 
 Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
 capacitors), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low).
-Sign-off run at commit bb36d35, ota and cmfb_amp extracted, gain 4.
+Sign-off run at commit b0d10d3, ota and cmfb_amp extracted, gain 4.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | gain, V/V | 3.9991 | 3.9972 | 3.9983 | 3.9994 | 3.96 to 4.04 |
 | output common-mode error, mV | 2.2 | 3.3 | 5.5 | 5.7 | at most 25 |
-| start-up, us | 9.1 | 11.5 | 10.4 | 8.2 | at most 20 |
-| noise at 100 kHz, nV/rtHz | 15.99 | 14.91 | 19.02 | 16.41 | at most 20 |
+| start-up, us | 9.1 | 11.6 | 10.4 | 8.2 | at most 20 |
+| noise at 100 kHz, nV/rtHz | 15.99 | 14.91 | 19.01 | 16.41 | at most 20 |
 | OTA DC gain, dB | 116.3 | 117.3 | 112.9 | 115.2 | at least 66 |
-| bandwidth, MHz | 8.05 | 5.98 | 5.94 | 10.97 | at least 3 |
-| phase margin, differential, deg | 80.6 | 86.7 | 83.7 | 76.0 | at least 55 |
-| phase margin, common mode, deg | 60.7 | 64.2 | 63.9 | 55.9 | at least 45 |
-| offset sigma, 50 samples, mV | 0.85 | 0.87 | 0.88 | 0.85 | at most 3 |
+| bandwidth, MHz | 8.07 | 5.99 | 5.97 | 11.01 | at least 3 |
+| phase margin, differential, deg | 80.4 | 86.4 | 83.5 | 75.7 | at least 55 |
+| phase margin, common mode, deg | 60.3 | 63.9 | 63.6 | 55.5 | at least 45 |
+| offset sigma, 50 samples, mV | 0.95 | 0.96 | 0.97 | 0.95 | at most 3 |
 | THD, dBc | | -79.6 | | | at most -60 |
 | supply current, mA | 0.715 | 0.520 | 0.666 | 0.983 | at most 0.8 at tt |
-| noise at 1 kHz, nV/rtHz (stretch) | 57.4 | 51.2 | 63.2 | 62.5 | at most 60 |
-| PSRR at 100 kHz, worst of 20 mismatch samples, dB (stretch) | 67.5 | 60.7 | 64.3 | 70.8 | at least 40 |
-| gm1, mS (ota_ac) | 1.59 | 1.21 | 1.19 | 2.15 | |
+| supply current in power-down, uA | 0.0026 | 0.0003 | 0.0053 | 0.530 | at most 1 at tt, 10 at every corner |
+| wake-up from PD, us, worst of three cycles, gain 4 | 1.35 | 2.62 | 1.87 | 1.01 | at most 10 |
+| noise at 1 kHz, nV/rtHz (stretch) | 57.4 | 51.2 | 63.1 | 62.5 | at most 60 |
+| PSRR at 100 kHz, worst of 20 mismatch samples, dB (stretch) | 65.8 | 61.7 | 62.3 | 69.4 | at least 40 |
+| gm1, mS (ota_ac) | 1.59 | 1.21 | 1.19 | 2.14 | |
 | GBW, MHz (ota_ac) | 50.7 | 38.4 | 38.0 | 68.3 | |
-| p2, MHz (ota_ac) | 81.1 | 71.1 | 65.7 | 95.1 | |
-| 0.5 V step, 0.1 % settling, ns, up / down (transistors) | 201.7 / 201.8 | 302.7 / 302.5 | 256.0 / 256.0 | 175.4 / 174.2 | |
-| 0.5 V step, common-mode excursion, mV, up / down | 33.0 / 34.7 | 37.3 / 39.5 | 29.0 / 30.8 | 34.3 / 35.1 | |
-| differential slew rate, V/us, up / down (model_slew) | 5.21 / 5.15 | 2.68 / 2.59 | 4.13 / 3.97 | 8.56 / 8.49 | |
-| model against transistors, 0.1 % settling, % | 8.4 | 4.0 | 2.7 | 13.6 | at most 15 |
+| p2, MHz (ota_ac) | 79.6 | 69.9 | 64.5 | 93.2 | |
+| 0.5 V step, 0.1 % settling, ns, up / down (transistors) | 201.9 / 201.3 | 302.6 / 302.0 | 256.0 / 255.6 | 175.3 / 175.2 | |
+| 0.5 V step, common-mode excursion, mV, up / down | 35.2 / 32.8 | 39.9 / 37.1 | 31.0 / 29.0 | 35.5 / 34.3 | |
+| differential slew rate, V/us, up / down (model_slew) | 5.12 / 5.25 | 2.53 / 2.72 | 4.04 / 4.05 | 8.54 / 8.53 | |
+| model against transistors, 0.1 % settling, % | 8.8 | 5.3 | 3.1 | 13.4 | at most 15 |
 
-The supply current at ss_cold, ss_hot and ff_hot is from `signoff sim
-signoff/wealdamp.toml supply_corners --corner C --at gset=1,2,4` on the design
-of commit fe74a8f (the same gain-4 circuit). The gains moved the gain-4 figures
+The supply current at ss_cold, ss_hot and ff_hot is the awake current that
+pd_supply reads before it powers down (15 to 19 us, gain 4) in the same run; the
+supply row reads 0.715 mA at tt. The gains moved the gain-4 figures
 where they touch the loop: the transmission gates and the lead capacitor
 raised pm_dm (61.1 to 76.0 degrees worst) and lowered the bandwidth (9.85 to
 5.94 MHz worst) and THD at ss_cold (-111.4 to -79.6 dBc: each gate's on-resistance
@@ -255,7 +336,7 @@ VCM - 0.2 V and VCM + 0.5 V (3.9985 V/V worst at ss_hot, VCM - 0.2 V, and 13.8
 mV worst at ss_hot, VCM + 0.5 V), and the recovery from inputs held at 0 V
 through start-up (11.6 mV, ss_cold).
 
-The 100 kHz noise keeps 4.9 % under its limit at ss_hot. There the input
+The 100 kHz noise keeps 5.0 % under its limit at ss_hot. There the input
 resistors give about half of the noise power and each of the gain-4 path's
 units under 2 %; on the extracted ota the pair is several drawn devices, so its
 share is spread over parts that the bench's five-part list does not reach. The 1
@@ -272,7 +353,7 @@ mismatch the balanced circuit passes no supply signal to the differential
 output.
 
 The plots are written by doc/plots/plots.py from the sign-off run at commit
-bb36d35 (`make plots`), at gain 4.
+b0d10d3 (`make plots`), at gain 4.
 
 ![loop gain at the corner of least phase margin](plots/loop_gain.png)
 
@@ -294,8 +375,11 @@ the gains. At gains 1 and 8 (commit fe74a8f) every gain, bandwidth and phase
 margin holds at the four crossings: gain error within 0.083 %, bandwidth at
 least 4.07 MHz, pm_dm at least 74.0 and pm_cm at least 54.2 degrees, output
 common-mode error at most 20.4 mV (gain 8, ss, -40 C, 1.62 V, low, pins at
-VCM - 0.2 V). signoff/crossings.toml keeps input_sequence and output_cm_icm as
-rows at the four crossings, in CI.
+VCM - 0.2 V). In power-down (design of commit b0d10d3, pd_supply and wake at the
+four crossings) the supply current with PD high is at most 0.258 uA (ff, 85 C,
+1.62 V) and the wake-up at most 1.80 us (ss, -40 C, 1.62 V, low).
+signoff/crossings.toml keeps input_sequence and output_cm_icm as rows at the
+four crossings, in CI.
 
 ## Design checks without rows
 
@@ -338,7 +422,8 @@ model/wealdamp.sv is a real-number SystemVerilog model of the whole amplifier
 for the chip's simulations (Icarus Verilog 13, `iverilog -g2012`). Its pins are
 real ports: INP, INN and VCM in, OUTP and OUTN out. It takes a fixed step of
 DT_NS (0.05 ns by default, at most 0.1 ns) and stops the simulation if an output
-is not a finite number.
+is not a finite number. It has no gain pins and no PD yet (it models gain 4,
+awake); they come with the control block (signoff/pending, control_block).
 
 ```
 wealdamp #(.RIN(4141.0), .RF(16564.0), .A0(6.51e5), .F1(71.7), .F2(81.3e6), .F3(27.1e6),
