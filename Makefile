@@ -48,15 +48,26 @@ sim: netlist layout
 requirements:
 	python3 -m pip install -r requirements.txt
 
-# the packages go in before anything is built, so that no step runs without them
+# the packages go in before anything is built, so that no step runs without them; pytest runs
+# beside the placement check and the sign-off runs (one core; its tests write only in their own
+# temporary folders), its log follows them, and either failing fails the target
 test: requirements
 	$(MAKE) --no-print-directory netlist layout
-	python3 -m pytest -q tests
-	$(MAKE) --no-print-directory placement
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@python3 -m pytest -q tests >build/pytest.log 2>&1 & tests=$$!; \
+	status=0; \
+	$(MAKE) --no-print-directory placement || status=1; \
+	if [ $$status = 0 ]; then \
+		for config in $(CONFIGS); do \
+			echo "signoff run $$config"; \
+			signoff run $$config || { status=1; break; }; \
+		done; \
+	fi; \
+	wait $$tests; tests_status=$$?; \
+	echo "python3 -m pytest -q tests"; cat build/pytest.log; \
+	[ $$tests_status = 0 ] || echo "test: pytest failed" >&2; \
+	[ $$status = 0 ] || echo "test: the placement check or a sign-off run failed" >&2; \
+	[ $$status = 0 ] && [ $$tests_status = 0 ]
 
 # kappa, VT0 and Is of the three device kinds at every corner (about a minute)
 ekv: ekv/params.md

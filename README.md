@@ -149,7 +149,7 @@ corners.
 ```
 make sim        # netlists the leaves, draws ota and cmfb_amp, runs the closed-loop transient at tt and prints its figures
 make layout     # draws ota and cmfb_amp with Magic into build/layout/
-make test       # installs requirements.txt, then pytest, the placement check and signoff run on every configuration in signoff/
+make test       # installs requirements.txt, then pytest beside the placement check and signoff run on every configuration in signoff/
 ```
 
 model/wealdamp.sv is the real-number model for the chip's simulations

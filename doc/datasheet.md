@@ -184,8 +184,11 @@ control block (signoff/pending, gain_pin_levels).
 Wake-up from PD falling (1 ns edge through 1 kohm) to the differential output
 within 0.1 % of its final value and the output common mode within 25 mV of VCM,
 with a held input that makes 0.4 V differential at the outputs: three power-down
-cycles in one run (6 us down, 16 us awake), the worst of the three (bench wake,
-post benches/wake.py):
+cycles in one run, 6 us down, the worst of the three (bench wake, post
+benches/wake.py). The sign-off run at b0d10d3 ran 16 us awake at reltol 1e-5;
+the bench now runs 10 us awake at reltol 1e-4, which read the same seven
+figures at ss_cold within 0.01 us (`signoff sim signoff/wealdamp.toml wake
+--corner ss_cold`, commit 1b2c3d4):
 
 | Wake-up, us | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
