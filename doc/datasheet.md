@@ -188,7 +188,7 @@ cycles in one run, 6 us down, the worst of the three (bench wake, post
 benches/wake.py). The sign-off run at b0d10d3 ran 16 us awake at reltol 1e-5;
 the bench now runs 10 us awake at reltol 1e-4, which read the same seven
 figures at ss_cold within 0.01 us (`signoff sim signoff/wealdamp.toml wake
---corner ss_cold`, commit 1b2c3d4):
+--corner ss_cold`, commit 05fbc2a):
 
 | Wake-up, us | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
