@@ -28,17 +28,8 @@ With PD high every branch is off and the outputs are held at VSS.
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/wealdamp.toml` at commit
-b0d10d3, worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
-resistors), ss_hot (1.62 V, 85 C, high resistors) and ff_hot (1.98 V, 85 C, low
-resistors). ota and cmfb_amp run **extracted** from their Magic layouts in every
-row; bias, cm_sense, fbnet, gain_drv, boost and pd_drv run from their
-**schematics**; model_settling compares the **model** with those transistors. In
-a configuration of kind models, signoff reads "met on the schematic" for a row as
-long as any cell of the configuration is simulated from its schematic: bias,
-cm_sense, fbnet, gain_drv, boost and pd_drv are not drawn yet (the last line of
-`signoff sim` names them), while every row runs on the extracted ota and
-cmfb_amp. The locked rows run at gain 4 with PD low.
+Sign-off run `signoff run signoff/wealdamp.toml` at commit b0d10d3, worst over
+tt, ss_cold, ss_hot and ff_hot, ota and cmfb_amp extracted (details below):
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
@@ -84,6 +75,17 @@ The project's own rows, at every corner unless named:
 | Wake-up from PD, three cycles, gain 4 (wake_up) | at most 10 us | 2.62 | ss_cold |
 | Wake-up at gains 1 and 8 (wake_up_gains) | at most 10 us | 2.65 | ss_cold, gain 8 |
 | Wake-up at gains 1 and 8, pins at both ends (wake_up_icm_gains) | at most 10 us | 2.66 | ss_cold, gain 8 |
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors),
+ss_hot (1.62 V, 85 C, high resistors) and ff_hot (1.98 V, 85 C, low resistors).
+ota and cmfb_amp run **extracted** from their Magic layouts in every row; bias,
+cm_sense, fbnet, gain_drv, boost and pd_drv run from their **schematics**;
+model_settling compares the **model** with those transistors. In a configuration
+of kind models, signoff reads "met on the schematic" for a row as long as any
+cell of the configuration is simulated from its schematic: bias, cm_sense,
+fbnet, gain_drv, boost and pd_drv are not drawn yet (the last line of `signoff
+sim` names them), while every row runs on the extracted ota and cmfb_amp. The
+locked rows run at gain 4 with PD low.
 
 Every row of that run was met. Its faults check stopped on two planted faults
 (no_startup and gain_swap) whose patches no longer applied to the changed bias
