@@ -53,7 +53,8 @@ xload outp outn 0 adc_load
 .meas tran drivers_ua param='1e6*idrv'
 .meas tran fbnet_wells_ua param='1e6*ifb'
 * the start-up's branches within the bias's strap, drain currents: injection, its copy, the release, the
-* sense (fed from VDD through G's pull) and the latch's pull (into the hold)
+* sense (fed from VDD through G's pull) and the latch's pull (into the hold); they name a branch left on,
+* but at leakage level need not add up to the strap (at tt the latch's pull reads 1.5 nA, the strap 0.17)
 .meas tran isi avg @m.xdut.xbias.xmsi.msky130_fd_pr__pfet_01v8[id] from=45u to=50u
 .meas tran ism avg @m.xdut.xbias.xmsm.msky130_fd_pr__pfet_01v8[id] from=45u to=50u
 .meas tran isr avg @m.xdut.xbias.xmsr.msky130_fd_pr__pfet_01v8[id] from=45u to=50u
