@@ -13,8 +13,9 @@ export HOME := $(CURDIR)/build/home
 endif
 
 .PHONY: all netlist layout placement plots sim test requirements ekv checks crossings characterise clean
+.PHONY: ctrl ctrl-report ctrl-clean
 
-all: netlist layout
+all: netlist layout ctrl cosim
 
 netlist: $(NETLISTS)
 
@@ -48,12 +49,15 @@ sim: netlist layout
 requirements:
 	python3 -m pip install -r requirements.txt
 
-# the packages go in before anything is built, so that no step runs without them; pytest runs
+# the packages go in before anything is built, so that no step runs without them; the control
+# block's flow runs beside the netlists and layouts (log in build/ctrl.log); pytest runs
 # beside the placement check and the sign-off runs (one core; its tests write only in their own
 # temporary folders), its log follows them, and either failing fails the target
 test: requirements
-	$(MAKE) --no-print-directory netlist layout
 	@mkdir -p build
+	@$(MAKE) --no-print-directory ctrl >build/ctrl.log 2>&1 & flow=$$!; \
+	$(MAKE) --no-print-directory netlist layout cosim || { wait $$flow; exit 1; }; \
+	wait $$flow || { cat build/ctrl.log >&2; echo "test: make ctrl failed" >&2; exit 1; }
 	@python3 -m pytest -q tests >build/pytest.log 2>&1 & tests=$$!; \
 	status=0; \
 	$(MAKE) --no-print-directory placement || status=1; \
@@ -109,5 +113,56 @@ characterise: netlist layout
 		signoff sim signoff/wealdamp.toml fullscale --corner $$corner || exit 1; \
 	done >build/characterise/characterise.log 2>&1; status=$$?; cat build/characterise/characterise.log; exit $$status
 
+# the control block through the kit's stock OpenROAD flow (sky130hd), in build/ctrl: the routed
+# netlist for the gate-level benches, its GDS and LEF at stable paths; a change of the RTL or of
+# flow/ctrl starts the flow afresh
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= $(shell nproc)
+CTRL_RESULTS = build/ctrl/results/sky130hd/ctrl/base
+# idle OpenMP threads sleep: spinning, 8 of them took global placement from 2 s to 25 s on a busy host
+CTRL_ORFS = TMPDIR=/tmp OMP_WAIT_POLICY=passive $(MAKE) --no-print-directory -C build/ctrl -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/ctrl/config.mk FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) \
+	NUM_CORES=$(NUM_CORES)
+
+ctrl: build/ctrl/wealdamp_ctrl.v build/ctrl/wealdamp_ctrl.gds build/ctrl/wealdamp_ctrl.lef
+
+build/ctrl/.inputs: rtl/wealdamp_ctrl.sv $(wildcard flow/ctrl/*)
+	rm -rf build/ctrl
+	mkdir -p build/ctrl
+	touch $@
+
+$(CTRL_RESULTS)/6_final.odb: build/ctrl/.inputs
+	$(CTRL_ORFS) finish
+
+$(CTRL_RESULTS)/wealdamp_ctrl.lef: $(CTRL_RESULTS)/6_final.odb
+	$(CTRL_ORFS) generate_abstract
+
+build/ctrl/wealdamp_ctrl.v: $(CTRL_RESULTS)/6_final.odb
+	cp $(CTRL_RESULTS)/6_final.v $@
+
+build/ctrl/wealdamp_ctrl.gds: $(CTRL_RESULTS)/6_final.odb
+	cp $(CTRL_RESULTS)/6_final.gds $@
+
+build/ctrl/wealdamp_ctrl.lef: $(CTRL_RESULTS)/wealdamp_ctrl.lef
+	cp $< $@
+
+# violations, slack at both corners with a 5 % derate, cells, area and VDDD current, from the routed block
+ctrl-report: ctrl
+	python3 flow/ctrl_report.py
+
+ctrl-clean:
+	rm -rf build/ctrl
+
 clean:
 	rm -rf build
+
+# the control block for the transistor benches' d_cosim (ivlng): the RTL with the kit's cell models
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+COSIM = build/cosim/wealdamp_ctrl_cosim.vvp
+.PHONY: cosim
+cosim: $(COSIM)
+
+$(COSIM): benches/ctrl_cosim.sv rtl/wealdamp_ctrl.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1 -s wealdamp_ctrl_cosim -o $@ \
+		benches/ctrl_cosim.sv rtl/wealdamp_ctrl.sv $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v

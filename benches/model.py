@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""wealdamp's real-number model against its transistors on a 0.5 V differential step.
+"""wealdamp's real-number model against its transistors on a 0.5 V differential step,
+and its wake-up from power-down against theirs.
 
 signoff's command bench `model`, once a corner: the model's parameters come from block
 runs at the corner, made here and shared with no other bench.
@@ -17,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 import settle  # noqa: E402
+import wake  # noqa: E402
 
 PARAM = re.compile(r"(\w+)=([-+0-9.eE]+)(meg|[munpf])?(?=\s|$)", re.IGNORECASE)
 SCALE = {None: 1.0, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -42,7 +44,18 @@ STEP = {"VSTEP": _step["vstep"], "T_UP": _step["tup"], "T_DOWN": _step["tdown"],
 _pulse = deck_params("model_slew.sp")
 PULSE = {"VSTEP": _pulse["vstep"], "T_UP": _pulse["t1"], "HOLD": _pulse["hold"], "EDGE": _pulse["edge"],
          "REST": 449e-9}
-R_SOURCE = 100.0     # the sources' resistance in benches/model_step.sp and model_slew.sp
+# one power-down cycle of benches/model_wake.sp: PD falls at pd_t0 + pd_width, then WAKE_AWAKE awake;
+# benches/wake.py's cycle reads the 2 us before the fall and the last 3 us awake
+_wake = deck_params("model_wake.sp")
+WAKE_AWAKE = 10e-6
+WAKE_EDGE = _wake["pd_t0"] + _wake["pd_width"]
+WAKE_BEFORE = (WAKE_EDGE - 2e-6, WAKE_EDGE - 0.01e-6)
+WAKE_WINDOW = (WAKE_EDGE + WAKE_AWAKE - 3e-6, WAKE_EDGE + WAKE_AWAKE - 0.01e-6)
+WAKE_HOLD = 0.4      # the held differential output of model_wake.sp at every gain, V
+MODEL_FALL = 2.5e-6  # PD's fall in the model's run, which starts powered down
+TWAKE_REF = 0.2e-6   # the dead time of the model's first wake run, from which its loop's own settling is read
+GAINS = (1, 2, 4, 8)  # the feedback paths, each read by model_fbnet.sp at its gset
+R_SOURCE = 100.0     # the sources' resistance in benches/model_step.sp, model_slew.sp and model_wake.sp
 BEFORE = 0.2e-6      # v_initial: the 200 ns before each edge
 WINDOW = 0.3e-6      # v_final: the 300 ns before the next edge (or the end)
 DT_NS = 0.05         # the model's time step
@@ -69,8 +82,9 @@ def environment():
     return env
 
 
-def deck_text(env, bench):
-    """A bench deck with this corner's header and netlist, its own includes made absolute."""
+def deck_text(env, bench, params=None):
+    """A bench deck with this corner's header and netlist, its own includes made absolute, and
+    params as .param lines before its .end (the last .param of a name is the one ngspice takes)."""
     path = ROOT / "benches" / bench
     if not path.is_file():
         raise BenchError(f"no deck {path}")
@@ -81,15 +95,20 @@ def deck_text(env, bench):
         if match and not os.path.isabs(match.group(2)):
             line = match.group(1) + str(ROOT / match.group(2))
         out.append(line)
+    if params:
+        ends = [k for k, line in enumerate(out) if line.strip().lower() == ".end"]
+        if not ends:
+            raise BenchError(f"{bench}: no .end line to set {', '.join(params)} before")
+        out[ends[-1]:ends[-1]] = [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(out) + "\n"
 
 
-def ngspice(env, bench, name, minutes=20):
-    """Runs one deck in its own folder; returns its printed figures."""
+def ngspice(env, bench, name, minutes=20, params=None):
+    """Runs one deck in its own folder; returns its folder and printed figures."""
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
-    deck.write_text(deck_text(env, bench))
+    deck.write_text(deck_text(env, bench, params))
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                                 text=True, timeout=60 * minutes)
@@ -204,12 +223,56 @@ def recovery(env, a0, f1, f2, f3, sr, rin, rf, cont):
     pulse = PULSE["VSTEP"] * rf / (R_SOURCE + rin + rf)
     t_up, t_down = PULSE["T_UP"], PULSE["T_UP"] + PULSE["HOLD"]
     t_end, t_rest = t_down + PULSE["EDGE"], t_down + PULSE["EDGE"] + PULSE["REST"]
-    params = {"RIN": 1.0, "RF": 1e12, "A0": a0, "F1": f1, "F2": f2, "F3": f3, "CF": 0.0, "SR": sr, "VREC": 0.0,
-              "VOS": pulse / 2, "NOISE": 0, "VSTEP": pulse, "T_UP": t_up, "T_DOWN": t_down,
-              "T_END": t_rest + 10e-9, "EDGE": PULSE["EDGE"], "DT_NS": DT_NS}
+    params = {"RIN": 1.0, "RF4": 1e12, "CF4": 0.0, "CIN": lead(1.0, 1e12, f3, 0.0)[1], "A0": a0, "F1": f1,
+              "F2": f2, "SR": sr, "VREC": 0.0, "VOS": pulse / 2, "NOISE": 0, "VSTEP": pulse, "T_UP": t_up,
+              "T_DOWN": t_down, "T_END": t_rest + 10e-9, "EDGE": PULSE["EDGE"], "DT_NS": DT_NS}
     t, v = settle.read_trace(icarus(env, params, "model_pulse"))
     own = abs(float(np.interp(t_rest, t, v) - np.interp(t_end, t, v)))
     return max(0.0, cont - own), own
+
+
+def paths(rin, readings):
+    """RFk and CFk (ohm, F) of each gain's path from model_fbnet's readings at its gset,
+    {gain: (rf_ohm, cf_ff)}; each path must read near gain times RIN, or the pins did not
+    choose it."""
+    out = {}
+    for gain in GAINS:
+        if gain not in readings:
+            raise BenchError(f"model_fbnet: no reading at gset {gain}")
+        rf, cf_ff = readings[gain]
+        if not (math.isfinite(rf) and abs(rf / (gain * rin) - 1) < 0.1):
+            raise BenchError(f"model_fbnet at gset {gain}: Rf/Rin reads {rf / rin:.4g}, not within 10 % of "
+                             f"{gain}: the gain pins did not choose path {gain}")
+        out[gain] = (rf, lead_zero(rf, cf_ff)[0])
+    return out
+
+
+def wake_fit(t_dm, t_cm, vcm, t_loop, cm_band=wake.DEFAULT_CM_BAND):
+    """TWAKE and TCM (s) such that the model wakes as the transistors did: its loop, dead
+    for TWAKE, then settles in its own t_loop, so that t_dm = TWAKE + t_loop; its output
+    common mode starts at VSS and reaches cm_band of vcm at TCM ln(vcm / cm_band) = t_cm."""
+    if not (math.isfinite(vcm) and vcm > cm_band):
+        raise BenchError(f"model_wake: VCM {vcm} V leaves the outputs at VSS within the "
+                         f"{1e3 * cm_band:g} mV band: no common-mode wake-up to fit")
+    if not (math.isfinite(t_cm) and t_cm > 0):
+        raise BenchError(f"model_wake: the transistors' common mode reads {t_cm} s from PD's fall, "
+                         f"not a time after it: no TCM fits")
+    if not (math.isfinite(t_dm) and math.isfinite(t_loop) and t_dm >= t_loop >= 0):
+        raise BenchError(f"model_wake: the transistors' differential output settles {t_dm} s after PD's "
+                         f"fall, before the model's loop settles from rest ({t_loop} s): no dead time fits")
+    return t_dm - t_loop, t_cm / math.log(vcm / cm_band)
+
+
+def model_wake(env, params, vcm, vhold, name):
+    """(t_wake, t_dm, t_cm) in seconds of the model, powered down from time 0 until
+    MODEL_FALL with the differential input vhold held, read by benches/wake.py's measure
+    over the transistor run's intervals moved to its fall."""
+    shift = MODEL_FALL - WAKE_EDGE
+    run = {**params, "PD_FROM": 0.0, "PD_UNTIL": MODEL_FALL, "VSTEP": -2 * vhold, "T_UP": 1.0,
+           "T_DOWN": 2.0, "T_END": WAKE_WINDOW[1] + shift + 10e-9, "VCM_V": vcm, "CM_COLUMN": 1}
+    t, v, cm = settle.read_trace(icarus(env, run, name), columns=3)
+    return wake.wake(t, v, cm, MODEL_FALL, tuple(x + shift for x in WAKE_BEFORE),
+                     tuple(x + shift for x in WAKE_WINDOW))
 
 
 def both_steps(t, v, cm=None):
@@ -256,8 +319,20 @@ def main():
     ugf_mhz, pm_deg = need(loop, "loop_dm", "ugf_mhz", "pm_deg")
     _, fb = ngspice(env, "model_fbnet.sp", "model_fbnet")
     rin, rf, cf_ff = need(fb, "model_fbnet", "rin_ohm", "rf_ohm", "cf_ff")
+    readings = {4: (rf, cf_ff)}
+    for gain in GAINS:
+        if gain != 4:
+            _, at_gain = ngspice(env, "model_fbnet.sp", f"model_fbnet_g{gain}", params={"gset": gain})
+            readings[gain] = tuple(need(at_gain, f"model_fbnet at gset {gain}", "rf_ohm", "cf_ff"))
     _, noise = ngspice(env, "noise.sp", "noise")
     vn_100k, vn_1k = need(noise, "noise", "vn_100k_nv", "vn_1k_nv")
+    folder, woke = ngspice(env, "model_wake.sp", "model_wake")
+    su_min, = need(woke, "model_wake", "su_min")
+    if not su_min < vdd / 2:
+        raise BenchError(f"model_wake: the start-up's latch node SU stayed at {su_min:.3f} V after PD's fall "
+                         f"(vdd {vdd} V): the bias did not start, no wake-up to fit")
+    t, v, cm = settle.read_trace(folder / "wake_trace.txt", columns=3)
+    trans_wake = wake.wake(t, v, cm, WAKE_EDGE, WAKE_BEFORE, WAKE_WINDOW)
 
     # 2. the fit
     a0 = 10 ** (a0_db / 20)
@@ -278,10 +353,15 @@ def main():
               f"vrec_mv = {1e3 * vrec[0]:.4f}", f"en_100k_nv = {vn_100k:.4f}", f"fc_hz = {fc:.1f}"]
     if cf > 0:
         lines.append(f"fz_mhz = {fz / 1e6:.4f}")
+    path = paths(rin, readings)
+    for gain in GAINS:
+        lines += [f"rf{gain}_ohm = {path[gain][0]:.3f}", f"cf{gain}_ff = {1e15 * path[gain][1]:.3f}"]
 
     # 3. the model, at its step and at half of it
-    params = {"RIN": rin, "RF": rf, "A0": a0, "F1": f1, "F2": p2_mhz * 1e6, "F3": f3, "CF": cf, "SR": sr,
-              "VREC": vrec[0], "VOS": 0.0, "NOISE": 0, **STEP, "VSTEP": vstep}
+    params = {"RIN": rin, "CIN": cin, "A0": a0, "F1": f1, "F2": p2_mhz * 1e6, "SR": sr, "VREC": vrec[0],
+              "VOS": 0.0, "NOISE": 0, **STEP, "VSTEP": vstep}
+    for gain in GAINS:
+        params[f"RF{gain}"], params[f"CF{gain}"] = path[gain]
     model = {}
     for name, dt in (("model", DT_NS), ("model_half", DT_NS / 2)):
         trace = icarus(env, {**params, "DT_NS": dt}, name)
@@ -313,6 +393,18 @@ def main():
     lines += [f"m3_vsd_min_v = {min(m3a, m3b):.5f}",
               f"t_model_ns = {1e9 * worst[1]:.4f}", f"t_transistor_ns = {1e9 * worst[2]:.4f}",
               f"worse direction: {worst[3]}", f"settle_err_pct = {worst[0]:.4f}"]
+
+    # 6. the wake-up: the model's loop settles from rest after a dead time of TWAKE_REF, which gives
+    # its own settling; TWAKE and TCM then put its wake-up on the transistors', and a last run reads it
+    vcm = vdd / 2
+    vhold = WAKE_HOLD / 4 * rin / (rin + R_SOURCE)
+    ref = model_wake(env, {**params, "TWAKE": TWAKE_REF, "TCM": 0.0}, vcm, vhold, "model_wake_ref")
+    twake, tcm = wake_fit(trans_wake[1], trans_wake[2], vcm, ref[1] - TWAKE_REF)
+    woken = model_wake(env, {**params, "TWAKE": twake, "TCM": tcm}, vcm, vhold, "model_wake_fit")
+    lines += [f"su_min_v = {su_min:.4f}", f"twake_us = {1e6 * twake:.4f}", f"tcm_us = {1e6 * tcm:.4f}"]
+    for who, (t_wake, t_dm, t_cm) in (("transistor", trans_wake), ("model", woken)):
+        lines += [f"{who}_wake_dm_us = {1e6 * t_dm:.4f}", f"{who}_wake_cm_us = {1e6 * t_cm:.4f}",
+                  f"{who}_wake_us = {1e6 * t_wake:.4f}"]
     print("\n".join(lines))
     return 0
 

@@ -70,10 +70,11 @@ class Settling:
     first_in: Optional[Extremum]    # first local extremum after the settle instant, or None
 
 
-def read_trace(path, columns=2):
-    """Rows of time and value (columns=2) or time, value and common mode (columns=3)."""
-    if columns not in (2, 3):
-        raise MeasurementError(f"columns must be 2 or 3, got {columns!r}")
+def read_trace(path, columns=2, names=None):
+    """Rows of time and value (columns=2), time, value and common mode (columns=3), or time and
+    further columns named by names."""
+    if not isinstance(columns, int) or columns < 2:
+        raise MeasurementError(f"columns must be a whole number of at least 2, got {columns!r}")
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -84,7 +85,10 @@ def read_trace(path, columns=2):
         raise MeasurementError(f"{path}: not a text file") from None
     if "\0" in text:
         raise MeasurementError(f"{path}: not a text file")
-    names = "time, value" if columns == 2 else "time, value, cm"
+    if names is None:
+        if columns > 3:
+            raise MeasurementError(f"{columns} columns need their names")
+        names = "time, value" if columns == 2 else "time, value, cm"
     rows, lines = [], []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()

@@ -8,6 +8,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +20,7 @@ MODEL = ROOT / "model" / "wealdamp.sv"
 TB = ROOT / "model" / "tb_step.sv"
 CASES = ROOT / "tests" / "cases"
 
-INTEGER_PARAMS = {"NOISE", "SEED", "CM_COLUMN", "CASE"}  # every other parameter is real
+INTEGER_PARAMS = {"NOISE", "SEED", "CM_COLUMN", "CASE", "PINS", "PINS_LATER"}  # every other parameter is real
 TIMEOUT_S = 300
 
 
@@ -184,6 +185,11 @@ def mid_slope(t, v, t_edge, t_next, lo=0.3, hi=0.7):
     if np.any(np.diff(part) != 1):
         raise ValueError("the output passes the step's middle more than once")
     return float(np.polyfit(t[part], v[part], 1)[0])
+
+
+def cin_for(f3, rin=4.0e3, rf=16.0e3, cf=0.0):
+    """The summing node's own capacitance that puts its pole at f3: 1/(2 pi (rin || rf)(cin + cf)) = f3."""
+    return 1.0 / (2 * math.pi * (rin * rf / (rin + rf)) * f3) - cf
 
 
 def closed_loop(f, RIN=4.0e3, RF=16.0e3, A0=6.5e5, F1=78.0, F2=81.0e6, F3=60.0e6):
@@ -369,7 +375,7 @@ G = 4.0  # RF / RIN at the defaults
 def one_pole(tau=20e-9, beta=0.2):
     """Parameters that leave the loop one pole of time constant tau."""
     a0 = 1e9
-    return dict(A0=a0, F1=1.0 / (2 * math.pi * tau * a0 * beta), F2=1e13, F3=1e13, SR=1e15)
+    return dict(A0=a0, F1=1.0 / (2 * math.pi * tau * a0 * beta), F2=1e13, CIN=cin_for(1e13), SR=1e15)
 
 
 class TestOnePole:
@@ -410,7 +416,7 @@ class TestOnePole:
 class TestGain:
     @pytest.mark.parametrize("rf", [16e3, 12e3])
     def test_each_plateau_is_minus_rf_over_rin_times_the_input(self, tmp_path, rf):
-        t, vod = run_step(tmp_path, "gain", RF=rf, T_UP=0.5e-6, T_DOWN=1.0e-6, T_END=1.5e-6)
+        t, vod = run_step(tmp_path, "gain", RF4=rf, T_UP=0.5e-6, T_DOWN=1.0e-6, T_END=1.5e-6)
         gain = rf / 4e3
         assert level(t, vod, 0.3e-6, 0.5e-6) == pytest.approx(gain * 0.0625, rel=1e-4)
         assert level(t, vod, 0.8e-6, 1.0e-6) == pytest.approx(-gain * 0.0625, rel=1e-4)
@@ -457,7 +463,7 @@ class TestRecovery:
     """The model open loop (RF = 1e12 RIN) on a 100 ns pulse that drives it far past SR:
     once the pulse ends the output slews on by VREC more than without it, either way."""
 
-    PULSE = dict(RIN=1.0, RF=1e12, SR=20e6, VSTEP=0.1, VOS=0.05, T_UP=0.2e-6, T_DOWN=0.3e-6, T_END=0.8e-6)
+    PULSE = dict(RIN=1.0, RF4=1e12, CIN=cin_for(60e6, 1.0, 1e12), SR=20e6, VSTEP=0.1, VOS=0.05, T_UP=0.2e-6, T_DOWN=0.3e-6, T_END=0.8e-6)
 
     @pytest.fixture(scope="class")
     @classmethod
@@ -533,11 +539,12 @@ class TestNonFinite:
     def test_unconnected_input_reads_zero(self, tmp_path):
         status, out = self.harness(tmp_path, 3)
         assert status == 0, out
-        assert "vod = 3.5999" in out  # -4 (0 - 0.9 V), within 1/(A0 beta)
+        # -4 (0 - 0.9 V), within the defaults' RF4/RIN (the tt fit, 4 within 0.05 %) and 1/(A0 beta)
+        assert float(re.search(r"vod = (\S+)", out).group(1)) == pytest.approx(3.6, rel=5e-4)
 
     def test_zero_resistors_stop_the_run_before_a_nan(self, tmp_path):
         # RIN = RF = 0 would make beta = 0/0; the parameter check names RIN first
-        vvp_file = compile_model(tmp_path, "r0", {"RIN": 0.0, "RF": 0.0, "T_END": 10e-9,
+        vvp_file = compile_model(tmp_path, "r0", {"RIN": 0.0, "RF4": 0.0, "T_END": 10e-9,
                                                    "TRACE": str(tmp_path / "x.txt")})
         status, out = run_vvp(vvp_file, tmp_path)
         assert status != 0
@@ -608,8 +615,8 @@ class TestNoise:
 
 
 class TestLeadCapacitor:
-    """CF across RF: the summing node relaxes with pole F3 = 1/(2 pi (RIN || RF)(CIN + CF))
-    and follows vod's change by KF = CF/(CIN + CF)."""
+    """CF4 across RF4 (the gain-4 path): the summing node relaxes with pole
+    F3 = 1/(2 pi (RIN || RF4)(CIN + CF4)) and follows vod's change by KF = CF4/(CIN + CF4)."""
 
     RIN, RF = 4.0e3, 16.0e3
 
@@ -632,9 +639,8 @@ class TestLeadCapacitor:
     @pytest.mark.parametrize("cf", [0.5e-12, 1.0e-12])
     def test_ideal_amplifier_steps_with_rf_cf_both_ways(self, tmp_path, cf):
         # A0 1e9 and GBW 2 GHz: the closed loop is -(RF/RIN)/(1 + s RF CF), 8 or 16 ns
-        t, vod = run_step(tmp_path, "ideal", RIN=self.RIN, RF=self.RF, A0=1e9, F1=2.0, F2=1e13,
-                          F3=self.f3(1e-12, cf), CF=cf, SR=1e15, EDGE=0.0, T_UP=0.3e-6, T_DOWN=0.8e-6,
-                          T_END=1.3e-6)
+        t, vod = run_step(tmp_path, "ideal", RIN=self.RIN, RF4=self.RF, A0=1e9, F1=2.0, F2=1e13,
+                          CIN=1e-12, CF4=cf, SR=1e15, EDGE=0.0, T_UP=0.3e-6, T_DOWN=0.8e-6, T_END=1.3e-6)
         tau = self.RF * cf
         for t_edge, t_next in ((0.3e-6, 0.8e-6), (0.8e-6, 1.3e-6)):
             assert self.rise_time(t, vod, t_edge, t_next, 1 - math.exp(-1)) == pytest.approx(tau, rel=0.05)
@@ -643,9 +649,8 @@ class TestLeadCapacitor:
 
     def test_without_cf_the_ideal_amplifier_is_fast(self, tmp_path):
         # the same node without the lead: no RF CF lag, the 63 % point within a quarter of 8 ns
-        t, vod = run_step(tmp_path, "ideal0", RIN=self.RIN, RF=self.RF, A0=1e9, F1=2.0, F2=1e13,
-                          F3=self.f3(1e-12, 0.0), CF=0.0, SR=1e15, EDGE=0.0, T_UP=0.3e-6, T_DOWN=0.8e-6,
-                          T_END=1.3e-6)
+        t, vod = run_step(tmp_path, "ideal0", RIN=self.RIN, RF4=self.RF, A0=1e9, F1=2.0, F2=1e13,
+                          CIN=1e-12, CF4=0.0, SR=1e15, EDGE=0.0, T_UP=0.3e-6, T_DOWN=0.8e-6, T_END=1.3e-6)
         assert self.rise_time(t, vod, 0.3e-6, 0.8e-6, 1 - math.exp(-1)) < 2e-9
 
     def test_step_settles_as_the_continuous_equations(self, tmp_path):
@@ -662,35 +667,17 @@ class TestLeadCapacitor:
         outside = np.nonzero(np.abs(vc - vc[-1]) > 1e-3 * abs(vc[-1]))[0][-1]
         t_continuous = tc[outside]
         assert 60e-9 < t_continuous < 200e-9
-        t, vod = run_step(tmp_path, "tt_like", RIN=self.RIN, RF=self.RF, A0=a0, F1=gbw / a0, F2=f2, F3=f3,
-                          CF=cf, SR=1e15, EDGE=0.0, T_UP=0.2e-6, T_DOWN=0.6e-6, T_END=1.0e-6)
+        t, vod = run_step(tmp_path, "tt_like", RIN=self.RIN, RF4=self.RF, A0=a0, F1=gbw / a0, F2=f2, CIN=cin,
+                          CF4=cf, SR=1e15, EDGE=0.0, T_UP=0.2e-6, T_DOWN=0.6e-6, T_END=1.0e-6)
         assert settling(t, vod, 0.2e-6, 0.6e-6)[0] == pytest.approx(t_continuous, rel=2e-3)
         assert settling(t, vod, 0.6e-6, 1.0e-6)[0] == pytest.approx(t_continuous, rel=2e-3)
 
-    def harness(self, tmp_path, name, **params):
-        vvp_file = compile_model(tmp_path, name, params, top="model_cf_zero",
-                                 sources=(MODEL, CASES / "model_wealdamp_nolead.sv", CASES / "model_cf_zero.sv"))
-        status, out = run_vvp(vvp_file, tmp_path)
-        assert status == 0, out
-        return out
-
-    @pytest.mark.parametrize("noise", [0, 1])
-    def test_cf_zero_is_the_model_without_it_to_the_bit(self, tmp_path, noise):
-        out = self.harness(tmp_path, f"zero{noise}", NOISE=noise)
-        assert "steps 20000, differing 0," in out
-
-    def test_the_bit_comparison_sees_a_tenth_of_a_femtofarad(self, tmp_path):
-        # every step after the first differs once CF is not 0
-        out = self.harness(tmp_path, "tiny", CF=1e-16)
-        differing = int(re.search(r"steps 20000, differing (\d+),", out).group(1))
-        assert differing > 19000
-
-    @pytest.mark.parametrize("cf, message", [(-1e-13, "CF must be at least 0 F"),
-                                             (3.0e-12, "must be under the summing node's whole capacitance")])
-    def test_negative_or_too_large_cf_is_refused(self, tmp_path, cf, message):
-        # F3 of CIN + CF = 3 pF: CF = 3 pF leaves CIN = 0
-        vvp_file = compile_model(tmp_path, "bad_cf", {"CF": cf, "F3": self.f3(2.0e-12, 1.0e-12), "RIN": self.RIN,
-                                                      "RF": self.RF, "T_END": 10e-9, "TRACE": str(tmp_path / "x.txt")})
+    @pytest.mark.parametrize("params, message", [({"CF4": -1e-13}, "CF4 must be at least 0 F"),
+                                                 ({"RF2": -8e3}, "RF2 must be above 0 ohm"),
+                                                 ({"CIN": 0.0}, "CIN must be above 0 F"),
+                                                 ({"CIN": -1e-12}, "CIN must be above 0 F")])
+    def test_negative_cf_rf_or_no_cin_is_refused(self, tmp_path, params, message):
+        vvp_file = compile_model(tmp_path, "bad_cf", {**params, "T_END": 10e-9, "TRACE": str(tmp_path / "x.txt")})
         status, out = run_vvp(vvp_file, tmp_path)
         assert status != 0
         assert message in out
@@ -698,4 +685,198 @@ class TestLeadCapacitor:
 
     def test_garbled_cf_is_a_compile_error(self, tmp_path):
         with pytest.raises(RuntimeError, match="invalid value"):
-            compile_model(tmp_path, "bad", {}, raw=["-Ptb_step.CF=0.5p"])
+            compile_model(tmp_path, "bad", {}, raw=["-Ptb_step.CF4=0.5p"])
+
+
+class TestGainFour:
+    """At gain 4 with PD low the model computes, to the bit, what it computed before the pins
+    (tests/cases/model_wealdamp_gain4.sv) and, with no lead, before the lead capacitor
+    (tests/cases/model_wealdamp_nolead.sv): tests/cases/model_gain4.sv compares every output."""
+
+    COUNTS = re.compile(r"steps 20000, differing from before the pins (\d+), from before the lead (\d+),")
+
+    def harness(self, tmp_path, name, **params):
+        vvp_file = compile_model(tmp_path, name, params, top="model_gain4",
+                                 sources=(MODEL, CASES / "model_wealdamp_gain4.sv", CASES / "model_wealdamp_nolead.sv",
+                                          CASES / "model_gain4.sv"))
+        status, out = run_vvp(vvp_file, tmp_path)
+        assert status == 0, out
+        return tuple(int(n) for n in self.COUNTS.search(out).groups())
+
+    @pytest.mark.parametrize("noise", [0, 1])
+    @pytest.mark.parametrize("pins", [0b0100, 0b0000])
+    def test_gain_four_is_the_model_before_the_pins_to_the_bit(self, tmp_path, noise, pins):
+        # S4 high, or every pin low
+        assert self.harness(tmp_path, f"g4_{noise}_{pins}", NOISE=noise, PINS=pins)[0] == 0
+
+    @pytest.mark.parametrize("noise", [0, 1])
+    def test_without_a_lead_it_is_the_model_before_the_lead_to_the_bit(self, tmp_path, noise):
+        assert self.harness(tmp_path, f"nolead{noise}", NOISE=noise, CF=0.0) == (0, 0)
+
+    def test_the_bit_comparison_sees_a_tenth_of_a_femtofarad(self, tmp_path):
+        # every step after the first differs once the leads differ
+        assert self.harness(tmp_path, "tiny", CF_OLD=1e-16)[0] > 19000
+
+    def test_the_bit_comparison_sees_another_path(self, tmp_path):
+        # S2 high and S4 high: the gain-2 path in parallel
+        assert self.harness(tmp_path, "two", PINS=0b0110)[0] == 20000
+
+
+# ---------------------------------------------------------------- the pins
+
+# four paths of distinct, unrounded ratios: a path read in another's place, or a factor of 2, shows
+RPATH = {1: 3.0e3, 2: 9.0e3, 4: 16.0e3, 8: 40.0e3}
+PATHS = {f"RF{gain}": r for gain, r in RPATH.items()}
+
+
+def parallel(*rs):
+    return 1.0 / sum(1.0 / r for r in rs)
+
+
+class TestPaths:
+    """Each pin closes its own path: the plateaus are -RF/RIN times the input, RF the closed
+    paths in parallel; every pin low closes the gain-4 path."""
+
+    @pytest.mark.parametrize("pins, rf", [
+        (0b0001, RPATH[1]), (0b0010, RPATH[2]), (0b0100, RPATH[4]), (0b1000, RPATH[8]),  # one path
+        (0b0000, RPATH[4]),                                                              # every pin low
+        (0b0011, parallel(RPATH[1], RPATH[2])), (0b1100, parallel(RPATH[4], RPATH[8])),  # two paths
+        (0b1001, parallel(RPATH[1], RPATH[8])), (0b1111, parallel(*RPATH.values()))])
+    def test_plateaus_follow_the_closed_paths(self, tmp_path, pins, rf):
+        t, vod = run_step(tmp_path, f"pins{pins}", PINS=pins, **PATHS, T_UP=0.5e-6, T_DOWN=1.0e-6, T_END=1.5e-6)
+        gain = rf / 4e3
+        assert level(t, vod, 0.3e-6, 0.5e-6) == pytest.approx(gain * 0.0625, rel=1e-4)
+        assert level(t, vod, 0.8e-6, 1.0e-6) == pytest.approx(-gain * 0.0625, rel=1e-4)
+
+    def test_gain_change_settles_on_the_new_path(self, tmp_path):
+        # S1 closes beside S4 at 0.6 us, as a gain change's first clock does
+        t, vod = run_step(tmp_path, "change", **PATHS, PINS=0b0100, PINS_LATER=0b0101, T_PINS=0.6e-6,
+                          T_UP=0.2e-6, T_DOWN=1.0e-6, T_END=1.5e-6)
+        assert level(t, vod, 0.5e-6, 0.6e-6) == pytest.approx(-4.0 * 0.0625, rel=1e-4)
+        assert level(t, vod, 0.9e-6, 1.0e-6) == pytest.approx(-0.0625 * parallel(RPATH[1], RPATH[4]) / 4e3, rel=1e-4)
+        assert level(t, vod, 1.4e-6, 1.5e-6) == pytest.approx(0.0625 * parallel(RPATH[1], RPATH[4]) / 4e3, rel=1e-4)
+
+    def test_pins_beyond_four_bits_are_refused(self, tmp_path):
+        vvp_file = compile_model(tmp_path, "pins16", {"PINS": 16, "T_END": 10e-9, "TRACE": str(tmp_path / "x.txt")})
+        status, out = run_vvp(vvp_file, tmp_path)
+        assert status != 0
+        assert "PINS and PINS_LATER must be 4 bits, got 16 and 4" in out
+
+    def test_settling_follows_the_path_beta(self, tmp_path):
+        # one pole, tau = 1/(2 pi F1 A0 beta): at gain 1 beta = 4/7 (RF1 3 kohm), 7 ns against the 20 ns of gain 4
+        params = dict(one_pole(20e-9), **PATHS, T_UP=0.2e-6, T_DOWN=0.6e-6, T_END=1.0e-6)
+        t, vod = run_step(tmp_path, "beta1", PINS=0b0001, **params)
+        tau = 20e-9 * 0.2 / (4e3 / 7e3)
+        assert settling(t, vod, 0.2e-6, 0.6e-6)[0] == pytest.approx(math.log(1000) * tau, rel=0.03)
+
+
+class TestPowerDown:
+    """PD high: every path open and OUTP = OUTN = 0.0 exactly."""
+
+    @pytest.fixture(scope="class")
+    @classmethod
+    def trace(cls, tmp_path_factory):
+        return run_step(tmp_path_factory.mktemp("pd"), "pd", CM_COLUMN=1, PD_FROM=0.3e-6, PD_UNTIL=0.7e-6,
+                        T_UP=0.5e-6, T_DOWN=1.4e-6, T_END=1.5e-6)
+
+    def test_outputs_are_at_vss_while_pd_is_high(self, trace):
+        t, vod, vocm = trace
+        down = (t >= 0.3e-6) & (t < 0.7e-6)
+        assert down.sum() == 8000
+        assert np.all(vod[down] == 0.0)
+        assert np.all(vocm[down] == -0.9)  # (OUTP + OUTN)/2 - VCM with both at 0.0
+
+    def test_awake_before_and_after(self, trace):
+        t, vod, vocm = trace
+        assert level(t, vod, 0.2e-6, 0.3e-6) == pytest.approx(G * 0.0625, rel=1e-4)
+        assert level(t, vod, 1.2e-6, 1.4e-6) == pytest.approx(-G * 0.0625, rel=1e-4)
+        assert np.max(np.abs(vocm[t > 1.2e-6])) < 1e-12
+
+    def test_powered_down_from_time_zero(self, tmp_path):
+        t, vod, vocm = run_step(tmp_path, "pd0", CM_COLUMN=1, PD_FROM=0.0, PD_UNTIL=1.0, T_END=0.1e-6)
+        assert np.all(vod == 0.0) and np.all(vocm == -0.9)
+
+
+def wake_of(t, vod, vocm, edge, end):
+    """benches/wake.py's measure: (t_wake, t_dm, t_cm) of the fall at edge, the last 0.3 us before end its window."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import wake
+    return wake.wake(t, vod, vocm, edge, (edge - 0.1e-6, edge - 1e-9), (end - 0.3e-6, end - 1e-9))
+
+
+class TestWake:
+    """PD falls at 0.2 us with a held input; one closed-loop pole, tau = 20 ns, no slew limit.
+    The loop is dead for TWAKE and then rises from rest: 0.1 % of the final vod at
+    TWAKE + tau ln 1000. The common mode's error is -VCM exp(-t/TCM) from the fall: within
+    25 mV at TCM ln(VCM / 25 mV)."""
+
+    TAU = 20e-9
+    LOOP = math.log(1000) * 20e-9         # 138.2 ns
+    BASE = dict(CM_COLUMN=1, PD_FROM=0.0, PD_UNTIL=0.2e-6, VSTEP=-0.1, T_UP=1.0, T_DOWN=2.0, T_END=1.5e-6,
+                VCM_V=0.9)
+
+    def run(self, tmp_path, name, **params):
+        t, vod, vocm = run_step(tmp_path, name, **one_pole(self.TAU), **{**self.BASE, **params})
+        return t, vod, vocm, wake_of(t, vod, vocm, 0.2e-6, 1.5e-6)
+
+    def test_the_loop_wakes_after_its_dead_time(self, tmp_path):
+        t, vod, vocm, (t_wake, t_dm, t_cm) = self.run(tmp_path, "dead", TWAKE=0.5e-6, TCM=0.05e-6)
+        assert t_dm == pytest.approx(0.5e-6 + self.LOOP, abs=1e-9)            # 638.2 ns
+        assert t_cm == pytest.approx(0.05e-6 * math.log(0.9 / 0.025), abs=0.2e-9)  # 179.2 ns
+        assert t_wake == t_dm
+        dead = (t >= 0.2e-6) & (t < 0.7e-6 - 1e-12)
+        assert np.all(vod[dead] == 0.0)
+        assert level(t, vod, 1.2e-6, 1.5e-6) == pytest.approx(-G * 0.05, rel=1e-4)
+
+    def test_the_common_mode_binds_when_slower(self, tmp_path):
+        t, vod, vocm, (t_wake, t_dm, t_cm) = self.run(tmp_path, "cm", TWAKE=0.1e-6, TCM=0.25e-6)
+        assert t_cm == pytest.approx(0.25e-6 * math.log(0.9 / 0.025), abs=0.2e-9)  # 895.9 ns
+        assert t_dm == pytest.approx(0.1e-6 + self.LOOP, abs=1e-9)
+        assert t_wake == t_cm
+        after = t >= 0.2e-6
+        expected = -0.9 * np.exp(-(t[after] - 0.2e-6 + 0.05e-9) / 0.25e-6)   # one step's decay at the fall's step
+        assert np.max(np.abs(vocm[after] - expected)) < 1e-9
+
+    def test_no_dead_time_is_the_loop_from_rest(self, tmp_path):
+        t, vod, vocm, (t_wake, t_dm, t_cm) = self.run(tmp_path, "none", TWAKE=0.0, TCM=0.0)
+        assert t_dm == pytest.approx(self.LOOP, rel=0.02)
+        assert t_cm == 0.0
+
+
+class TestPins:
+    """tests/cases/model_pins.sv: the model at its defaults (the tt fit) with its logic pins driven,
+    left open (z: the run stops), or x (powered down until every pin has been known, then the run
+    stops)."""
+
+    def harness(self, tmp_path, case):
+        vvp_file = compile_model(tmp_path, f"pins{case}", {"CASE": case},
+                                 sources=(MODEL, CASES / "model_pins.sv"), top="model_pins")
+        return run_vvp(vvp_file, tmp_path)
+
+    def test_defaults_give_each_path_its_gain(self, tmp_path):
+        status, out = self.harness(tmp_path, 0)
+        assert status == 0, out
+        gains = {int(g): float(v) for g, v in re.findall(r"gain pins (\d+): (\S+)", out)}
+        assert set(gains) == {0, 1, 2, 4, 8}
+        for pins, gain in gains.items():
+            assert gain == pytest.approx(pins or 4, rel=1e-3), pins
+
+    @pytest.mark.parametrize("case, message", [(1, "pin PD is z, not 0 or 1, at t = 5.000000e-11 s"),
+                                               (2, "pin S2 is x, not 0 or 1, at t = 1.005000e-08 s"),
+                                               (3, "pin S8 is z, not 0 or 1, at t = 5.000000e-11 s")])
+    def test_an_unknown_pin_stops_the_run_naming_it(self, tmp_path, case, message):
+        status, out = self.harness(tmp_path, case)
+        assert status != 0
+        assert message in out
+        assert "finished" not in out
+
+    def test_pins_unknown_at_time_zero_start_powered_down(self, tmp_path):
+        status, out = self.harness(tmp_path, 4)
+        assert status == 0, out
+        assert "CASE 4 at time 0: outp 0, outn 0" in out
+
+    def test_pins_unknown_until_the_control_block_s_reset_hold_it_powered_down(self, tmp_path):
+        status, out = self.harness(tmp_path, 5)
+        assert status == 0, out
+        assert "CASE 5 at 40 ns: outp 0, outn 0" in out
+        assert "CASE 5 finished" in out

@@ -1,7 +1,9 @@
-"""benches/model.py: the loop fit, the 1/f corner, the figure reader and its errors."""
+"""benches/model.py: the loop fit, the 1/f corner, the paths, the wake-up fit, the figure reader
+and its errors."""
 import cmath
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -154,6 +156,19 @@ class TestFbnetReading:
         assert figures["cf_ff"] == pytest.approx(500.0 * (16 / 16.8) ** 2, rel=2e-3)
         assert figures["rf_ohm"] == pytest.approx(16.8e3, rel=1e-6)
 
+    @pytest.mark.parametrize("gset", [1, 2, 8])
+    def test_each_gset_reads_its_own_path(self, tmp_path, gset):
+        # the stub's Rf is gset units of 4 kohm and its lead 2 pF / gset: the .param reaches the deck
+        header = tmp_path / "header.spice"
+        header.write_text(".param vdd=1.8\n.option num_threads=1\n")
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text(stub_text("model_fbnet_gset_stub.spice"))
+        env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+        figures = model.ngspice(env, "model_fbnet.sp", f"g{gset}", minutes=2, params={"gset": gset})[1]
+        assert figures["rf_ohm"] == pytest.approx(4e3 * gset, rel=1e-6)
+        assert figures["cf_ff"] == pytest.approx(2000.0 / gset, rel=1e-5)
+        assert figures["rin_ohm"] == pytest.approx(4e3, rel=1e-6)
+
     def test_a_deck_without_cf_fails_the_bench(self, tmp_path):
         figures = {"rin_ohm": 4e3, "rf_ohm": 16e3}
         with pytest.raises(model.BenchError, match="model_fbnet: no figure cf_ff"):
@@ -250,3 +265,111 @@ def test_deck_params_reads_si_suffixes_and_skips_expressions(tmp_path, monkeypat
     (tmp_path / "benches" / "x.sp").write_text("title\n.param a=2u b=150n c=0.125 d={vdd/2} e=3meg f=4m\nr1 a b 1k\n")
     monkeypatch.setattr(model, "ROOT", tmp_path)
     assert model.deck_params("x.sp") == pytest.approx({"a": 2e-6, "b": 150e-9, "c": 0.125, "e": 3e6, "f": 4e-3})
+
+
+def test_params_go_before_the_deck_s_end():
+    env = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/n/cells.spice"}
+    text = model.deck_text(env, "model_fbnet.sp", {"gset": 8}).splitlines()
+    assert text[-2:] == [".param gset=8", ".end"]
+    assert f".include {ROOT / 'benches' / 'pins.inc'}" in text[:text.index(".param gset=8")]
+
+
+def test_params_need_an_end_line(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "x.sp").write_text("title\nr1 a 0 1k\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(model.BenchError, match="x.sp: no .end line to set gset"):
+        model.deck_text({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, "x.sp", {"gset": 1})
+
+
+# ---------------------------------------------------------------- the paths and the wake-up
+
+READINGS = {1: (4.1e3, 2400.0), 2: (8.2e3, 1200.0), 4: (16.4e3, 600.0), 8: (32.8e3, 250.0)}
+
+
+def test_paths_give_each_gain_its_resistance_and_lead():
+    found = model.paths(4.1e3, READINGS)
+    assert set(found) == {1, 2, 4, 8}
+    for gain, (rf, cf_ff) in READINGS.items():
+        assert found[gain][0] == rf
+        assert found[gain][1] == pytest.approx(cf_ff * 1e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("gain, reading", [(1, (8.2e3, 1200.0)),    # gain 1 reads the gain-2 path
+                                           (8, (16.4e3, 250.0)),    # half the path
+                                           (2, (4.1e3, 1200.0)),    # every gset read the gain-1 path
+                                           (4, (float("nan"), 600.0))])
+def test_paths_refuse_a_path_that_is_not_its_gain(gain, reading):
+    with pytest.raises(model.BenchError, match=f"model_fbnet at gset {gain}: Rf/Rin reads"):
+        model.paths(4.1e3, {**READINGS, gain: reading})
+
+
+def test_paths_need_every_gain():
+    readings = {gain: r for gain, r in READINGS.items() if gain != 2}
+    with pytest.raises(model.BenchError, match="model_fbnet: no reading at gset 2"):
+        model.paths(4.1e3, readings)
+
+
+def test_paths_refuse_a_garbled_lead():
+    with pytest.raises(model.BenchError, match="not a capacitance"):
+        model.paths(4.1e3, {**READINGS, 8: (32.8e3, -250.0)})
+
+
+def test_a_gset_run_without_its_figure_fails_the_bench():
+    with pytest.raises(model.BenchError, match="model_fbnet at gset 2: no figure cf_ff"):
+        model.need({"rf_ohm": 8.2e3}, "model_fbnet at gset 2", "rf_ohm", "cf_ff")
+
+
+def test_a_wake_run_without_the_start_up_s_figure_fails_the_bench():
+    with pytest.raises(model.BenchError, match="model_wake: no figure su_min"):
+        model.need({"vout_pd_max": 1e-6}, "model_wake", "su_min")
+
+
+@pytest.mark.parametrize("t_dm, t_cm, vcm, t_loop", [(1.3475e-6, 1.0881e-6, 0.9, 0.1652e-6),
+                                                     (2.618e-6, 2.409e-6, 0.81, 0.25e-6),
+                                                     (0.9e-6, 1.01e-6, 0.99, 0.9e-6)])
+def test_wake_fit_puts_the_model_s_wake_up_on_the_transistors(t_dm, t_cm, vcm, t_loop):
+    twake, tcm = model.wake_fit(t_dm, t_cm, vcm, t_loop)
+    assert twake + t_loop == pytest.approx(t_dm, rel=1e-12)
+    assert tcm * math.log(vcm / 0.025) == pytest.approx(t_cm, rel=1e-12)
+
+
+def test_wake_fit_by_hand():
+    # 1.35 us less 0.15 us of the loop's own; 1.08 us over ln(0.9 / 0.025) = ln 36 = 3.5835
+    twake, tcm = model.wake_fit(1.35e-6, 1.08e-6, 0.9, 0.15e-6)
+    assert twake == pytest.approx(1.20e-6, rel=1e-12)
+    assert tcm == pytest.approx(0.30138e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("t_dm, t_cm, vcm, t_loop, message", [
+    (0.1e-6, 1.0e-6, 0.9, 0.2e-6, "before the model's loop settles from rest"),
+    (1.3e-6, 1.0e-6, 0.9, float("nan"), "no dead time fits"),
+    (1.3e-6, 0.0, 0.9, 0.2e-6, "no TCM fits"),
+    (1.3e-6, float("nan"), 0.9, 0.2e-6, "no TCM fits"),
+    (1.3e-6, 1.0e-6, 0.02, 0.2e-6, "no common-mode wake-up to fit"),
+    (1.3e-6, 1.0e-6, float("nan"), 0.2e-6, "no common-mode wake-up to fit")])
+def test_wake_fit_refuses_what_no_dead_time_or_tcm_fits(t_dm, t_cm, vcm, t_loop, message):
+    with pytest.raises(model.BenchError, match=message):
+        model.wake_fit(t_dm, t_cm, vcm, t_loop)
+
+
+def test_wake_timing_comes_from_the_deck():
+    # PD falls at 18 us, the run ends WAKE_AWAKE later, and wake.py's intervals lie inside it
+    assert model.WAKE_EDGE == pytest.approx(18e-6)
+    deck = (ROOT / "benches" / "model_wake.sp").read_text()
+    assert re.search(r"^tran 2n (\S+) ", deck, re.M).group(1) == "28u"
+    assert model.WAKE_EDGE + model.WAKE_AWAKE == pytest.approx(28e-6)
+    assert model.WAKE_BEFORE[1] < model.WAKE_EDGE < model.WAKE_WINDOW[0] < model.WAKE_WINDOW[1] < 28e-6
+    assert model.MODEL_FALL + model.WAKE_BEFORE[0] - model.WAKE_EDGE > 0
+
+
+def test_model_wake_reads_the_model_s_wake_up(tmp_path):
+    # one closed-loop pole of 20 ns, no slew limit: the wake-up is TWAKE + 20 ns ln 1000 for the
+    # differential output and TCM ln(0.9 / 0.025) for the common mode
+    a0, beta, tau = 1e9, 0.2, 20e-9
+    params = {"RIN": 4e3, "RF4": 16e3, "CIN": 1.0 / (2 * math.pi * 3.2e3 * 1e13), "A0": a0,
+              "F1": 1.0 / (2 * math.pi * tau * a0 * beta), "F2": 1e13, "SR": 1e15, "TWAKE": 0.4e-6, "TCM": 0.2e-6}
+    t_wake, t_dm, t_cm = model.model_wake({"SIGNOFF_DIR": str(tmp_path)}, params, 0.9, 0.1, "wake")
+    assert t_dm == pytest.approx(0.4e-6 + tau * math.log(1000), abs=2e-9)
+    assert t_cm == pytest.approx(0.2e-6 * math.log(36), abs=0.5e-9)
+    assert t_wake == max(t_dm, t_cm)

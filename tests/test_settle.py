@@ -521,3 +521,19 @@ def test_bad_arguments_exit_2(tmp_path, arguments):
 def test_bad_band_fails(tmp_path, band):
     path = write_trace(tmp_path / "steps.txt", *up_down_trace())
     assert_fails(measure(path, *cli_args(UP), "--band", band), "band must lie between 0 and 1")
+
+
+def test_more_columns_need_their_names(tmp_path):
+    path = tmp_path / "four.txt"
+    write_trace(path, np.linspace(0, 1e-6, 20), np.zeros(20), np.ones(20), np.ones(20))
+    with pytest.raises(settle.MeasurementError, match="4 columns need their names"):
+        settle.read_trace(path, columns=4)
+    t, a, b, c = settle.read_trace(path, columns=4, names="time, a, b, c")
+    assert b[0] == 1.0 and a[0] == 0.0 and t[-1] == pytest.approx(1e-6)
+
+
+def test_one_column_is_no_trace(tmp_path):
+    path = tmp_path / "one.txt"
+    path.write_text("1.0\n" * 20)
+    with pytest.raises(settle.MeasurementError, match="at least 2"):
+        settle.read_trace(path, columns=1)

@@ -8,11 +8,14 @@
 
 module model_nan_input #(parameter integer CASE = 0);
     real inp, inn, vcm, outp, outn;
+    wire low = 1'b0, high = 1'b1;  // awake, gain 4
     generate
         if (CASE == 3) begin : open_inp
-            wealdamp dut (.INP(), .INN(inn), .VCM(vcm), .OUTP(outp), .OUTN(outn));
+            wealdamp dut (.INP(), .INN(inn), .VCM(vcm), .OUTP(outp), .OUTN(outn),
+                          .PD(low), .S1(low), .S2(low), .S4(high), .S8(low));
         end else begin : driven
-            wealdamp dut (.INP(inp), .INN(inn), .VCM(vcm), .OUTP(outp), .OUTN(outn));
+            wealdamp dut (.INP(inp), .INN(inn), .VCM(vcm), .OUTP(outp), .OUTN(outn),
+                          .PD(low), .S1(low), .S2(low), .S4(high), .S8(low));
         end
     endgenerate
     initial begin
