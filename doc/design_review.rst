@@ -374,8 +374,9 @@ Review of the modes plan
 The plan's section on modes (programmable gain, power-down and the control
 block) was reviewed before it was built, by a reviewer who read the
 specification, the plan and the landed design and worked by hand (M1 to M7).
-The gains and power-down are built; the control block and the chopper are
-not, and signoff/pending lists them. Unless an entry says otherwise, figures are
+The gains, power-down and the control block are built; the chopper is not, and
+signoff/pending lists it. The control block's entries (M4, M6, M7) name the
+runs of its benches on the tree committed as 35d1ee4. Unless an entry says otherwise, figures are
 from the sign-off run at commit bb36d35 with ota and cmfb_amp extracted and the
 other five leaves from their schematics.
 
@@ -440,13 +441,18 @@ other five leaves from their schematics.
    * - M4
      - A running clock alone breaks the 1 uA power-down budget.
      - serious
-     - The part on VDD is built: PD turns off every branch on VDD, and the
-       pin buffers (gain_drv, pd_drv) are static CMOS on VDD. The clock gate
-       and VDDD come with the control block.
+     - PD turns off every branch on VDD, and the pin buffers (gain_drv,
+       pd_drv) are static CMOS on VDD. The control block runs on VDDD and
+       gates its own clock with the kit's sky130_fd_sc_hd__dlclkp_1 whenever
+       nothing counts (in power-down and once ready), so its 20 flip-flops
+       stay still and its current stays off VDD.
      - On VDD: power_down_current above, with the gain pins held (a pin high
        at gain 4); the buffers' leakage is 0.53 uA at ff_hot, nearly all of
-       the figure. The logic's clock and its current: signoff/pending,
-       control_block.
+       the figure. On VDDD at 50 MHz (bench ctrl_flow, the routed netlist's
+       activity in report_power at the typical Liberty): 0.72 uA idle with the
+       clock gate closed, 52.2 uA while counting. The self-checking bench
+       checks that no output moves with the clock stopped, and the flow's
+       timing covers the gate's enable (ctrl_setup_slack_slow 9.943 ns).
    * - M5
      - A chopper sampled always in one phase removes no offset.
      - minor
@@ -455,13 +461,22 @@ other five leaves from their schematics.
    * - M6
      - Standard cells as transistors make the mode benches too long for CI.
      - minor
-     - Not built yet (the logic in the transistor benches through d_cosim).
-     - signoff/pending: control_block.
+     - The logic runs in the transistor bench through d_cosim (Icarus), its
+       bridges feeding gain_drv's and pd_drv's transistor inverters through 1
+       kohm with 1 ns edges at VDDD's levels.
+     - Bench ctrl_cosim at every corner: a wake-up at gain 4, changes to gains
+       1 and 8 and a power-down cycle, 28 us at 50 MHz, in 3 to 4 minutes a
+       corner; rows ready_gain (-0.027 % worst, ss_cold, gain 8) and
+       ready_output_cm (5.68 mV worst, ff_hot).
    * - M7
      - Logic current eats the supply row's margin.
      - minor
-     - Not built yet (the control block on VDDD).
-     - signoff/pending: control_block.
+     - The control block on VDDD, its clock gated when idle; the supply row
+       stays the amplifier's.
+     - Row supply_current on VDD at tt (0.715 mA at b0d10d3, the logic not on
+       it); the logic's current printed apart by ctrl_flow: 0.72 uA idle and
+       52.2 uA counting at 50 MHz. The pins' levels between VDDD and VDD are
+       open (signoff/pending, gain_pin_levels).
 
 Review of the gains as built
 ----------------------------
@@ -487,9 +502,11 @@ hand and with single-device ngspice checks on the kit.
        leaves gain_drv's first pfet at 0.36 V of VSG, about 18 uA at ff,
        85 C, over the power-down budget.
      - minor
-     - None yet: VDDD comes with the control block. A level shifter on VDD
-       at each pin, or a stated bound on VDD - VDDD, comes with it.
-     - signoff/pending: gain_pin_levels. The benches drive the pins at VDD.
+     - None yet: the control block now drives the pins from VDDD with no
+       shifter. A level shifter on VDD at each pin, fed the pin and its
+       complement, comes with the drawn leaves.
+     - signoff/pending: gain_pin_levels. The benches drive the pins at VDD's
+       levels, ctrl_cosim with VDDD equal to VDD.
    * - G2
      - All gain pins low (the control block in reset, or VDDD down) leaves
        the loop open and the outputs rail.
@@ -568,16 +585,17 @@ figures are from the sign-off run at commit b0d10d3.
        stage alone, over the 10 uA budget (the reviewer's single-stage deck;
        0.15 uA at a 0 V split).
      - major once VDDD exists
-     - None yet: VDDD comes with the control block. A level shifter on VDD,
-       or a power-down that is a low level on every pin, comes with it (as
-       G1 for the gain pins).
-     - signoff/pending: gain_pin_levels. The benches drive PD at VDD.
+     - None yet: the control block drives PD from VDDD with no shifter. A
+       level shifter on VDD, or a power-down that is a low level on every pin,
+       comes with the drawn leaves (as G1 for the gain pins).
+     - signoff/pending: gain_pin_levels. The benches drive PD at VDD's levels,
+       ctrl_cosim with VDDD equal to VDD.
    * - PD2
      - With VDDD off while VDD is on, the driver leaves PD near VSS or
        floating: the part wakes (0.7 mA) or pd_drv's first stage conducts (59
        uA at tt, 183 uA at ff_hot with PD at mid-rail, the reviewer's deck).
      - minor now
-     - None yet: a fail-safe for VDDD off comes with the control block.
+     - None yet: a fail-safe for VDDD off comes with the level shifters.
      - signoff/pending: gain_pin_levels.
    * - PD3
      - The outputs held at VSS pull the summing node to G Vpin/(1 + G) as

@@ -2,7 +2,8 @@
 
 wealdamp is a fully differential, inverting ADC driver for a SKY130
 microcontroller, with a gain of 1, 2, 4 or 8 chosen by four one-hot pins and a
-power-down pin. It
+power-down pin, which its control block (wealdamp_ctrl, logic on the chip's
+digital supply) drives from the microcontroller's enable bit and gain code. It
 takes a sensor bridge or an external pin to the chip's SAR ADC with 20 nV/rtHz
 or less at its input at 100 kHz at gain 4, from one supply of 1.62 to 1.98 V.
 Every headroom-critical current source is a low-voltage super-Wilson mirror
@@ -21,10 +22,15 @@ supply still leaves the ADC a 1.6 Vpp differential swing.
                      [ bias ] -- IBN, IBP --> ota ; IBC --> cmfb_amp
    S1 S2 S4 S8 --> [ gain_drv ] --> path gates (fbnet), boost legs (boost, IBN) --> OUTP, OUTN
    PD ----------> [ pd_drv ] --> PDN, PDX: pulls in bias, ota, cmfb_amp; gain_drv opens every path
+
+   clk, rst_n, en, gain[1:0] --> [ wealdamp_ctrl, on VDDD ] --> PD, S1, S2, S4, S8 (above); ready --> ADC sequencer
 ```
 
 OUTP - OUTN = -G (INP - INN), and the outputs' common mode follows the VCM pin.
-With PD high every branch is off and the outputs are held at VSS.
+With PD high every branch is off and the outputs are held at VSS. The control
+block powers the driver down while en is 0, switches the feedback paths make
+before break on a change of the gain code, and raises ready once the driver has
+settled (5.6 us after en rises, 1.0 us after a gain change, at 50 MHz).
 
 ## Results
 
@@ -76,6 +82,20 @@ The project's own rows, at every corner unless named:
 | Wake-up at gains 1 and 8 (wake_up_gains) | at most 10 us | 2.65 | ss_cold, gain 8 |
 | Wake-up at gains 1 and 8, pins at both ends (wake_up_icm_gains) | at most 10 us | 2.66 | ss_cold, gain 8 |
 
+The control block's rows, from runs of their benches on the tree committed as
+35d1ee4 (`signoff sim signoff/wealdamp.toml BENCH`: ctrl_cosim at every
+corner, the logic's benches once):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Gain error at each rise of ready, the control block's RTL driving the transistor circuit (ready_gain) | +-1 % | -0.027 % | ss_cold, gain 8 |
+| Output CM error at each rise of ready (ready_output_cm) | at most 25 mV | 5.68 | ff_hot, gain 4 |
+| Failed checks of the self-checking bench with the model, RTL and routed netlist (ctrl_failures_rtl, ctrl_failures_gl) | 0 | 0 and 0 | of 15,442 checks each |
+| Unknown outputs from reset on, RTL and routed netlist (ctrl_unknown_rtl, ctrl_unknown_gl) | 0 | 0 and 0 | of 587 samples each |
+| Violations of the routed block: router DRC, antenna, max slew, capacitance and fanout (ctrl_drc, ctrl_antenna_nets, ctrl_antenna_pins, ctrl_max_*) | 0 | 0 | |
+| Setup slack at 50 MHz with a 5 % derate (ctrl_setup_slack_slow, ctrl_setup_slack_fast) | at least 0 ns | 9.943 | slow (fast 12.672) |
+| Hold slack with a 5 % derate (ctrl_hold_slack_slow, ctrl_hold_slack_fast) | at least 0 ns | 0.158 | fast (slow 0.643) |
+
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors),
 ss_hot (1.62 V, 85 C, high resistors) and ff_hot (1.98 V, 85 C, low resistors).
 ota and cmfb_amp run **extracted** from their Magic layouts in every row; bias,
@@ -94,8 +114,8 @@ patched copy (`signoff sim tran --corner tt --at gset=1,4`: startup 56 us,
 gain error 98.8 % at gain 1). The sixth fault, pd_sense, leaves the start-up's
 sense closed in power-down and fails power_down_current_tt. The stretch row
 noise_1k is missed and gates nothing; signoff/pending keeps it with its
-figure, with the parts not built yet (the control block, the drawn macro, the
-chopper). signoff/ota.toml and signoff/cmfb_amp.toml (DRC, LVS, extraction and a
+figure, with the parts not built yet (the drawn macro, the chopper) and the
+pins' levels from VDDD. signoff/ota.toml and signoff/cmfb_amp.toml (DRC, LVS, extraction and a
 row on each block alone) end SIGNOFF PASS, and signoff/crossings.toml holds the
 start-up and common-mode rows at four crossings beyond the locked corners
 (doc/design_review.rst).
@@ -123,6 +143,18 @@ so that the chip does not carry the ADC's load twice.
 | S1, S2, S4, S8 | input, logic | VSS or VDD, one-hot: exactly one high | 1 selects the feedback path of gain 1, 2, 4 or 8 (all low: gain 4); driven from the control block's outputs |
 | PD | input, logic | VSS or VDD | 1 powers down: every branch off, the feedback paths open and the outputs held at VSS; wakes within 10 us of its fall |
 
+The control block, wealdamp_ctrl, a macro of its own beside the analog one:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | the microcontroller's peripheral clock, 50 MHz at most |
+| rst_n | input | reset, active low: PD high, ready low, gain-4 path; released on the second clock |
+| en | input | 1 wakes the driver, 0 powers it down |
+| gain[1:0] | input | 0, 1, 2, 3 for gains 1, 2, 4, 8 |
+| PD, S1, S2, S4, S8 | output | to wealdamp's pins of the same names |
+| ready | output | to the ADC's sequencer: 1 once the driver has settled, 280 clocks after en rises and 50 after a gain change |
+| VDDD, VSSD | supply | the chip's digital supply, 1.62 to 1.98 V |
+
 ## Design
 
 Rin is one resistor unit a side with an always-on transmission gate (TG); each
@@ -144,6 +176,14 @@ describes the design, its sizing and layout, and doc/design_review.rst the
 reviews of the plan, the layout against it and the crossings beyond the locked
 corners.
 
+The control block (rtl/wealdamp_ctrl.sv) is synthesisable SystemVerilog in one
+clock domain, with 20 flip-flops behind the kit's clock-gate cell, which stops
+its clock whenever nothing counts. It goes through the kit's stock OpenROAD flow
+(sky130hd) by `make ctrl` (flow/ctrl), on its own supply nets VDDD and VSSD. Its
+self-checking bench and reset test run in Icarus on the RTL and on the routed
+netlist, and the transistor bench ctrl_cosim runs the RTL through ngspice's
+d_cosim into the analog side's own pin buffers.
+
 ![ota layout](doc/plots/ota_layout.png)
 
 ## Use
@@ -151,7 +191,8 @@ corners.
 ```
 make sim        # netlists the leaves, draws ota and cmfb_amp, runs the closed-loop transient at tt and prints its figures
 make layout     # draws ota and cmfb_amp with Magic into build/layout/
-make test       # installs requirements.txt, then pytest beside the placement check and signoff run on every configuration in signoff/
+make ctrl       # takes the control block through the stock OpenROAD flow into build/ctrl/ (netlist, GDS, LEF)
+make test       # installs requirements.txt, builds the above and the co-simulation's RTL, then pytest beside the placement check and signoff run on every configuration in signoff/
 ```
 
 model/wealdamp.sv is the real-number model for the chip's simulations
@@ -168,7 +209,9 @@ headroom operating point at ss_cold); `make crossings` runs the blocks' benches
 at four crossings beyond the locked corners, outside CI.
 
 The project needs `signoff`, the sign-off command installed on the machine;
-ngspice, xschem, Magic, Netgen and Icarus Verilog; the sky130A kit under $PDK_ROOT; and a Python
+ngspice (with d_cosim's Icarus library), xschem, Magic, Netgen, Icarus Verilog, Yosys and
+OpenROAD with the OpenROAD flow scripts at $FLOW_HOME (default /opt/orfs/flow); the sky130A
+kit under $PDK_ROOT; and a Python
 with KLayout's module at $PYTHON_EXE (default /opt/eda/bin/python3). Python
 packages are pinned in requirements.txt. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off.

@@ -178,8 +178,9 @@ The limits are 1 uA at tt and 10 uA at every corner. Almost all of it is the pin
 buffers' L 0.15 devices at ff, 85 C; the amplifier's own branches leak under 2
 nA. The buffers are fed at VDD levels here: driven from a logic supply VDDD
 below VDD, a high pin leaves a first stage's pfet partly on (about 11 uA in
-pd_drv alone at ff_hot with VDD 1.98 V and VDDD 1.62 V), which comes with the
-control block (signoff/pending, gain_pin_levels).
+pd_drv alone at ff_hot with VDD 1.98 V and VDDD 1.62 V). The control block
+drives these pins from VDDD with no level shifter yet, and its transistor bench
+holds VDDD equal to VDD (signoff/pending, gain_pin_levels).
 
 Wake-up from PD falling (1 ns edge through 1 kohm) to the differential output
 within 0.1 % of its final value and the output common mode within 25 mV of VCM,
@@ -208,6 +209,159 @@ What power-down costs: 21 pulls in the ota (its area from 48,853 to 51,235 um2,
 a series switch in bias, four devices in pd_drv and eight in gain_drv's NAND
 stages. Awake, the supply current at tt reads 0.715 mA, as before, and every
 locked row holds.
+
+## Control block
+
+wealdamp_ctrl (rtl/wealdamp_ctrl.sv) is the logic that sits beside the analog
+macro as a macro of its own. It turns the microcontroller's enable bit and gain
+code into PD and the one-hot gain pins, switches the feedback paths make before
+break, and raises ready once the driver has settled. It runs on the
+microcontroller's peripheral clock, 50 MHz at most, and on the chip's digital
+supply VDDD and VSSD, so that neither its current nor its switching lands on the
+amplifier's VDD.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | peripheral clock, 50 MHz at most |
+| rst_n | input | reset, active low: asserted at once, released on the second rising edge of clk after rst_n rises |
+| en | input | 1 wakes the driver, 0 powers it down |
+| gain[1:0] | input | gain code, below |
+| PD | output | to wealdamp's PD |
+| S1, S2, S4, S8 | output | to wealdamp's gain pins: one high, two high for one clock during a change |
+| ready | output | to the ADC's sequencer: 1 once the driver has settled after a wake-up or a gain change |
+| VDDD, VSSD | supply | the chip's 1.8 V digital supply, 1.62 to 1.98 V |
+
+| gain[1:0] | Gain | Pin high |
+|---|---|---|
+| 0 | 1 | S1 |
+| 1 | 2 | S2 |
+| 2 | 4 | S4 |
+| 3 | 8 | S8 |
+
+en and gain are read on the rising edge of clk, as register outputs of the
+microcontroller. In reset PD is 1, ready is 0 and the gain-4 path (S4) is
+closed. The events below count rising edges from the first one that sees the
+change:
+
+| Event | PD | Paths | ready |
+|---|---|---|---|
+| rst_n falls | 1 at once | S4 alone at once | 0 at once |
+| en rises | 0 at edge 1 | | 1 at edge 1 + WAKE_COUNT |
+| en falls | 1 at edge 1 | | 0 at edge 1 |
+| gain changes | | the new path closes at edge 1, the old one opens at edge 2 | 0 at edge 1, 1 at edge 1 + SETTLE_COUNT, or at the end of a wake-up count that ends later |
+| gain changes again at edge 2 | | the change waits for edge 3 | as above, from edge 3 |
+
+| Parameter | Value | At 50 MHz | Against |
+|---|---|---|---|
+| WAKE_COUNT | 280 clocks | 5.6 us | wake-up at most 2.66 us (row wake_up_icm_gains, ss_cold, gain 8): 2.1 times |
+| SETTLE_COUNT | 50 clocks | 1.0 us | gain change at most 0.46 us to 0.1 % (row gain_change_1to8, ss_cold): 2.2 times |
+
+The counts are in clocks, so at a slower clock the waits grow in proportion
+(28 us and 5 us at 10 MHz) and only add margin; the clock has no lower limit. A
+gain change in power-down moves the paths (every path is open in power-down
+anyway) and leaves ready low. The make-before-break clock never lasts more than
+one clock, and the loop always has a path: with every pin low gain_drv closes
+the gain-4 path, and PD opens all of them.
+
+The block gates its own clock with the kit's clock-gate cell
+(sky130_fd_sc_hd__dlclkp_1). The gate is open while the block is in reset, while
+a count runs, in the clock after a close, and as soon as en or gain differ from
+their registered values; otherwise no register toggles, in power-down and once
+ready. It has 20 flip-flops.
+
+Routed with the kit's stock OpenROAD flow (platform sky130hd, `make ctrl`,
+flow/ctrl) and read by flow/ctrl_report.py (`python3 flow/ctrl_report.py` on the
+routed block of the tree committed as 35d1ee4):
+
+| Figure | Value |
+|---|---|
+| cells, without fill and tap | 146 (20 flip-flops, 1 clock gate) |
+| cell area | 1,463.9 um2 |
+| die | 57.31 x 57.31 um (3,284.4 um2) |
+| DRC violations (detailed router), antenna violations, max slew, capacitance and fanout violations at both corners | 0 |
+| worst setup slack at 50 MHz, slow / fast, 5 % derate | 9.943 / 12.672 ns |
+| worst hold slack, slow / fast, 5 % derate | 0.643 / 0.158 ns |
+| current from VDDD at 50 MHz, idle (ready, clock gate closed) | 0.72 uA |
+| current from VDDD at 50 MHz, counting | 52.2 uA |
+
+The slow corner is the kit's ss Liberty at -40 C and 1.60 V, below VDDD's 1.62
+V and slower than ss at 100 C on this layout (9.64 against 10.32 ns of setup
+slack; doc/notes/ctrl-slow-corner-cold.md); the fast one is ff at -40 C and 1.95
+V, the kit's highest supply, 30 mV short of 1.98 V. Setup counts the recovery
+and clock-gate checks, hold counts removal. Both corners use the flow's one
+nominal extraction (6_final.spef). The currents come from the routed netlist in
+Icarus with the kit's cell models, one VCD a state, read by OpenROAD's
+report_power at the typical Liberty (tt, 25 C, 1.8 V) and divided by 1.8 V; the
+wire from the clk pin to the clock gate, which the microcontroller's driver
+charges, is left out.
+
+Magic's full DRC of the flow's GDS was run once outside CI: it reads 20
+licon.8a errors in the top cell, besides those that it finds inside the kit's
+standard cells; KLayout's sky130A_mr deck (front end, back end, off-grid) reads
+0. The routed block's own row is the router's check; the GDS is read again with
+the macro (signoff/pending, macro_layout).
+
+### Checks of the logic
+
+The self-checking bench (benches/ctrl_tb.sv) drives the control block and the
+real-number model with its typical parameters, and checks at every clock:
+
+- PD against en, and PD 1, ready 0 and S4 alone in reset, at once when rst_n
+  falls and for the two edges of its release;
+- the paths: never none, never two for more than one clock, a change closing
+  exactly the new path and keeping the old one, then opening exactly the old one;
+- ready, exactly: high only with en high, PD low, the code's path alone closed,
+  WAKE_COUNT edges after PD fell and SETTLE_COUNT edges after the last path
+  closed;
+- the model's gain within 1 % of the code's gain and its output common mode
+  within 25 mV of VCM at every rise of ready and every 50 clocks while ready,
+  and its outputs at VSS in power-down;
+- no output moving while the clock is stopped.
+
+It runs every gain code, en toggled and held, gain changes early and late in a
+wake-up, codes changing on consecutive clocks, a gain change in power-down and
+power-down in the middle of a change, reset in the middle of a wake-up and of a
+settling count, and the clock stopped low while counting, stopped high while
+idle with the gain changed, and stopped during a wake-up. It runs on the RTL and
+again on the routed netlist with the kit's cell models (-DFUNCTIONAL, unit
+delays), and prints the number of failures (rows ctrl_failures_rtl and
+ctrl_failures_gl): 0 of 15,442 checks on each, with 16 rises of ready and 21
+checks of the model. The reset test (benches/ctrl_reset.sv) asserts reset with
+every input and register unknown and no clock, then runs a wake-up and every
+gain code, and counts samples with an unknown output (rows ctrl_unknown_rtl and
+ctrl_unknown_gl): 0 of 587 on each. The planted slip ctrl_break_before_make
+(tests/faults/ctrl_break_before_make.patch: the old path opened on the clock the
+new one closes) fails ctrl_failures_rtl. Three slips, each made in a copy of the
+RTL and run once on it outside CI with the model, were caught too: gain codes 1
+and 2 decoded to each other's paths (947 failures), break before make (21) and a
+settling count one clock short (9).
+
+### The logic in the transistor circuit
+
+The bench ctrl_cosim runs the RTL in Icarus through ngspice's d_cosim, its
+bridges feeding wealdamp's own pin buffers (gain_drv and pd_drv, transistors) at
+VDDD's levels with 1 ns edges through 1 kohm. The 50 MHz clock and the
+microcontroller's pins come from sources through 1 kohm. From a 10 us supply
+ramp with the block in reset, en rises at gain 4, the code changes to gain 1
+and then to gain 8, each 0.4 us after ready rose, en falls for 3 us and rises
+again, with 0.1 V differential held at the inputs. At each rise of ready the
+post script benches/cosim_ready.py reads the gain against its code's and the
+output common mode against VCM (rows ready_gain, at most +-1 %, and
+ready_output_cm, at most 25 mV, every corner; `signoff sim
+signoff/wealdamp.toml ctrl_cosim --corner C` on the tree committed as
+35d1ee4):
+
+| Rise of ready, at | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| wake-up, gain 4, 15.923 us: gain error %, CM error mV | -0.0044, +2.17 | -0.0145, -3.27 | -0.0046, +5.46 | -0.0052, +5.68 |
+| gain 1, 17.323 us | -0.0039, +2.16 | -0.0048, -3.34 | -0.0071, +5.45 | -0.0050, +5.59 |
+| gain 8, 18.723 us | -0.0055, +2.17 | -0.0266, -3.25 | -0.0041, +5.46 | -0.0065, +5.68 |
+| wake-up, gain 8, 27.723 us | -0.0055, +2.16 | -0.0266, -3.27 | -0.0041, +5.45 | -0.0065, +5.67 |
+
+When ready rises the output is within 1.1e-5 % of its final value at ss_cold,
+where the 0.1 % settling takes 2.62 us after PD falls and 0.46 us after a gain
+change, against the counts' 5.6 and 1.0 us. A corner's run takes 3 to 4
+minutes: the clock's edges set the time step.
 
 ## Blocks
 
@@ -422,77 +576,138 @@ triode in the full-scale step, and the step still settles.
 ## Real-number model
 
 model/wealdamp.sv is a real-number SystemVerilog model of the whole amplifier
-for the chip's simulations (Icarus Verilog 13, `iverilog -g2012`). Its pins are
-real ports: INP, INN and VCM in, OUTP and OUTN out. It takes a fixed step of
-DT_NS (0.05 ns by default, at most 0.1 ns) and stops the simulation if an output
-is not a finite number. It has no gain pins and no PD yet (it models gain 4,
-awake); they come with the control block (signoff/pending, control_block).
+for the chip's simulations (Icarus Verilog 13, `iverilog -g2012`). INP, INN and
+VCM in and OUTP and OUTN out are real ports; PD, S1, S2, S4 and S8 are 1-bit
+logic inputs. It takes a fixed step of DT_NS (0.05 ns by default, at most 0.1
+ns) and stops the simulation if an output is not a finite number. An unconnected
+pin (z) stops it at the first step; an x holds it powered down until every pin
+has been 0 or 1 at a step (the control block before its reset), and stops it
+after that. Its defaults are the tt set below.
 
 ```
-wealdamp #(.RIN(4141.0), .RF(16564.0), .A0(6.51e5), .F1(71.7), .F2(81.3e6), .F3(27.1e6),
-           .SR(5.26e6), .VREC(0.163), .EN(15.96e-9), .FC(13.7e3), .NOISE(1), .SEED(7))
-    driver (.INP(inp), .INN(inn), .VCM(vcm), .OUTP(outp), .OUTN(outn));
+wealdamp #(.NOISE(1), .SEED(7))   // the tt set; another corner's as parameters, e.g. .RIN(4689.7), .RF1(4688.1), ...
+    driver (.INP(inp), .INN(inn), .VCM(vcm), .OUTP(outp), .OUTN(outn),
+            .PD(pd), .S1(s1), .S2(s2), .S4(s4), .S8(s8));
 ```
 
-The model is a loop of three poles. The summing node relaxes with pole F3
-towards (1 - beta)(vid + VOS + vn) + beta vod, with beta = RIN/(RIN + RF). The
-first stage integrates -A0 times that node with pole F1, at most SR, and once it
-has been driven past SR it slews on by up to VREC as the fold nodes recover. The
-second stage follows with pole F2, and OUTP and OUTN sit at VCM +- vod/2. The
-steady state is OUTP - OUTN = -(RF/RIN)(INP - INN + VOS). With NOISE = 1 a
-seeded sequence adds input noise of density EN at 100 kHz with its 1/f corner
-at FC.
+The model is a loop of three poles. Each gain's path is its own resistance RFk
+(k = 1, 2, 4, 8, with its gate) and lead capacitor CFk, closed while Sk is high
+and PD low; with S1, S2 and S8 low the gain-4 path closes whatever S4 is, as
+gain_drv does, and two pins high put both paths in parallel. Of the closed
+paths RF = 1/(sum of 1/RFk) and CF = sum of CFk, and beta = RIN/(RIN + RF). The
+summing node, CIN of its own, relaxes with pole F3 = 1/(2 pi (RIN || RF)(CIN +
+CF)) towards (1 - beta)(vid + VOS + vn) + beta vod and follows the output's change
+by CF/(CIN + CF), the lead's share. The first stage integrates -A0 times that
+node with pole F1, at most SR, and once it has been driven past SR it slews on
+by up to VREC as the fold nodes recover. The second stage follows with pole F2,
+and OUTP and OUTN sit at VCM +- vod/2. The steady state is OUTP - OUTN =
+-(RF/RIN)(INP - INN + VOS). With NOISE = 1 a seeded sequence adds input noise of
+density EN at 100 kHz with its 1/f corner at FC. When the pins change, beta, F3
+and the lead's share change at once and the summing node holds its voltage.
+
+PD high opens every path and holds OUTP and OUTN at 0.0 V (VSS, as the
+transistors' outputs are held). On PD's fall the loop stays dead for TWAKE (the
+bias start-up, with the settling of its last 0.1 % folded in) and then settles
+from rest; the output common mode's error starts at -VCM and decays from the
+fall with time constant TCM. The wake-up to 0.1 % of the final differential
+output and 25 mV of VCM is then the larger of TWAKE plus the loop's own settling
+and TCM ln(VCM/25 mV). At gain 4 with PD low the model computes, to the bit, what
+it computed before the pins (tests/cases/model_gain4.sv against a copy of that
+model), and the bench prints the same figures as that model's bench at tt and
+ff_hot (the runs below and the same bench at commit 64b8f59: model_settling
+8.8467 % at tt and 13.4159 % at ff_hot in both).
 
 The bench `model` (benches/model.py) fits the parameters at each corner from
 block runs made there: A0 and p2 (F2) from the ota's open-loop ac run; GBW and
-F3 so that the model's loop crosses unity at the loop_dm run's crossover with
-its phase; SR and VREC from a large-signal step of the ota with its own bias and
-common-mode loop (benches/model_slew.sp); RIN and RF from fbnet; EN and FC from
-the noise bench. It then runs the model and the transistors on a 0.5 V
-differential output step each way. The defaults of model/wealdamp.sv are the tt
-set below.
+F3 so that the model's gain-4 loop crosses unity at the loop_dm run's crossover
+with its phase, and CIN from F3 and the gain-4 path; SR and VREC from a
+large-signal step of the ota with its own bias and common-mode loop
+(benches/model_slew.sp); RIN, each RFk and each CFk from fbnet through the pin
+buffers (benches/model_fbnet.sp at gset 1, 2, 4 and 8, each path checked to read
+within 10 % of its gain times RIN); EN and FC from the noise bench; TWAKE and
+TCM from one power-down cycle of the transistors (benches/model_wake.sp, the
+wake bench's deck cut to one cycle, read with benches/wake.py's measure): TCM
+from their common mode's figure, TWAKE from their differential output's figure
+less the model's own settling from rest, read from a model run with a dead time
+of 0.2 us. It then runs the model and the transistors on a 0.5 V differential
+step each way, and the model's wake-up once more against the transistors'
+(model_wake_us, transistor_wake_us; no row). The additions cost about 35 s a
+corner at ss_cold (19 s of it the wake deck). The defaults of model/wealdamp.sv
+are the tt set.
+
+Runs `signoff sim signoff/wealdamp.toml model --corner C` for each corner, on
+the tree committed as 35d1ee4 (the model and its bench as committed there):
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| RIN, ohm (with its gate) | 4172 | 4690 | 4913 | 3682 |
-| RF, ohm (the gain-4 path with its gate) | 16687 | 18757 | 19653 | 14729 |
-| CF, fF (the gain-4 path's lead) | 613 | 664 | 682 | 542 |
-| A0, dB | 116.3 | 117.3 | 112.9 | 115.2 |
-| F1, Hz | 69.6 | 47.7 | 77.7 | 105.7 |
-| GBW = A0 F1, MHz | 45.3 | 35.0 | 34.3 | 60.5 |
-| F2, MHz | 81.1 | 71.1 | 65.7 | 95.1 |
-| F3, MHz | 13.7 | 14.1 | 11.7 | 15.0 |
-| summing node Cin from F3 and CF, fF | 2871 | 2337 | 2776 | 3065 |
-| SR, V/us | 5.18 | 2.63 | 4.05 | 8.53 |
-| VREC, mV | 173 | 141 | 144 | 210 |
-| EN, nV/rtHz | 15.99 | 14.91 | 19.02 | 16.41 |
-| FC, kHz | 13.6 | 12.3 | 11.3 | 15.8 |
-| 0.1 % settling of the 0.5 V step, model, ns | 184.8 | 290.7 | 249.1 | 151.5 |
-| 0.1 % settling, transistors, worse direction, ns | 201.8 | 302.7 | 256.0 | 175.4 |
-| difference, % (row model_settling, at most 15) | 8.4 | 4.0 | 2.7 | 13.6 |
+| RIN, ohm (with its gate) | 4171.7 | 4689.7 | 4913.2 | 3682.3 |
+| RF1, ohm (the gain-1 path with its gate) | 4171.7 | 4688.1 | 4913.0 | 3682.3 |
+| RF2, ohm | 8343.3 | 9377.0 | 9826.2 | 7364.6 |
+| RF4, ohm | 16686.6 | 18756.8 | 19653.0 | 14729.1 |
+| RF8, ohm | 33373.3 | 37525.0 | 39308.3 | 29457.9 |
+| CF1, fF (the gain-1 path's lead) | 2001.5 | 2164.9 | 2222.3 | 1772.3 |
+| CF2, fF | 997.9 | 1078.8 | 1107.7 | 883.9 |
+| CF4, fF | 613.1 | 663.6 | 681.7 | 542.2 |
+| CF8, fF | 238.7 | 258.1 | 265.9 | 210.6 |
+| CIN, fF (the summing node's own) | 2888.0 | 2354.3 | 2797.8 | 3083.3 |
+| A0, dB | 116.27 | 117.31 | 112.89 | 115.15 |
+| F1, Hz | 69.65 | 47.66 | 77.85 | 105.92 |
+| GBW = A0 F1, MHz | 45.35 | 34.97 | 34.32 | 60.62 |
+| F2, MHz | 79.62 | 69.87 | 64.52 | 93.24 |
+| F3 at gain 4, MHz | 13.62 | 14.06 | 11.64 | 14.90 |
+| SR, V/us | 5.18 | 2.63 | 4.04 | 8.53 |
+| VREC, mV | 172.6 | 141.3 | 143.0 | 209.0 |
+| EN, nV/rtHz | 15.99 | 14.91 | 19.01 | 16.41 |
+| FC, kHz | 13.6 | 12.2 | 11.3 | 15.8 |
+| TWAKE, us | 1.182 | 2.364 | 1.644 | 0.638 |
+| TCM, us | 0.304 | 0.693 | 0.421 | 0.274 |
+| 0.1 % settling of the 0.5 V step, model, ns | 184.0 | 286.6 | 248.1 | 151.8 |
+| 0.1 % settling, transistors, worse direction, ns | 201.9 | 302.6 | 256.0 | 175.3 |
+| difference, % (row model_settling, at most 15) | 8.85 | 5.29 | 3.08 | 13.42 |
+| wake-up, transistors, one cycle, us (differential / common mode) | 1.348 (1.348 / 1.088) | 2.618 (2.618 / 2.409) | 1.870 (1.870 / 1.466) | 1.009 (0.780 / 1.009) |
+| wake-up, model, us | 1.348 | 2.618 | 1.870 | 1.009 |
 
-RF is 4 RIN at every corner (four units and a gate a quarter of Rin's). The
-model's summing node relaxes with pole F3 = 1/(2 pi (RIN || RF)(Cin + CF))
-and follows the output's change by CF/(Cin + CF), the lead capacitor's share; its
-loop gain carries the feedback zero at 1/(2 pi RF CF), and the fit places GBW
-and F3 so that the loop crosses unity at loop_dm's crossover with its phase. The
-model settles within 0.1 % at half its step. At ff_hot it settles 24 ns before
-the transistors: it slews at one rate where the first stage starts faster and
-slows, so its last ringing extremum comes early (doc/notes/model-lead-capacitor.md).
-The transistors settled within 1 ps of the same time at reltol 1e-6 (tt, run
-once outside CI, before the gains).
+Each path reads its gain times RIN within 0.04 % at every corner (its units
+and its gate are a ratio of Rin's). The model settles within 0.1 % at half its
+step. At ff_hot it settles 24 ns before the transistors: it slews at one rate
+where the first stage starts faster and slows, so its last ringing extremum comes
+early (doc/notes/model-lead-capacitor.md). The transistors settled within 1 ps of
+the same time at reltol 1e-6 (tt, run once outside CI, before the gains). The
+one-cycle wake-up of the transistors is the wake bench's worst of three cycles
+within 0.01 us at every corner (1.35, 2.62, 1.87 and 1.01 us above). The model's
+matches it by its fit: the differential output binds at tt, ss_cold and
+ss_hot and the common mode at ff_hot, and each is fitted to its own figure
+(doc/notes/model-wake-form.md).
 
 The model leaves out what the chip's simulation of an ADC driver should not
 depend on, and a user must not rely on it for these:
 
-- the output common mode is VCM exactly: the transistors' 37 to 47 mV dip in a
-  0.5 V step (100 to 111 mV full scale) and the common-mode loop's own dynamics
-  are not modelled;
+- the output common mode is VCM exactly once awake: the transistors' 37 to 47 mV
+  dip in a 0.5 V step (100 to 111 mV full scale), a gain change's excursion and
+  the common-mode loop's own dynamics are not modelled;
 - each output's own slew (the sinks' 15 uA against about 88 uA the other way) is
   folded into one differential rate;
-- the supply, its rejection and its current, the input common-mode range, the
-  start-up and the clamps, distortion, and the output's drive into any load but
-  the ADC's 2 pF a side;
+- the wake-up's waveform before it settles: the model's differential output is
+  0 for TWAKE, where the transistors' wanders by up to 0.18 V and passes half its
+  final value about 0.5 us before the model's (tt: 0.73 against 1.22 us after the
+  fall), and its common mode is one exponential from VSS; PD's rise takes the
+  outputs to VSS at once, where the transistors' pulls discharge the ADC's 2 pF;
+- the wake-up at gains 1, 2 and 8, whose fit is gain 4's: with each set above and
+  S1 or S8 high (model/tb_step.sv, read by benches/model.py's model_wake) the
+  model wakes in 1.33 and 1.41 us at tt, 2.60 and 2.74 at ss_cold, 1.83 and 1.95
+  at ss_hot and 1.01 and 1.01 at ff_hot, against the wake bench's 1.27 and 1.37,
+  2.58 and 2.65, 1.47 and 1.92, 1.01 and 1.01: late by at most 0.09 us, and by
+  0.36 us at ss_hot, gain 1;
+- a gain change's own transient: the pins act at the step they change (the
+  gates' edges of a few ns are not modelled), and the charge that a closing
+  path's lead capacitor shares with the summing node is left out; the loop's
+  settling at gains 1, 2 and 8 follows from the gain-4 fit of A0, F1, F2 and SR
+  with each path's beta, F3 and lead, and has no row;
+- the pins' levels and thresholds (they are logic), the current that the inputs
+  draw (none in power-down, where the transistors' sources see the open gates'
+  leakage), the supply, its rejection and its current, the input common-mode
+  range, the start-up from a supply ramp and the clamps, distortion, and the
+  output's drive into any load but the ADC's 2 pF a side;
 - temperature and process other than through the corner's parameter set, and
   mismatch other than through VOS (sigma 0.85 to 0.89 mV at the pins, offset row);
 - the 1/f noise below about 3 Hz and above 3 MHz (model/wealdamp.sv).
