@@ -32,7 +32,8 @@ rpd pdsrc pd 1k
 xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
 xload outp outn 0 adc_load
 
-* the band at gain 1 is 0.1 mV: reltol 1e-5 and a 0.2 ns step, which read within 0.01 % of a 50 ps step at tt
+* the band at gain 1 is 0.1 mV: reltol 1e-5; a 1 ns step reads every settling time within 0.03 ns of a
+* 0.2 ns step at the four corners, in a quarter of the time
 .options reltol=1e-5
 .control
 set wr_singlescale
@@ -46,7 +47,7 @@ let idd_ma = -1000*i(vsup)
 print vocm_err_mv tail_v idd_ma
 if abs(vocm_err_mv) < 50 & tail_v > 0.03 & tail_v < 1.2 & idd_ma > 0.3
   save outp outn vcm
-  tran 0.2n 10u 0 0.2n
+  tran 1n 10u 0 1n
   let vod = v(outp) - v(outn)
   let vocm_abs = abs((v(outp) + v(outn))/2 - v(vcm))
 
