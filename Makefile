@@ -1,7 +1,7 @@
 CELLS = bias ota cmfb_amp cm_sense fbnet gain_drv boost pd_drv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-DRAWN = cmfb_amp ota
+DRAWN = cmfb_amp ota cm_sense boost bias
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -25,16 +25,18 @@ build/xschem/%.spice: leaves/%.spice xschem/sch_from_spice.py xschem/netlist.sh
 # each drawn leaf's script writes CELL.gds into the folder it runs in
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 \
 		|| { cat $*.log >&2; echo "layout: magic failed on $*" >&2; exit 1; }
 	@[ -s $@ ] || { cat build/layout/$*.log >&2; echo "layout: no $@ written" >&2; exit 1; }
 
-# the input pair's common centroid, the tail's balance and the end dummies, read from the GDS
-placement: build/layout/ota.gds
+# the input pair's common centroid, the tail's balance and the end dummies, read from the GDS;
+# the bias core's 1 : 4 nfets on one centroid with their end dummies
+placement: build/layout/ota.gds build/layout/bias.gds
 	$(PYTHON_EXE) layout/centroid.py build/layout/ota.gds --cell ota
+	$(PYTHON_EXE) layout/centroid.py build/layout/bias.gds --cell bias --check bias
 
 # doc/plots/*.png (committed; written by these scripts only): the layouts from the drawn
 # leaves, the datasheet's curves from the last `signoff run signoff/wealdamp.toml`

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Placement check of the ota's input pair and tail, read from the drawn GDS.
+"""Placement check of the ota's input pair and tail, or of the bias core, read from the drawn GDS.
 
     $PYTHON_EXE layout/centroid.py build/layout/ota.gds [--cell ota]
+    $PYTHON_EXE layout/centroid.py build/layout/bias.gds --cell bias --check bias
 
 No sign-off check sees placement (the kit's mismatch has no position term and
 extraction carries no coordinates), so this reads the flattened layout with the
@@ -22,10 +23,18 @@ What it assumes:
 - a dummy is a gate not on VIP/VIN (nor a tail gate) in line with a pair row,
   beyond its end, within DUMMY_GAP_UM of the row end or of the dummy before it.
 
+With --check bias it reads the bias leaf's constant-gm core instead:
+- XMN1 is every gate on the net labelled VN with VN on its source or drain (the
+  diode), XMN2 every gate on VN with B on its source or drain; the other gates on
+  VN (the A and G sinks, the start-up's sense) touch neither;
+- their gate areas stand 1 : 4, and their centroids coincide (common centroid);
+- the core's fingers stand in rows, and each row end has a dummy as above.
+
 Fails (exit 1, one line on stderr) on a centroid offset, a spread difference or
-a tail imbalance over its tolerance, or a row end without a dummy; exits 2 on an
-input it cannot read or decide (no file, not GDS, no VIP/VIN label, no gates,
-no tail).
+a tail imbalance over its tolerance, a core ratio off 1 : 4, or a row end without
+a dummy; exits 2 on an input it cannot read or decide (no file, not GDS, no
+VIP/VIN label or, for the bias, no VN/B label, no gates, no tail, no XMN1 or
+XMN2 gate).
 """
 import argparse
 import math
@@ -43,6 +52,10 @@ SPREAD_TOL_UM = 0.5
 TAIL_TOL_UM = 1.0       # tail centroid from the pair's axis, along the rows
 TAIL_FRAC_TOL = 0.05    # tail gate area each side of the axis: 0.5 +- this
 DUMMY_GAP_UM = 3.0      # further than this a dummy does not shade the end finger
+# the bias core's XMN2 against XMN1 in gate area: 4 fingers against 1 of the same size,
+# so any drawn difference is a slip, far above the grid's rounding
+CORE_RATIO = 4.0
+CORE_RATIO_TOL = 0.01   # relative
 
 CONDUCTORS = [("sd", None), ("tap", (65, 44)), ("poly", (66, 20)),
               ("licon", (66, 44)), ("li", (67, 20)), ("mcon", (67, 44)),
@@ -108,7 +121,7 @@ def centroid(region):
     return abs(area), sx / area, sy / area
 
 
-def extract(layout, top, texts):
+def extract(layout, top, texts, needed=("VIP", "VIN")):
     dbu = layout.dbu
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     flat = lambda ld: kdb.Region(top.begin_shapes_rec(layout.layer(*ld)))
@@ -139,9 +152,9 @@ def extract(layout, top, texts):
         if net is not None:
             names.setdefault(net.cluster_id, set()).add(text)
     labelled = {n for s in names.values() for n in s}
-    for needed in ("VIP", "VIN"):
-        if needed not in labelled:
-            raise Undecided(f"no {needed} label on a shape of li1/met1..met5 in the top cell")
+    for name in needed:
+        if name not in labelled:
+            raise Undecided(f"no {name} label on a shape of li1/met1..met5 in the top cell")
 
     sd_flat = flat((65, 20)) - flat((66, 20))
     gates = []
@@ -291,13 +304,67 @@ def check(gates):
     return out, notes, failures
 
 
+def check_bias(gates):
+    """The bias core: XMN1 (the VN diode) against XMN2 (drain B), 1 : 4 on one centroid."""
+    out, notes, failures = [], [], []
+    on_vn = [g for g in gates if "VN" in g["gate"]]
+    for g in on_vn:
+        if {"VN", "B"} <= g["sd"]:
+            raise Undecided("a gate on VN touches both VN and B")
+    a = [g for g in on_vn if "VN" in g["sd"]]
+    b = [g for g in on_vn if "B" in g["sd"]]
+    if not a or not b:
+        raise Undecided(f"no {'XMN1 (gate VN, diode)' if not a else 'XMN2 (gate VN, drain B)'} gate")
+    for g in a:
+        g["dev"] = "1"
+    for g in b:
+        g["dev"] = "2"
+    area = {k: sum(g["area"] for g in gates_) for k, gates_ in (("1", a), ("2", b))}
+    ratio = area["2"] / area["1"]
+    c = {k: weighted(a + b, lambda g: g[k]) for k in "xy"}
+    d = {k: weighted(b, lambda g: g[k]) - weighted(a, lambda g: g[k]) for k in "xy"}
+    out += [("core_gates_xmn1", len(a)), ("core_gates_xmn2", len(b)),
+            ("core_area_xmn1_um2", area["1"]), ("core_area_xmn2_um2", area["2"]), ("core_ratio", ratio),
+            ("core_centroid_x_um", c["x"]), ("core_centroid_y_um", c["y"]),
+            ("core_dx_um", d["x"]), ("core_dy_um", d["y"])]
+    offset = math.hypot(d["x"], d["y"])
+    if offset > CENTROID_TOL_UM:
+        failures.append(f"XMN1/XMN2 centroids {offset:.3f} um apart > {CENTROID_TOL_UM} um")
+    if abs(ratio / CORE_RATIO - 1) > CORE_RATIO_TOL:
+        failures.append(f"XMN2/XMN1 gate area {ratio:.4f}, not {CORE_RATIO:g} +- {CORE_RATIO_TOL:.0%}")
+    along_x = sum(g["along_x"] for g in a + b) >= 0
+    u, v = ("x", "y") if along_x else ("y", "x")
+    out.append(("rows_along_x", int(along_x)))
+    rows = rows_of(a + b, u, v)
+    others = [g for g in gates if "dev" not in g]
+    missing = []
+    for n, row in enumerate(rows, 1):
+        ends = end_dummies(row, others, u, v)
+        missing += [f"row{n}_{side}" for side in ends if not ends[side][0]]
+        out += [(f"row{n}_gates", len(row["gates"])), (f"row{n}_dummies_left", ends["left"][0]),
+                (f"row{n}_dummies_right", ends["right"][0])]
+        pattern = " ".join(f"XMN{g['dev']}" for g in row["gates"])
+        notes.append(f"# row{n}: {ends['left'][0]}xD({ends['left'][1]}) {pattern} "
+                     f"{ends['right'][0]}xD({ends['right'][1]})")
+    dummies = sum(value for name, value in out if name.startswith("row") and "_dummies_" in name)
+    out += [("core_rows", len(rows)), ("core_dummies", dummies), ("rows_missing_dummy", len(missing))]
+    if missing:
+        failures.append("no end dummy at " + ", ".join(missing))
+    return out, notes, failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the file's only top cell)")
+    parser.add_argument("--check", choices=("pair", "bias"), default="pair",
+                        help="the ota's pair and tail (default) or the bias core")
     args = parser.parse_args(argv)
     try:
-        out, notes, failures = check(extract(*load(args.gds, args.cell)))
+        if args.check == "bias":
+            out, notes, failures = check_bias(extract(*load(args.gds, args.cell), needed=("VN", "B")))
+        else:
+            out, notes, failures = check(extract(*load(args.gds, args.cell)))
     except Undecided as error:
         print(f"centroid: cannot decide: {error}", file=sys.stderr)
         return 2
@@ -308,8 +375,12 @@ def main(argv=None):
     for name, value in out:
         print(f"{name} = {round(value, 4) + 0.0:g}" if isinstance(value, float) else f"{name} = {value}")
     print("\n".join(notes))
-    print(f"# tolerances: centroid {CENTROID_TOL_UM} um, spread {SPREAD_TOL_UM} um, tail {TAIL_TOL_UM} um"
-          f" and {TAIL_FRAC_TOL} of its area, dummy within {DUMMY_GAP_UM} um")
+    if args.check == "bias":
+        print(f"# tolerances: centroid {CENTROID_TOL_UM} um, XMN2/XMN1 {CORE_RATIO:g} +- {CORE_RATIO_TOL:.0%},"
+              f" dummy within {DUMMY_GAP_UM} um")
+    else:
+        print(f"# tolerances: centroid {CENTROID_TOL_UM} um, spread {SPREAD_TOL_UM} um, tail {TAIL_TOL_UM} um"
+              f" and {TAIL_FRAC_TOL} of its area, dummy within {DUMMY_GAP_UM} um")
     if failures:
         print("centroid: FAIL: " + "; ".join(failures), file=sys.stderr)
         return 1

@@ -20,60 +20,8 @@ load $cell -force
 snap internal
 drc off
 
-# ---- helpers: coordinates in um ----
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-# via1 centred at x y with its metal1/metal2 pads; dir h or v is the side that takes
-# the extra 0.03 um of metal enclosure
-proc via {x y {dir v}} {
-    set a 0.13
-    set b [expr {$dir eq "v" ? 0.16 : 0.13}]
-    set c [expr {$dir eq "v" ? 0.13 : 0.16}]
-    rect m1 [expr {$x-$c}] [expr {$y-$b}] [expr {$x+$c}] [expr {$y+$b}]
-    rect m2 [expr {$x-$c}] [expr {$y-$b}] [expr {$x+$c}] [expr {$y+$b}]
-    rect via1 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
-}
-proc pin {name layer x0 y0 x1 y1 {port 0}} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    if {$port} {port make}
-}
-# place a kit device (no guard ring of its own) with the centre of its gate area at x y
-proc place {name dev gate x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$dev $name {*}$args guard 0
-    set def [instance list celldef $name]
-    load $def
-    select top cell
-    lassign [box values] lx ly
-    select area $gate
-    lassign [select bbox] gx0 gy0 gx1 gy1
-    load $::cell
-    # the instance's lower-left corner now sits at 0 0
-    set dx [expr {[magic::u2i $x] - (($gx0 + $gx1) / 2.0 - $lx)}]
-    set dy [expr {[magic::u2i $y] - (($gy0 + $gy1) / 2.0 - $ly)}]
-    select cell $name
-    move to [expr {round($dx)}] [expr {round($dy)}]
-    select clear
-}
-# tap ring drawn by the kit's own guard-ring routine, contact centres at x0 y0 x1 y1
-proc ring {kind x0 y0 x1 y1 args} {
-    if {$kind eq "p"} {
-        set d {plus_diff_type psd plus_contact_type psc sub_type psub}
-    } else {
-        set d {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    }
-    set p [dict merge $sky130::ruleset $d $args]
-    box values [magic::u2i [expr {($x0 + $x1) / 2.0}]] [magic::u2i [expr {($y0 + $y1) / 2.0}]] \
-        [magic::u2i [expr {($x0 + $x1) / 2.0}]] [magic::u2i [expr {($y0 + $y1) / 2.0}]]
-    sky130::guard_ring [expr {$x1 - $x0}] [expr {$y1 - $y0}] $p
-}
-# m1 of strip k (0..nf) of a device centred at cx with finger pitch p = L + 0.29
-proc sx {cx nf p k} { expr {$cx + ($k - $nf / 2.0) * $p} }
-# vertical m1 on a source/drain strip column
-proc strip {x y0 y1} { rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1 }
+# ---- drawing helpers (coordinates in um)
+source [file join [file dirname [info script]] draw.tcl]
 
 set yt 0.0 ;# tail row
 set yp 6.8 ;# pair row
@@ -97,7 +45,8 @@ place cp pfet_01v8 pmos -2.625 $yq w 8 l 1 nf 1 topc 1 botc 0
 place tl nfet_01v8 nmos 1.5 $yt w 4 l 2 nf 2 topc 1 botc 0
 # detector nfets; gate contacts in line with the tail's, sources down to the ring
 place cn nfet_01v8 nmos -2.525 [expr {$yt + 0.5}] w 3 l 2 nf 1 topc 1 botc 0
-place dn nfet_01v8 nmos -5.405 [expr {$yt + 1.0}] w 2 l 2 nf 1 topc 1 botc 0
+# XMDN W 1, its gate's top edge where W 2 had it, so that the gate pad and CLP's run stay
+place dn nfet_01v8 nmos -5.405 [expr {$yt + 1.5}] w 1 l 2 nf 1 topc 1 botc 0
 # power-down pulls, gate contacts below: dvcm and CMC to VDD beside XMLB (strips dvcm
 # VDD CMC), CLP to VSS between the ring and CLP's wire (strips VSS CLP)
 set xpd 3.0
@@ -179,7 +128,7 @@ rect m1 -5.45 [expr {$yt + 2.2}] -5.15 [expr {$yj + 0.115}]
 # XMDN drain strip (right) up to its gate pad; to XMCN's drain strip (left)
 strip -4.26 [expr {$yt + 2.0}] [expr {$yt + 2.39}]
 rect m1 -4.425 [expr {$yt + 2.16}] -4.26 [expr {$yt + 2.39}]
-rect m1 -4.375 [expr {$yt + 0.8}] -3.555 [expr {$yt + 1.2}]
+rect m1 -4.375 [expr {$yt + 1.1}] -3.555 [expr {$yt + 1.5}]
 
 # ---- IBC: XMTD diode, gates of XMTD, XMT, XMCN ----
 strip -0.79 [expr {$yt + 2.0}] [expr {$yt + 2.39}]
@@ -191,7 +140,7 @@ rect m2 -2.685 [expr {$yi - 0.13}] 2.805 [expr {$yi + 0.13}]
 # ---- VSS: tail and detector sources down to the ring's bottom side ----
 strip 1.5 -2.7 [expr {$yt - 2.0}]
 strip -1.38 -2.7 [expr {$yt - 1.0}]
-strip -6.55 -2.7 [expr {$yt + 0.0}]
+strip -6.55 -2.7 [expr {$yt + 1.2}]
 # dummies: strips and gate tied on metal1, local interconnect out to the ring's sides
 foreach {cx xr} {-3.85 -7.3 3.85 5.6} {
     foreach k {0 1} { strip [sx $cx 1 $p1 $k] [expr {$yp - 2.39}] [expr {$yp - 2.0}] }

@@ -41,84 +41,14 @@ load $cell -force
 snap internal
 drc off
 
-# ---------------------------------------------------------------- drawing helpers (um)
-proc g5 {v} { expr {round($v * 200.0) / 200.0} }
-set dry 0  ;# a dry pass finds the pins' places and draws nothing
-proc rect {layer x0 y0 x1 y1} {
-    if {$::dry} return
-    set a [g5 [expr {min($x0,$x1)}]]; set b [g5 [expr {min($y0,$y1)}]]
-    set c [g5 [expr {max($x0,$x1)}]]; set d [g5 [expr {max($y0,$y1)}]]
-    box values ${a}um ${b}um ${c}um ${d}um
-    paint $layer
-}
-proc sq {layer x y hx hy} { set x [g5 $x]; set y [g5 $y]; rect $layer [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}] }
-# via1 with its metal1 pad long in x (on a gate bar) or in y (on a strip)
-proc v1 {x y {dir y}} {
-    if {$dir eq "x"} { sq m1 $x $y 0.16 0.13 } else { sq m1 $x $y 0.13 0.16 }
-    sq m2 $x $y 0.13 0.16
-    sq via1 $x $y 0.13 0.13
-}
-proc v2 {x y} { sq m2 $x $y 0.14 0.19; sq m3 $x $y 0.19 0.19; sq via2 $x $y 0.14 0.14 }
-proc v3 {x y} { sq m3 $x $y 0.19 0.19; sq m4 $x $y 0.19 0.19; sq via3 $x $y 0.16 0.16 }
-# via1 to via3 stacked, with metal3 drawn ext um on from the via (metal3's area)
-proc v14 {x y dir ext} {
-    v1 $x $y $dir; v2 $x $y; v3 $x $y
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19 * ($ext < 0 ? -1 : 1)}] [expr {$x + 0.19}] [expr {$y + $ext}]
-}
-# contact from a tap ring's local interconnect up to metal2
-proc tapv {x y} { rect li [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.3}]; sq mcon $x $y 0.085 0.085; v1 $x $y }
+# ---------------------------------------------------------------- drawing helpers
+source [file join [file dirname [info script]] draw.tcl]
 
 # ---------------------------------------------------------------- side b's names
 set bmap {kta1 ktb1 sta1 stb1 ssa1 ssb1 ssa2 ssb2 fa fb o1a o1b za zb VOP VON xta xtb ata atb gta gtb bta btb kta ktb sta stb
     bsa bsb gsa gsb asa asb xsa xsb ssa ssb bla blb gla glb ala alb xla xlb}
 proc bname {n} { if {[dict exists $::bmap $n]} { return [dict get $::bmap $n] } ; return $n }
 
-# ---------------------------------------------------------------- devices
-# gen: draw a kit device at the origin and measure it (um, relative to its cell's
-# lower-left corner). Returns a dict: width, height, ring (contact bbox), gate bbox,
-# polycont bbox, xpolycontact bbox, metal4 and via3 bboxes (MIM).
-proc bbox_of {layer} {
-    select top cell
-    select area $layer
-    set r [select bbox]
-    select clear
-    lassign $r a b c d
-    if {$c - $a < 4} { return {} }
-    return [list [magic::i2u $a] [magic::i2u $b] [magic::i2u $c] [magic::i2u $d]]
-}
-proc gen {name dev params} {
-    # each new device stands apart until it is placed: two equal ones may not overlap
-    incr ::ngen
-    set p [magic::u2i [expr {$::ngen * 40}]]
-    box values $p [magic::u2i 3000] $p [magic::u2i 3000]
-    magic::gencell sky130::sky130_fd_pr__$dev $name {*}$params
-    set def [instance list celldef $name]
-    load $def
-    select top cell
-    lassign [box values] lx ly ux uy
-    set ox [magic::i2u $lx]; set oy [magic::i2u $ly]
-    set m [dict create name $name w [expr {[magic::i2u $ux] - $ox}] h [expr {[magic::i2u $uy] - $oy}]]
-    if {[dict exists $params botc]} { dict set m botc [dict get $params botc] }
-    foreach {key layers} {gate {nmos nmoslvt pmos} pc {polycont} ring {psubdiffcont nsubdiffcont}
-            xpc {xpolycontact} m4 {metal4} v3 {via3} m3 {metal3}} {
-        foreach l $layers {
-            set b [bbox_of $l]
-            if {$b ne {}} {
-                lassign $b a b2 c d
-                dict set m $key [list [expr {$a-$ox}] [expr {$b2-$oy}] [expr {$c-$ox}] [expr {$d-$oy}]]
-                break
-            }
-        }
-    }
-    load $::cell
-    return $m
-}
-proc put {m x0 y0} {
-    if {$::dry} return
-    select cell [dict get $m name]
-    move to [magic::u2i [g5 $x0]] [magic::u2i [g5 $y0]]
-    select clear
-}
 
 
 # ---------------------------------------------------------------- items

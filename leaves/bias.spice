@@ -25,8 +25,10 @@ XMP5 G G X VDD sky130_fd_pr__pfet_01v8 L=1 W=24 nf=4
 XMP3 VN A X VDD sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4
 * lead-lag on A, the loop's dominant node: gate area alone rang (node G gets no extra capacitance)
 XRA A AZ VSS sky130_fd_pr__res_high_po W=0.35 L=80
-* 2 pF, 80 kohm puts the zero near the second pole at G
-XCA AZ VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+* 2 pF, 80 kohm puts the zero near the second pole at G; two units of 22.6 um (2.08 pF at tt), since
+* the kit's generator clamps a MIM's side at 30 um: one 32 um unit simulated 2.07 pF and was drawn 1.82
+XCA1 AZ VSS sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
+XCA2 AZ VSS sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 
 * start-up
 * sense: on while G - VN > vt, only in the zero-current state
@@ -86,11 +88,6 @@ XMN3N IBN AN XN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=12 nf=2
 XRAN AN ANZ VSS sky130_fd_pr__res_high_po W=0.35 L=80
 * 1 pF, AN's gate load is a third of A's
 XCAN ANZ VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=23
-
-* wire load estimate
-C1 IBN VSS 50f
-C2 IBP VSS 50f
-C3 IBC VSS 50f
 
 * power-down
 * PDN low and PDX high hold the core's gates, both super-Wilsons' and the outputs' at their off rails,

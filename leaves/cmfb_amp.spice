@@ -18,8 +18,9 @@ XMLB dvcm dvcm VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
 * copies the VCM side (5 uA at balance, 10 uA with VCMS far below VCM) against 7.5 uA: CLP stays low in operation
 XMCP CLP dvcm VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
 XMCN CLP IBC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1
-* takes only the excess, up to 2.5 uA: CLP is a diode node, so the clamps add no second integrator (the high-impedance form oscillated)
-XMDN CLP CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
+* takes only the excess, up to 2.5 uA: CLP is a diode node, so the clamps add no second integrator (the high-impedance form oscillated);
+* W 1, the clamps 48x it: at 24x three of 50 mismatch samples stayed latched at VSS at gain 1, ss_cold (gain_mm)
+XMDN CLP CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 
 * power-down: the diode loads' gates to VDD and the clamps' gate to VSS (IBC goes to VSS in bias);
 * W 1 L 0.5 as in the ota

@@ -113,7 +113,7 @@ XMSBA asb IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1
 XMSBG gsb IBN VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.6 nf=1
 
 * start-up clamps
-* 24x the detector's diode, up to 60 uA: off in operation, pull the first stage down when the outputs sit far below VCM;
+* 48x the detector's diode (cmfb_amp's XMDN), up to 120 uA: off in operation, pull the first stage down when the outputs sit far below VCM;
 * 4x was too weak and stayed latched at ss_cold (input_seq), 12x at ss, -40 C, 1.62 V with low resistors (crossings)
 XMCLA o1a CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=48 nf=4
 XMCLB o1b CLP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=48 nf=4

@@ -127,3 +127,69 @@ def test_no_tail_fails(cases):
     result, figures = check(cases / "no_tail.gds")
     assert_fails(result, "no tail gate")
     assert not figures
+
+
+# ---- the bias core (--check bias) on tests/cases/centroid_bias_gds.py's rows
+
+def check_bias(gds):
+    result = run(ROOT / "layout" / "centroid.py", gds, "--check", "bias")
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and not name.startswith("#"):
+            figures[name] = float(value)
+    return result, figures
+
+
+@pytest.fixture(scope="module")
+def bias_cases(tmp_path_factory):
+    out = tmp_path_factory.mktemp("centroid_bias")
+    result = run(CASES / "centroid_bias_gds.py", out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def test_bias_core_passes(bias_cases):
+    result, figures = check_bias(bias_cases / "bias_good.gds")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.rstrip().endswith("centroid: pass")
+    # one XMN1 finger and four XMN2 fingers of 2 x 5 um; the sink on VN is no part of the core
+    assert figures["core_gates_xmn1"] == 1 and figures["core_gates_xmn2"] == 4
+    assert figures["core_area_xmn1_um2"] == 10 and figures["core_area_xmn2_um2"] == 40
+    assert figures["core_ratio"] == 4
+    # fingers at 2 | 7 10 | 15 | 20 23 | 28 um: both centroids at x = 15 um
+    assert figures["core_centroid_x_um"] == 15 and figures["core_dx_um"] == 0 and figures["core_dy_um"] == 0
+    assert figures["core_rows"] == 1 and figures["core_dummies"] == 2
+    assert figures["rows_along_x"] == 1 and figures["placement_failures"] == 0
+    assert "# row1: 1xD(VSS) XMN2 XMN2 XMN1 XMN2 XMN2 1xD(VSS)" in result.stdout, result.stdout
+
+
+def test_bias_core_swap_fails(bias_cases):
+    # D 2 2 1 D: XMN2's fingers at 7 10 15 18 (12.5 um), XMN1's at 23 um
+    result, figures = check_bias(bias_cases / "bias_swap.gds")
+    assert_fails(result, "XMN1/XMN2 centroids 10.500 um apart")
+    assert figures["core_dx_um"] == -10.5 and figures["core_ratio"] == 4
+
+
+def test_bias_core_ratio_fails(bias_cases):
+    result, figures = check_bias(bias_cases / "bias_ratio.gds")
+    assert_fails(result, "XMN2/XMN1 gate area 3.6364, not 4 +- 1%")
+    assert figures["core_area_xmn1_um2"] == 11
+
+
+def test_bias_core_without_end_dummy_fails(bias_cases):
+    result, figures = check_bias(bias_cases / "bias_no_dummy.gds")
+    assert_fails(result, "no end dummy at row1_right")
+    assert figures["core_dummies"] == 1 and figures["core_dx_um"] == 0
+
+
+def test_bias_core_without_b_label_cannot_decide(bias_cases):
+    result, figures = check_bias(bias_cases / "bias_no_b_label.gds")
+    assert_fails(result, "no B label")
+    assert not figures
+
+
+def test_bias_check_on_the_pair_layout_cannot_decide(cases):
+    result, figures = check_bias(cases / "good.gds")
+    assert_fails(result, "cannot decide")
+    assert not figures
