@@ -1,7 +1,7 @@
 CELLS = bias ota cmfb_amp cm_sense fbnet gain_drv boost pd_drv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-DRAWN = cmfb_amp ota cm_sense boost bias
+DRAWN = cmfb_amp ota cm_sense boost bias fbnet
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -33,10 +33,12 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@[ -s $@ ] || { cat build/layout/$*.log >&2; echo "layout: no $@ written" >&2; exit 1; }
 
 # the input pair's common centroid, the tail's balance and the end dummies, read from the GDS;
-# the bias core's 1 : 4 nfets on one centroid with their end dummies
-placement: build/layout/ota.gds build/layout/bias.gds
+# the bias core's 1 : 4 nfets on one centroid with their end dummies; fbnet's Rin and paths on
+# one centroid a side, the sides mirrored, a dummy at each end of every row
+placement: build/layout/ota.gds build/layout/bias.gds build/layout/fbnet.gds
 	$(PYTHON_EXE) layout/centroid.py build/layout/ota.gds --cell ota
 	$(PYTHON_EXE) layout/centroid.py build/layout/bias.gds --cell bias --check bias
+	$(PYTHON_EXE) layout/centroid.py build/layout/fbnet.gds --cell fbnet --check fbnet
 
 # doc/plots/*.png (committed; written by these scripts only): the layouts from the drawn
 # leaves, the datasheet's curves from the last `signoff run signoff/wealdamp.toml`

@@ -4,10 +4,13 @@ wealdamp bias_sw_step: super-wilson settling after load current steps on ibn and
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 1
 
-* the power-down pin held low through 1 kohm
+* the power-down pin held low through 1 kohm, its complement at VDDD's level (vddd, the corner's vdd)
+.param vddd={vdd}
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-xpd vdd 0 pd pdn pdx pd_drv
+vpdb pdbsrc 0 {vddd}
+rpdb pdbsrc pdb 1k
+xpd vdd 0 pd pdb pdn pdx pd_drv
 xbias vdd 0 ibn ibp ibc pdn pdx bias
 
 * loads: the ota's pfet reference diode on ibn, its nfet reference and the cmfb tail diode on ibp and ibc

@@ -16,9 +16,9 @@ wealdamp boost_alone: the boost legs' currents at gains 1 and 2 and their off st
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
-xpd vdd 0 pd pdn pdx pd_drv
+xpd vdd 0 pd pdb pdn pdx pd_drv
 xbias vdd 0 ibn ibp ibc pdn pdx bias
-xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xsel vdd 0 s1 s2 s4 s8 s1b s2b s4b s8b pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xgwires s1n s1p s2n s2p s4n s4p s8n s8p 0 gain_wires
 xpwires pdn pdx 0 pd_wires
 * the bias leaf's other outputs into resistors: IBP sources 10 uA, IBC 10 uA

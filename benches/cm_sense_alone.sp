@@ -9,10 +9,13 @@ wealdamp cm_sense_alone: the sensed common mode of cm_sense against its outputs'
 .include build/xschem/cmfb_amp.sub.spice
 
 vsup vdd 0 {vdd}
-* the power-down pin held low through 1 kohm
+* the power-down pin held low through 1 kohm, its complement at VDDD's level (vddd, the corner's vdd)
+.param vddd={vdd}
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-xpd vdd 0 pd pdn pdx pd_drv
+vpdb pdbsrc 0 {vddd}
+rpdb pdbsrc pdb 1k
+xpd vdd 0 pd pdb pdn pdx pd_drv
 xbias vdd 0 ibn ibp ibcb pdn pdx bias
 vibc ibcb ibc 0
 * the bias leaf's other outputs into resistors: IBP sources 10 uA, IBN sinks 5 uA

@@ -4,10 +4,13 @@ wealdamp cmfb_amp_gain: dc gain from VCMS to CMC of cmfb_amp alone, fed by the b
 * leaf is not a cell of this configuration, so its schematic comes in from leaves/
 .include leaves/bias.spice
 .include leaves/pd_drv.spice
-* the power-down pin held low through 1 kohm
+* the power-down pin held low through 1 kohm, its complement at VDDD's level (vddd, the corner's vdd)
+.param vddd={vdd}
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-xpd vdd 0 pd pdn pdx pd_drv
+vpdb pdbsrc 0 {vddd}
+rpdb pdbsrc pdb 1k
+xpd vdd 0 pd pdb pdn pdx pd_drv
 xbias vdd 0 ibn ibp ibcb pdn pdx bias
 vibc ibcb ibc 0
 xdut vdd 0 vcms vcm cmc clp ibc pdn pdx cmfb_amp

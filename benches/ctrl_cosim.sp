@@ -17,10 +17,11 @@ vsn sn 0 pwl(0 0 10u {vdd/2-0.05})
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
-* the logic's supply, VDDD: equal to vdd for now, up before the analog supply ramps
+* the logic's supply, VDDD: the corner's vdd unless a run sets vddd apart, up before the analog
+* supply ramps; the bridges' levels and the clock's and inputs' follow it
 .param vddd={vdd}
 vddd vddd 0 {vddd}
 
@@ -43,18 +44,25 @@ rg0 g0src gain0 1k
 
 * the control block: its pins read at half of VDDD with no unknown band (0, x, 1 would be two
 * rising edges in verilog); its outputs are logic cells' outputs, 1 ns edges at VDDD's levels
-* through 1 kohm
+* through 1 kohm, each pin with its complement into the level shifters of gain_drv and pd_drv
 aclkin [clk rst_n en gain1 gain0] [d_clk d_rst_n d_en d_gain1 d_gain0] ctrl_in
 .model ctrl_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
-actrl [d_clk d_rst_n d_en d_gain1 d_gain0] [d_pd d_s1 d_s2 d_s4 d_s8 d_ready] null ctrl
+actrl [d_clk d_rst_n d_en d_gain1 d_gain0] [d_pd d_s1 d_s2 d_s4 d_s8 d_ready d_pdb d_s1b d_s2b d_s4b d_s8b]
++ null ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wealdamp_ctrl_cosim.vvp"]
-actrlout [d_pd d_s1 d_s2 d_s4 d_s8 d_ready] [pdo s1o s2o s4o s8o readyo] ctrl_out
+actrlout [d_pd d_s1 d_s2 d_s4 d_s8 d_ready d_pdb d_s1b d_s2b d_s4b d_s8b]
++ [pdo s1o s2o s4o s8o readyo pdbo s1bo s2bo s4bo s8bo] ctrl_out
 .model ctrl_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise={edge} t_fall={edge})
 rpd pdo pd 1k
 rs1 s1o s1 1k
 rs2 s2o s2 1k
 rs4 s4o s4 1k
 rs8 s8o s8 1k
+rpdb pdbo pdb 1k
+rs1b s1bo s1b 1k
+rs2b s2bo s2b 1k
+rs4b s4bo s4b 1k
+rs8b s8bo s8b 1k
 rready readyo ready 1k
 * the adc sequencer's pin and wire
 cready ready 0 20f

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 // the control block driving the real-number model, checked at every clock; prints
-// "failures = N". GATE_LEVEL takes the routed netlist, whose counts are the RTL's defaults
+// "failures = N". GATE_LEVEL takes the routed netlist, whose counts are the RTL's defaults.
+// The complements PDB and S1B to S8B are checked at every clock, in reset too: each the inverse
+// of its pin, never equal to it
 module ctrl_tb #(
     parameter int WAKE_COUNT   = 280,
     parameter int SETTLE_COUNT = 50
@@ -20,6 +22,7 @@ module ctrl_tb #(
     logic       en = 1'b0;
     logic [1:0] gain = 2'd2;
     wire        PD, S1, S2, S4, S8, ready;
+    wire        PDB, S1B, S2B, S4B, S8B;
     real        inp, inn, vcm, outp, outn;
 
 `ifdef GATE_LEVEL
@@ -28,12 +31,14 @@ module ctrl_tb #(
     wealdamp_ctrl #(.WAKE_COUNT(WAKE_COUNT), .SETTLE_COUNT(SETTLE_COUNT)) dut (
 `endif
         .clk(clk), .rst_n(rst_n), .en(en), .gain(gain),
-        .PD(PD), .S1(S1), .S2(S2), .S4(S4), .S8(S8), .ready(ready));
+        .PD(PD), .S1(S1), .S2(S2), .S4(S4), .S8(S8),
+        .PDB(PDB), .S1B(S1B), .S2B(S2B), .S4B(S4B), .S8B(S8B), .ready(ready));
 
     wealdamp driver (.INP(inp), .INN(inn), .VCM(vcm), .OUTP(outp), .OUTN(outn),
                      .PD(PD), .S1(S1), .S2(S2), .S4(S4), .S8(S8));
 
     wire [3:0] sel = {S8, S4, S2, S1};
+    wire [3:0] sel_b = {S8B, S4B, S2B, S1B};
 
     initial $timeformat(-9, 1, " ns", 1);
 
@@ -54,7 +59,7 @@ module ctrl_tb #(
     logic       pd_p = 1'b1;
     logic       ready_p = 1'b0;
     int         pd_held = 0;           // samples with PD high in a row
-    int         ready_rises = 0, closes = 0, deferred = 0, model_checks = 0;
+    int         ready_rises = 0, closes = 0, deferred = 0, model_checks = 0, complement_checks = 0;
     logic       frozen = 1'b0;         // clock stopped: no output may move
 
     function automatic logic [3:0] path(input logic [1:0] code);
@@ -101,6 +106,12 @@ module ctrl_tb #(
         since_release = rst_s ? since_release + 1 : 0;
         #(SAMPLE);
         if (!rst_n) since_release = 0;
+
+        // each complement the inverse of its pin, in reset and out of it
+        complement_checks++;
+        checks++;
+        if ({PDB, sel_b} !== ~{PD, sel})
+            fail($sformatf("complements PDB S8B..S1B %b %b against PD S8..S1 %b %b", PDB, sel_b, PD, sel));
 
         if (!rst_s || !rst_n || since_release <= 2) begin
             // in reset, and the two edges of its release
@@ -324,9 +335,11 @@ module ctrl_tb #(
         if (closes < 19) fail($sformatf("only %0d paths closed", closes));
         if (deferred < 2) fail($sformatf("only %0d changes waited for the clock after a close", deferred));
         if (model_checks < 16) fail($sformatf("only %0d checks of the model", model_checks));
+        if (complement_checks < 1000) fail($sformatf("only %0d checks of the complements", complement_checks));
         $display("ready_rises = %0d", ready_rises);
         $display("paths_closed = %0d", closes);
         $display("model_checks = %0d", model_checks);
+        $display("complement_checks = %0d", complement_checks);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

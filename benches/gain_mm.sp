@@ -15,7 +15,7 @@ vdn ic sn dc 0 ac 0
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
 .control

@@ -4,16 +4,17 @@ wealdamp headroom: operating point of every current source, as node voltages
 .include benches/pins.inc
 
 * the pins at the bottom of their input range; run at ss_cold for the record of the design review
-xpd vdd 0 pd pdn pdx pd_drv
+xpd vdd 0 pd pdb pdn pdx pd_drv
 xbias vdd 0 ibn ibp ibc pdn pdx bias
 xota vdd 0 vip vin outp outn cmc clp ibn ibp pdn pdx ota
 xcmfb vdd 0 vcms vcm cmc clp ibc pdn pdx cmfb_amp
 xsense outp outn vcms 0 cm_sense
-xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xsel vdd 0 s1 s2 s4 s8 s1b s2b s4b s8b pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin outp outn vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
 xboost vdd 0 outp outn ibn s1n s2n boost
 xload outp outn 0 adc_load
 xwires vip vin outp outn cmc clp 0 wires
+xbwires ibn ibp ibc 0 bias_wires
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5

@@ -15,7 +15,7 @@ vinn sn 0 pwl(0 0 30u 0 40u {vdd/2-0.2})
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
 .tran 10n 80u 0 50n

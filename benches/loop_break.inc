@@ -1,16 +1,17 @@
 * wealdamp with its loops broken at the ota outputs for tian's injection
 * the including deck sets inj_phase: 180 measures the differential loop, 0 the common-mode loop
 
-xpd vdd 0 pd pdn pdx pd_drv
+xpd vdd 0 pd pdb pdn pdx pd_drv
 xbias vdd 0 ibn ibp ibc pdn pdx bias
 xota vdd 0 vip vin op on cmc clp ibn ibp pdn pdx ota
 xcmfb vdd 0 vcms vcm cmc clp ibc pdn pdx cmfb_amp
 xsense outp outn vcms 0 cm_sense
-xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xsel vdd 0 s1 s2 s4 s8 s1b s2b s4b s8b pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin outp outn vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
 xboost vdd 0 op on ibn s1n s2n boost
 xload outp outn 0 adc_load
 xwires vip vin outp outn cmc clp 0 wires
+xbwires ibn ibp ibc 0 bias_wires
 
 .include benches/pins.inc
 vsup vsrc 0 {vdd}

@@ -5,8 +5,8 @@ wealdamp model_fbnet: the feedback network's resistances and lead capacitor at t
 .include benches/pins.inc
 vsup vdd 0 {vdd}
 
-xpd vdd 0 pd pdn pdx pd_drv
-xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xpd vdd 0 pd pdb pdn pdx pd_drv
+xsel vdd 0 s1 s2 s4 s8 s1b s2b s4b s8b pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin vop von vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
 
 vinp inp 0 {vdd/2 + 0.05}

@@ -6,16 +6,17 @@ wealdamp model_slew: the ota's large-signal step with its own bias and cm loop, 
 * the blocks of wealdamp; the feedback network closes the loop at dc only, so the pair's
 * gates see the closed loop's first error, (1 - beta) of the step at the pins, and the
 * outputs slew open loop
-xpd vdd 0 pd pdn pdx pd_drv
+xpd vdd 0 pd pdb pdn pdx pd_drv
 xbias vdd 0 ibn ibp ibc pdn pdx bias
 xota vdd 0 vip vin vop von cmc clp ibn ibp pdn pdx ota
 xcmfb vdd 0 vcms vcm cmc clp ibc pdn pdx cmfb_amp
 xsense vop von vcms 0 cm_sense
-xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xsel vdd 0 s1 s2 s4 s8 s1b s2b s4b s8b pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin fop fon vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
 xboost vdd 0 vop von ibn s1n s2n boost
 xload vop von 0 adc_load
 xwires vip vin vop von cmc clp 0 wires
+xbwires ibn ibp ibc 0 bias_wires
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
@@ -41,8 +42,9 @@ rsp sp inp 100
 rsn sn inn 100
 
 .control
-* newton first: the 10 H and 1 uF loop break makes a supply ramp an open loop for far longer than any ramp;
-* failing newton the ramp's end is its start, and the supply current must show the bias on
+* newton first: the loop break (lfp, lfn: 10 H from each output to its feedback node fop, fon; cfp, cfn:
+* 1 uF from there to ground) closes the loop at dc only, and a supply ramp would see it open for far longer
+* than the ramp; failing newton the ramp's end is its start, and the supply current must show the bias on
 optran 1 1 1 100n 40u 10u
 op
 let vocm_err_mv = 1000*((v(vop)+v(von))/2 - v(vcm))

@@ -5,7 +5,7 @@ wealdamp model_wake: one power-down cycle under a signal, for the model's wake-u
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
 .include benches/pins.inc
-.param pins_ramp=1 pd_hi={vdd} pd_t0=12u pd_width=6u pd_period=100u
+.param pins_ramp=1 pd_hi={vddd} pd_t0=12u pd_width=6u pd_period=100u
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 0.5
@@ -18,7 +18,7 @@ vsn sn 0 pwl(0 0 10u {vdd/2-0.2/gexp})
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
 .options reltol=1e-4

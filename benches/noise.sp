@@ -13,7 +13,7 @@ vinn sn 0 dc {vdd/2} ac -0.5
 rsp sp inp 100 noisy=0
 rsn sn inn 100 noisy=0
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
 .control

@@ -4,16 +4,17 @@ wealdamp ota_ac: open-loop gain of the ota with its own bias and cm loop
 .include benches/pins.inc
 
 * the blocks of wealdamp; the feedback network closes the loop at dc only
-xpd vdd 0 pd pdn pdx pd_drv
+xpd vdd 0 pd pdb pdn pdx pd_drv
 xbias vdd 0 ibn ibp ibc pdn pdx bias
 xota vdd 0 vip vin vop von cmc clp ibn ibp pdn pdx ota
 xcmfb vdd 0 vcms vcm cmc clp ibc pdn pdx cmfb_amp
 xsense vop von vcms 0 cm_sense
-xsel vdd 0 s1 s2 s4 s8 pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
+xsel vdd 0 s1 s2 s4 s8 s1b s2b s4b s8b pdn s1n s1p s2n s2p s4n s4p s8n s8p gain_drv
 xfb inp inn vip vin fop fon vdd 0 s1n s1p s2n s2p s4n s4p s8n s8p fbnet
 xboost vdd 0 vop von ibn s1n s2n boost
 xload vop von 0 adc_load
 xwires vip vin vop von cmc clp 0 wires
+xbwires ibn ibp ibc 0 bias_wires
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5

@@ -1,11 +1,14 @@
 wealdamp pd_supply: supply current in power-down, each block's strap apart, from a transient
 * the part starts from a supply ramp with PD low, runs, and is powered down at 20 us with a signal
 * at its pins; the currents are means over 45 to 50 us. Each strap of wealdamp_blocks has its own
-* meter, so that a branch left on is named by its block; the bias's start-up devices are read apart
+* meter, so that a branch left on is named by its block; the bias's start-up devices are read apart.
+* The pins come from VDDD (benches/pins.inc): a row may set vddd apart from vdd (the supply splits), 0
+* (VDDD off from the start: every pin low, the part powered down by pd_drv alone), or turn it off at
+* vddd_t0 with pd_hi=0 (VDDD lost while awake); the pin buffers' strap is read awake too
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
 .include benches/pins.inc
-.param pins_ramp=1 pd_hi={vdd} pd_t0=20u pd_width=1 pd_period=2
+.param pins_ramp=1 pd_hi={vddd} pd_t0=20u pd_width=1 pd_period=2
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 0.5
@@ -26,17 +29,16 @@ vsn sn 0 pwl(0 0 10u {vdd/2+icm_shift-0.05})
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd_bias vdd_ota vdd_cmfb vdd_boost vdd_drv vdd_fb 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp_blocks
+xdut vdd_bias vdd_ota vdd_cmfb vdd_boost vdd_drv vdd_fb 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp_blocks
 xload outp outn 0 adc_load
 
-.save all @m.xdut.xbias.xmsi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmsm.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmsr.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmss.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmpsu.msky130_fd_pr__pfet_01v8[id]
 .tran 10n 50u 0 50n
 
 * awake, before power-down: the bias on
 .meas tran isup_on avg i(vsup) from=15u to=19u
 .meas tran idd_on_ma param='-1000*isup_on'
+.meas tran idrv_on avg i(vdrv) from=15u to=19u
+.meas tran drivers_on_ua param='1e6*idrv_on'
 * power-down
 .meas tran isup_pd avg i(vsup) from=45u to=50u
 .meas tran idd_pd_ua param='-1e6*isup_pd'
@@ -52,16 +54,8 @@ xload outp outn 0 adc_load
 .meas tran boost_ua param='1e6*iboost'
 .meas tran drivers_ua param='1e6*idrv'
 .meas tran fbnet_wells_ua param='1e6*ifb'
-* the start-up's branches within the bias's strap, drain currents: injection, its copy, the release, the
-* sense (fed from VDD through G's pull) and the latch's pull (into the hold); they name a branch left on,
-* but at leakage level need not add up to the strap (at tt the latch's pull reads 1.5 nA, the strap 0.17)
-.meas tran isi avg @m.xdut.xbias.xmsi.msky130_fd_pr__pfet_01v8[id] from=45u to=50u
-.meas tran ism avg @m.xdut.xbias.xmsm.msky130_fd_pr__pfet_01v8[id] from=45u to=50u
-.meas tran isr avg @m.xdut.xbias.xmsr.msky130_fd_pr__pfet_01v8[id] from=45u to=50u
-.meas tran iss avg @m.xdut.xbias.xmss.msky130_fd_pr__pfet_01v8[id] from=45u to=50u
-.meas tran isu avg @m.xdut.xbias.xmpsu.msky130_fd_pr__pfet_01v8[id] from=45u to=50u
-.meas tran startup_ua param='1e6*(abs(isi)+abs(ism)+abs(isr)+abs(iss))'
-.meas tran latch_pull_ua param='1e6*abs(isu)'
+* the start-up's branches are not read one by one: the bias is drawn, and its extraction renumbers the
+* devices; the bias's strap (bias_ua) holds them all
 * the inputs' sources, positive out of each source
 .meas tran iinp avg i(vsp) from=45u to=50u
 .meas tran iinn avg i(vsn) from=45u to=50u

@@ -22,7 +22,7 @@ rsn sn mn {rsrc}
 vmp mp inp 0
 vmn mn inn 0
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
 * one period, by correlation with the pins' and the source's differential voltage

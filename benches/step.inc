@@ -16,7 +16,7 @@ vsn sn 0 pwl(0 {vdd/2+vstep/4} {tup} {vdd/2+vstep/4} {tup+edge} {vdd/2-vstep/4} 
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
 * the 0.5 mV band is near ngspice's default tolerances: reltol 1e-5 and a 50 ps step

@@ -26,7 +26,7 @@ vdn sn cms pwl(0 0 10u {-0.2/gset} 130u {-0.2/gset} 135u {0.2/gset})
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
 .csparam gsel={gset}

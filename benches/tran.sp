@@ -20,7 +20,7 @@ vsign sn cmn sin(0 {-0.4/gexp} 100k 20u)
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
 .tran 10n 60u 0 20n

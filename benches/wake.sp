@@ -6,7 +6,7 @@ wealdamp wake: three power-down cycles under a signal, from PD falling to the ou
 .include spice/wealdamp.spice
 .include spice/adc_load.spice
 .include benches/pins.inc
-.param pins_ramp=1 pd_hi={vdd} pd_t0=16u pd_width=6u pd_period=16u
+.param pins_ramp=1 pd_hi={vddd} pd_t0=16u pd_width=6u pd_period=16u
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 0.5
@@ -21,7 +21,7 @@ vsn sn 0 pwl(0 0 10u {vdd/2+icm_shift-0.2/gexp})
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd wealdamp
+xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
 * the band is 0.4 mV, 1e-3 of the output: reltol 1e-4 reads the wake-up within 0.01 us of 1e-5

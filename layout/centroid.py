@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Placement check of the ota's input pair and tail, or of the bias core, read from the drawn GDS.
+"""Placement check of the ota's input pair and tail, of the bias core or of fbnet's array, read from the drawn GDS.
 
     $PYTHON_EXE layout/centroid.py build/layout/ota.gds [--cell ota]
     $PYTHON_EXE layout/centroid.py build/layout/bias.gds --cell bias --check bias
+    $PYTHON_EXE layout/centroid.py build/layout/fbnet.gds --cell fbnet --check fbnet
 
 No sign-off check sees placement (the kit's mismatch has no position term and
 extraction carries no coordinates), so this reads the flattened layout with the
@@ -30,11 +31,25 @@ With --check bias it reads the bias leaf's constant-gm core instead:
 - their gate areas stand 1 : 4, and their centroids coincide (common centroid);
 - the core's fingers stand in rows, and each row end has a dummy as above.
 
+With --check fbnet it reads fbnet's resistor array instead:
+- a half unit is a piece of poly under the poly-resistor marker (66/13), its
+  nets those of the poly heads at its two ends;
+- Rin of side P is the chain of half units in series from the net labelled INP
+  (through nets that join two half units and carry no port label), the paths of
+  side P the chains from VOP, told apart by their length (2, 4, 8 and 16 half
+  units: gains 1, 2, 4 and 8); side N's from INN and VON;
+- each side's paths share Rin's centroid (area-weighted); the two sides are
+  mirror images about the axis midway between their centroids, group by group
+  and half unit by half unit;
+- the half units stand in rows, and the piece at each end of every row is a
+  dummy (in no chain).
+
 Fails (exit 1, one line on stderr) on a centroid offset, a spread difference or
-a tail imbalance over its tolerance, a core ratio off 1 : 4, or a row end without
-a dummy; exits 2 on an input it cannot read or decide (no file, not GDS, no
-VIP/VIN label or, for the bias, no VN/B label, no gates, no tail, no XMN1 or
-XMN2 gate).
+a tail imbalance over its tolerance, a core ratio off 1 : 4, sides not mirrored,
+or a row end without a dummy; exits 2 on an input it cannot read or decide (no
+file, not GDS, no VIP/VIN label or, for the bias, no VN/B label, for fbnet no
+INP/INN/VOP/VON label, chains that do not read as Rin and four paths, or sides
+on one centroid; no gates, no tail, no XMN1 or XMN2 gate).
 """
 import argparse
 import math
@@ -56,6 +71,16 @@ DUMMY_GAP_UM = 3.0      # further than this a dummy does not shade the end finge
 # so any drawn difference is a slip, far above the grid's rounding
 CORE_RATIO = 4.0
 CORE_RATIO_TOL = 0.01   # relative
+# fbnet's array: a gain-8 path is sixteen half units. The smallest slip of the drawing,
+# one half unit a column (3.33 um in layout/fbnet.tcl) out of place, moves that path's
+# centroid by 3.33 / 16 = 0.21 um, and a larger slip or a shorter path's by more; a
+# faithful drawing puts every centroid on one point within the 5 nm grid's rounding.
+# 0.1 um lies between the two, with a margin of two to the slip; at a steep gradient
+# of 1 % across the 113 um array it would cost 0.1 / 113 % = 0.0009 % of gain.
+FB_CENTROID_TOL_UM = 0.1
+FB_MIRROR_TOL_UM = 0.1
+FB_PATHS = {2: "g1", 4: "g2", 8: "g4", 16: "g8"}  # half units in a path -> the path
+FB_STARTS = {"INP": ("P", "rin"), "INN": ("N", "rin"), "VOP": ("P", None), "VON": ("N", None)}
 
 CONDUCTORS = [("sd", None), ("tap", (65, 44)), ("poly", (66, 20)),
               ("licon", (66, 44)), ("li", (67, 20)), ("mcon", (67, 44)),
@@ -121,10 +146,9 @@ def centroid(region):
     return abs(area), sx / area, sy / area
 
 
-def extract(layout, top, texts, needed=("VIP", "VIN")):
-    dbu = layout.dbu
+def connect(layout, top):
+    """The flattened layout's conductors, connected: (LayoutToNetlist, its layers)."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    flat = lambda ld: kdb.Region(top.begin_shapes_rec(layout.layer(*ld)))
     layers = {name: l2n.make_layer(layout.layer(*ld), name) for name, ld in CONDUCTORS if ld}
     diff = l2n.make_layer(layout.layer(65, 20), "diff")
     layers["sd"] = diff - layers["poly"]
@@ -145,8 +169,12 @@ def extract(layout, top, texts, needed=("VIP", "VIN")):
     for a, b in STACK:
         l2n.connect(layers[a], layers[b])
     l2n.extract_netlist()
+    return l2n, layers
 
-    names = {}  # cluster id -> set of label names
+
+def label_nets(l2n, layers, texts, needed):
+    """cluster id -> set of label names; every name in needed must label a net."""
+    names = {}
     for text, layer, pos in texts:
         net = l2n.probe_net(layers[layer], pos)
         if net is not None:
@@ -155,6 +183,14 @@ def extract(layout, top, texts, needed=("VIP", "VIN")):
     for name in needed:
         if name not in labelled:
             raise Undecided(f"no {name} label on a shape of li1/met1..met5 in the top cell")
+    return names
+
+
+def extract(layout, top, texts, needed=("VIP", "VIN")):
+    dbu = layout.dbu
+    flat = lambda ld: kdb.Region(top.begin_shapes_rec(layout.layer(*ld)))
+    l2n, layers = connect(layout, top)
+    names = label_nets(l2n, layers, texts, needed)
 
     sd_flat = flat((65, 20)) - flat((66, 20))
     gates = []
@@ -353,16 +389,153 @@ def check_bias(gates):
     return out, notes, failures
 
 
+def fbnet_pieces(layout, top, texts):
+    """fbnet's poly-resistor pieces: body area, centroid, extent and the nets at its two heads."""
+    dbu = layout.dbu
+    flat = lambda ld: kdb.Region(top.begin_shapes_rec(layout.layer(*ld)))
+    l2n, layers = connect(layout, top)
+    names = label_nets(l2n, layers, texts, FB_STARTS)
+    pieces = []
+    for polygon in (flat((66, 20)) & flat(POLY_RES)).merged().each():
+        area, cx, cy = centroid(kdb.Region(polygon))
+        box = polygon.bbox()
+        d = round(0.05 / dbu)  # 50 nm beyond the body, on its head
+        if box.height() >= box.width():
+            probes = [kdb.Point(box.center().x, box.top + d), kdb.Point(box.center().x, box.bottom - d)]
+        else:
+            probes = [kdb.Point(box.right + d, box.center().y), kdb.Point(box.left - d, box.center().y)]
+        ends = []
+        for point in probes:
+            net = l2n.probe_net(layers["poly"], point)
+            if net is None:
+                raise Undecided(f"a poly resistor at ({cx * dbu:.3f}, {cy * dbu:.3f}) um has no head on one end")
+            ends.append(net.cluster_id)
+        dbox = box.to_dtype(dbu)
+        pieces.append(dict(area=area * dbu * dbu, x=cx * dbu, y=cy * dbu, ends=ends,
+                           lo={"x": dbox.left, "y": dbox.bottom}, hi={"x": dbox.right, "y": dbox.top},
+                           along_x=box.width() > box.height()))
+    if not pieces:
+        raise Undecided("no poly resistor (poly under 66/13) found")
+    return pieces, names
+
+
+def fbnet_chains(pieces, names):
+    """Each side's Rin and paths: the series chains of pieces from INP, INN, VOP and VON."""
+    at = {}  # net -> pieces with a head on it
+    for k, piece in enumerate(pieces):
+        for net in set(piece["ends"]):
+            at.setdefault(net, []).append(k)
+    ports = {net for net, labels in names.items() if labels & set(FB_STARTS)}
+    groups = {}  # (side, group) -> piece indexes
+    for start, (side, rin) in FB_STARTS.items():
+        chains = []
+        for net in (n for n, labels in names.items() if start in labels):
+            for k in at.get(net, []):
+                chain, here = [k], net
+                while True:
+                    a, b = pieces[chain[-1]]["ends"]
+                    here = b if a == here else a
+                    nxt = [j for j in at.get(here, []) if j != chain[-1]]
+                    if here in ports or len(at.get(here, [])) != 2 or len(nxt) != 1:
+                        break
+                    if nxt[0] in chain:
+                        raise Undecided(f"a loop of poly resistors from {start}")
+                    chain.append(nxt[0])
+                chains.append(chain)
+        if rin:
+            if len(chains) != 1:
+                raise Undecided(f"{len(chains)} chains of poly resistors from {start}, not one (Rin)")
+            groups[(side, rin)] = chains[0]
+            continue
+        lengths = sorted(len(c) for c in chains)
+        if lengths != sorted(FB_PATHS):
+            raise Undecided(f"the paths from {start} have {lengths} half units, not {sorted(FB_PATHS)}")
+        for chain in chains:
+            groups[(side, FB_PATHS[len(chain)])] = chain
+    used = [k for chain in groups.values() for k in chain]
+    if len(used) != len(set(used)):
+        raise Undecided("a poly resistor lies in two chains")
+    for (side, group), chain in groups.items():
+        for k in chain:
+            pieces[k]["group"] = (side, group)
+    return groups
+
+
+def check_fbnet(pieces, names):
+    """Each side's Rin and paths on one centroid, the sides mirrored, a dummy at every row end."""
+    out, notes, failures = [], [], []
+    groups = fbnet_chains(pieces, names)
+    order = ["rin"] + [FB_PATHS[n] for n in sorted(FB_PATHS)]
+    c = {key: {k: weighted([pieces[j] for j in chain], lambda g: g[k]) for k in "xy"}
+         for key, chain in groups.items()}
+    out += [("fb_pieces", len(pieces)), ("fb_units", sum(len(chain) for chain in groups.values()))]
+    for side in "PN":
+        worst = 0.0
+        out += [(f"fb_{side}_rin_x_um", c[(side, "rin")]["x"]), (f"fb_{side}_rin_y_um", c[(side, "rin")]["y"])]
+        for group in order[1:]:
+            off = math.hypot(c[(side, group)]["x"] - c[(side, "rin")]["x"], c[(side, group)]["y"] - c[(side, "rin")]["y"])
+            out.append((f"fb_{side}_{group}_off_um", off))
+            worst = max(worst, off)
+            if off > FB_CENTROID_TOL_UM:
+                failures.append(f"side {side}: {group}'s centroid {off:.3f} um from Rin's > {FB_CENTROID_TOL_UM} um")
+        out.append((f"fb_{side}_worst_off_um", worst))
+    # the mirror axis: midway between the sides' centroids, across the line joining them
+    side_c = {side: {k: weighted([pieces[j] for key, chain in groups.items() if key[0] == side for j in chain],
+                                 lambda g: g[k]) for k in "xy"} for side in "PN"}
+    dx, dy = side_c["P"]["x"] - side_c["N"]["x"], side_c["P"]["y"] - side_c["N"]["y"]
+    dist = math.hypot(dx, dy)
+    if dist < FB_MIRROR_TOL_UM:
+        raise Undecided("the two sides share one centroid: no axis to mirror them about")
+    nx, ny = dx / dist, dy / dist
+    mx, my = (side_c["P"]["x"] + side_c["N"]["x"]) / 2, (side_c["P"]["y"] + side_c["N"]["y"]) / 2
+    mirror = lambda x, y: (x - 2 * ((x - mx) * nx + (y - my) * ny) * nx, y - 2 * ((x - mx) * nx + (y - my) * ny) * ny)
+    worst = 0.0
+    for group in order:
+        x, y = mirror(c[("P", group)]["x"], c[("P", group)]["y"])
+        worst = max(worst, math.hypot(x - c[("N", group)]["x"], y - c[("N", group)]["y"]))
+    unmatched = 0
+    for group in order:
+        for j in groups[("P", group)]:
+            x, y = mirror(pieces[j]["x"], pieces[j]["y"])
+            if not any(math.hypot(x - pieces[k]["x"], y - pieces[k]["y"]) <= FB_MIRROR_TOL_UM
+                       for k in groups[("N", group)]):
+                unmatched += 1
+    out += [("fb_axis_x_um", mx), ("fb_axis_y_um", my), ("fb_axis_vertical", int(abs(nx) > abs(ny))),
+            ("fb_mirror_worst_um", worst), ("fb_mirror_unmatched", unmatched)]
+    if worst > FB_MIRROR_TOL_UM:
+        failures.append(f"sides not mirrored: a group's centroid {worst:.3f} um from its mirror image > {FB_MIRROR_TOL_UM} um")
+    if unmatched:
+        failures.append(f"sides not mirrored: {unmatched} half units of side P with no mirror image on side N")
+    # rows along the pieces' short side; the piece at each end of a row is a dummy (in no chain)
+    along_x = sum(1 if p["along_x"] else -1 for p in pieces) > 0
+    u, v = ("y", "x") if along_x else ("x", "y")
+    rows = rows_of(pieces, u, v)
+    missing = []
+    tag = lambda p: "D" if "group" not in p else p["group"][0] + {"rin": "R"}.get(p["group"][1], p["group"][1][1:])
+    for n, row in enumerate(rows, 1):
+        ends = row["gates"][0], row["gates"][-1]
+        missing += [f"row{n}_{side}" for side, p in zip(("start", "end"), ends) if "group" in p]
+        out.append((f"fb_row{n}_pieces", len(row["gates"])))
+        notes.append(f"# row{n}: " + " ".join(tag(p) for p in row["gates"]))
+    dummies = sum(1 for p in pieces if "group" not in p)
+    out += [("fb_rows", len(rows)), ("fb_dummies", dummies), ("rows_missing_dummy", len(missing))]
+    if missing:
+        failures.append("no end dummy at " + ", ".join(missing))
+    return out, notes, failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the file's only top cell)")
-    parser.add_argument("--check", choices=("pair", "bias"), default="pair",
-                        help="the ota's pair and tail (default) or the bias core")
+    parser.add_argument("--check", choices=("pair", "bias", "fbnet"), default="pair",
+                        help="the ota's pair and tail (default), the bias core or fbnet's resistor array")
     args = parser.parse_args(argv)
     try:
         if args.check == "bias":
             out, notes, failures = check_bias(extract(*load(args.gds, args.cell), needed=("VN", "B")))
+        elif args.check == "fbnet":
+            out, notes, failures = check_fbnet(*fbnet_pieces(*load(args.gds, args.cell)))
         else:
             out, notes, failures = check(extract(*load(args.gds, args.cell)))
     except Undecided as error:
@@ -378,6 +551,9 @@ def main(argv=None):
     if args.check == "bias":
         print(f"# tolerances: centroid {CENTROID_TOL_UM} um, XMN2/XMN1 {CORE_RATIO:g} +- {CORE_RATIO_TOL:.0%},"
               f" dummy within {DUMMY_GAP_UM} um")
+    elif args.check == "fbnet":
+        print(f"# tolerances: centroid {FB_CENTROID_TOL_UM} um, mirror {FB_MIRROR_TOL_UM} um;"
+              " each row along its length: D a dummy, P or N the side, R its Rin, 1 2 4 8 its paths")
     else:
         print(f"# tolerances: centroid {CENTROID_TOL_UM} um, spread {SPREAD_TOL_UM} um, tail {TAIL_TOL_UM} um"
               f" and {TAIL_FRAC_TOL} of its area, dummy within {DUMMY_GAP_UM} um")

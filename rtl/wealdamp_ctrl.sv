@@ -19,6 +19,13 @@ module wealdamp_ctrl #(
     output logic       S2,
     output logic       S4,
     output logic       S8,
+    // the complements, for the analog side's level shifters: each the inverse of its pin, taken
+    // from the same flop, so that a pin and its complement never rise together
+    output logic       PDB,
+    output logic       S1B,
+    output logic       S2B,
+    output logic       S4B,
+    output logic       S8B,
     output logic       ready
 );
     localparam int CW = $clog2(WAKE_COUNT + 1);
@@ -108,4 +115,6 @@ module wealdamp_ctrl #(
         end
 
     assign {S8, S4, S2, S1} = sel;
+    assign {S8B, S4B, S2B, S1B} = ~sel;
+    assign PDB = ~PD;
 endmodule

@@ -1,4 +1,5 @@
-"""layout/centroid.py on synthetic layouts written by tests/cases/centroid_gds.py.
+"""layout/centroid.py on synthetic layouts written by tests/cases/centroid_gds.py (the ota's pair),
+centroid_bias_gds.py (the bias core) and centroid_fbnet_gds.py (fbnet's resistor array).
 
 Both run under $PYTHON_EXE (the Python with the klayout module), as subprocesses,
 so these tests run under any python3; a missing $PYTHON_EXE is a failure.
@@ -191,5 +192,109 @@ def test_bias_core_without_b_label_cannot_decide(bias_cases):
 
 def test_bias_check_on_the_pair_layout_cannot_decide(cases):
     result, figures = check_bias(cases / "good.gds")
+    assert_fails(result, "cannot decide")
+    assert not figures
+
+
+# ---- fbnet's resistor array (--check fbnet) on tests/cases/centroid_fbnet_gds.py's arrays
+
+def check_fbnet(gds):
+    result = run(ROOT / "layout" / "centroid.py", gds, "--check", "fbnet")
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and not name.startswith("#"):
+            figures[name] = float(value)
+    return result, figures
+
+
+@pytest.fixture(scope="module")
+def fbnet_cases(tmp_path_factory):
+    out = tmp_path_factory.mktemp("centroid_fbnet")
+    result = run(CASES / "centroid_fbnet_gds.py", out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def test_fbnet_array_passes(fbnet_cases):
+    result, figures = check_fbnet(fbnet_cases / "fb_good.gds")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.rstrip().endswith("centroid: pass")
+    # 2 x 32 half units and a dummy at each end of both rows; every group of a side at the
+    # middle of its sixteen columns, x = -+(16 - 8) * 2 um, y = 0
+    assert figures["fb_pieces"] == 68 and figures["fb_units"] == 64 and figures["fb_dummies"] == 4
+    assert figures["fb_rows"] == 2 and figures["fb_row1_pieces"] == 34 and figures["fb_row2_pieces"] == 34
+    assert figures["fb_P_rin_x_um"] == -16 and figures["fb_N_rin_x_um"] == 16
+    assert figures["fb_P_rin_y_um"] == 0 and figures["fb_N_rin_y_um"] == 0
+    for side in "PN":
+        for group in ("g1", "g2", "g4", "g8", "worst"):
+            assert figures[f"fb_{side}_{group}_off_um"] == 0
+    assert figures["fb_axis_vertical"] == 1 and figures["fb_axis_x_um"] == 0
+    assert figures["fb_mirror_worst_um"] == 0 and figures["fb_mirror_unmatched"] == 0
+    assert figures["rows_missing_dummy"] == 0 and figures["placement_failures"] == 0
+    assert ("# row1: D P8 P4 P8 P8 P4 P8 P2 PR P1 P2 P8 P4 P8 P8 P4 P8 "
+            "N8 N4 N8 N8 N4 N8 N2 N1 NR N2 N8 N4 N8 N8 N4 N8 D") in result.stdout, result.stdout
+
+
+@pytest.mark.parametrize("case, side, other", [("fb_swap_p", "P", "N"), ("fb_swap_n", "N", "P")])
+def test_fbnet_swapped_units_fail_on_their_side(fbnet_cases, case, side, other):
+    # a gain-8 and a gain-4 unit trade columns 3 and 4 on one side: the gain-4 path's
+    # centroid moves by 2 um / 4 units, the gain-8 path's by 2 um / 8; the worst is that side's
+    result, figures = check_fbnet(fbnet_cases / f"{case}.gds")
+    assert_fails(result, f"side {side}: g4's centroid 0.500 um from Rin's > 0.1 um")
+    assert figures[f"fb_{side}_g4_off_um"] == 0.5 and figures[f"fb_{side}_g8_off_um"] == 0.25
+    assert figures[f"fb_{side}_worst_off_um"] == 0.5 and figures[f"fb_{other}_worst_off_um"] == 0
+    assert figures["fb_mirror_worst_um"] == 0.5 and figures["fb_mirror_unmatched"] == 4
+    assert figures["placement_failures"] == 4
+
+
+def test_fbnet_worst_is_the_first_path(fbnet_cases):
+    # Rin and the gain-1 path each drawn straight in one column: Rin's centroid one column
+    # out, the gain-1 path's one column the other way: 2 um, the worst, examined first
+    result, figures = check_fbnet(fbnet_cases / "fb_straight_x.gds")
+    assert_fails(result, "side P: g1's centroid 2.000 um from Rin's")
+    for side in "PN":
+        assert figures[f"fb_{side}_g1_off_um"] == 2 and figures[f"fb_{side}_g8_off_um"] == 1
+        assert figures[f"fb_{side}_worst_off_um"] == 2
+    assert figures["fb_P_rin_x_um"] == -15 and figures["fb_mirror_unmatched"] == 0
+
+
+def test_fbnet_sides_not_mirrored_fail(fbnet_cases):
+    # side N on a centroid of its own, in another order: every centroid passes, 16 half
+    # units of side P find no mirror image of their own path on side N
+    result, figures = check_fbnet(fbnet_cases / "fb_not_mirrored.gds")
+    assert_fails(result, "sides not mirrored: 16 half units")
+    assert figures["fb_N_worst_off_um"] == 0 and figures["fb_mirror_worst_um"] == 0
+    assert figures["fb_mirror_unmatched"] == 16
+
+
+def test_fbnet_row_without_end_dummy_fails(fbnet_cases):
+    result, figures = check_fbnet(fbnet_cases / "fb_no_dummy.gds")
+    assert_fails(result, "no end dummy at row2_end")
+    assert figures["fb_dummies"] == 3 and figures["rows_missing_dummy"] == 1
+    assert figures["fb_row2_pieces"] == 33 and figures["fb_P_worst_off_um"] == 0
+
+
+def test_fbnet_without_inn_label_cannot_decide(fbnet_cases):
+    result, figures = check_fbnet(fbnet_cases / "fb_no_inn_label.gds")
+    assert_fails(result, "no INN label")
+    assert not figures
+
+
+def test_fbnet_garbled_files_fail(tmp_path, fbnet_cases):
+    noise = tmp_path / "noise.gds"
+    noise.write_bytes(random.Random(7).randbytes(4096))
+    text = tmp_path / "text.gds"
+    text.write_text("INP INN VOP VON\n")
+    cut = tmp_path / "cut.gds"  # a GDS header with the rest cut off
+    cut.write_bytes((fbnet_cases / "fb_good.gds").read_bytes()[:300])
+    for path in (noise, text, cut, tmp_path / "missing.gds"):
+        result, figures = check_fbnet(path)
+        assert_fails(result, "cannot decide")
+        assert not figures
+
+
+def test_fbnet_check_on_the_pair_layout_cannot_decide(cases):
+    result, figures = check_fbnet(cases / "good.gds")
     assert_fails(result, "cannot decide")
     assert not figures

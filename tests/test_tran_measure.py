@@ -70,7 +70,8 @@ class TestGainError:
         assert high["gain_err_pct"] == pytest.approx(1.0, abs=0.05)
 
     def test_stub_without_gain_pins_fails(self, tmp_path):
-        stub = stub_text("stub_wealdamp.spice").replace(" VCM S1 S2 S4 S8 PD\n", " VCM PD\n")
+        stub = stub_text("stub_wealdamp.spice").replace(" VCM S1 S2 S4 S8 PD S1B S2B S4B S8B PDB\n", " VCM PD PDB\n")
+        assert " VCM PD PDB\n" in stub
         figures, log = run_bench(tmp_path, "tran", stub, {"gset": 2})
         assert "gain_err_pct" not in figures
         assert "gain" not in figures

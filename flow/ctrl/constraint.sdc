@@ -1,5 +1,6 @@
 # wealdamp_ctrl: the microcontroller's peripheral clock, 50 MHz at most; en, gain and rst_n come
-# from its registers, PD and S1 to S8 go to the analog side's driver inverters, ready to its sequencer
+# from its registers, PD and S1 to S8 with their complements (PDB, S1B to S8B) go to the analog
+# side's level shifters, ready to its sequencer
 current_design wealdamp_ctrl
 
 set period 20.0
@@ -12,12 +13,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set inputs [get_ports {rst_n en gain[*]}]
-set outputs [get_ports {PD S1 S2 S4 S8 ready}]
+set outputs [get_ports {PD S1 S2 S4 S8 PDB S1B S2B S4B S8B ready}]
 
 # the microcontroller's register outputs and clock tree, through buffers of its own
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
-# a driver inverter's gate and about 100 um of wire
+# a level shifter's nfet gate and about 100 um of wire
 set_load 0.02 $outputs
 set_max_transition 1.0 [current_design]
 set_max_fanout 12 [current_design]

@@ -3,12 +3,16 @@
 * at every pin; gain_drv and pd_drv only load their pins
 .param stub_rin=4k stub_rf=16k stub_ron=1m stub_cfp=0.5p stub_cfn=0.5p stub_cshunt=2p
 
-.subckt gain_drv VDD VSS S1 S2 S4 S8 PDN S1N S1P S2N S2P S4N S4P S8N S8P
+.subckt gain_drv VDD VSS S1 S2 S4 S8 S1B S2B S4B S8B PDN S1N S1P S2N S2P S4N S4P S8N S8P
 RPDN PDN VSS 1meg
 R1 S1 VSS 1meg
 R2 S2 VSS 1meg
 R4 S4 VSS 1meg
 R8 S8 VSS 1meg
+R1B S1B VSS 1meg
+R2B S2B VSS 1meg
+R4B S4B VSS 1meg
+R8B S8B VSS 1meg
 R1N S1N VSS 1meg
 R1P S1P VSS 1meg
 R2N S2N VSS 1meg
@@ -19,8 +23,9 @@ R8N S8N VSS 1meg
 R8P S8P VSS 1meg
 .ends
 
-.subckt pd_drv VDD VSS PD PDN PDX
+.subckt pd_drv VDD VSS PD PDB PDN PDX
 RPD PD VSS 1meg
+RPDB PDB VSS 1meg
 RPDN PDN VSS 1meg
 RPDX PDX VSS 1meg
 .ends

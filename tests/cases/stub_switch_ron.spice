@@ -6,12 +6,12 @@
 .param stub_xin_p=0.02 stub_xin_n=0.02 stub_xpath_p=0.03 stub_xpath_n=0.03
 .param stub_bump=0 stub_peak=0.95 stub_slope=0 stub_cm=0 stub_a=5e3 stub_tail=0.4
 
-.subckt wealdamp VDD VSS INP INN OUTP OUTN VCM S1 S2 S4 S8 PD
-xblk VDD VSS INP INN OUTP OUTN VCM S1 S2 S4 S8 PD blocks_stub
+.subckt wealdamp VDD VSS INP INN OUTP OUTN VCM S1 S2 S4 S8 PD S1B S2B S4B S8B PDB
+xblk VDD VSS INP INN OUTP OUTN VCM S1 S2 S4 S8 PD S1B S2B S4B S8B PDB blocks_stub
 .ends
 
 * the blocks, named as the bench reads them
-.subckt blocks_stub VDD VSS INP INN OUTP OUTN VCM S1 S2 S4 S8 PD
+.subckt blocks_stub VDD VSS INP INN OUTP OUTN VCM S1 S2 S4 S8 PD S1B S2B S4B S8B PDB
 xfb INP INN VIP VIN OUTP OUTN S1 S2 S4 S8 VSS fbnet_stub
 xota VDD VSS ota_stub
 * amplifier: 1 mS into 10 pF, dc gain stub_a, output common mode at vcm + stub_cm
