@@ -1,7 +1,7 @@
 CELLS = bias ota cmfb_amp cm_sense fbnet gain_drv boost pd_drv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-DRAWN = cmfb_amp ota cm_sense boost bias fbnet
+DRAWN = cmfb_amp ota cm_sense boost bias fbnet gain_drv pd_drv
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -25,7 +25,7 @@ build/xschem/%.spice: leaves/%.spice xschem/sch_from_spice.py xschem/netlist.sh
 # each drawn leaf's script writes CELL.gds into the folder it runs in
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/buffer_band.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 \

@@ -128,3 +128,34 @@ proc ring {kind x0 y0 x1 y1 args} {
 proc sx {cx nf p k} { expr {$cx + ($k - $nf / 2.0) * $p} }
 # vertical m1 on a source/drain strip column
 proc strip {x y0 y1} { rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1 }
+
+# ---- rows of one-finger devices, each terminal straight to its net's metal2 track
+# finger: a one-finger kit device (no guard ring of its own) with the centre of its gate at
+# x y, its gate contact up for an nfet and down for a pfet. Returns the x of its gate and of
+# its two source/drain strips (the kit's strips stand L/2 + 0.145 from the gate's centre),
+# the strips' ends and the y of its gate contact's centre.
+proc finger {name dev x y w l} {
+    set nfet [string match nfet* $dev]
+    set gl [expr {$nfet ? "nmos" : "pmos"}]
+    place $name $dev $gl $x $y w $w l $l nf 1 topc $nfet botc [expr {1 - $nfet}]
+    # the gate contact, measured in the device's own cell against its gate
+    load [instance list celldef $name]
+    select top cell
+    select area $gl
+    lassign [select bbox] a b c d
+    select clear
+    select top cell
+    select area polycont
+    lassign [select bbox] e f g h
+    select clear
+    load $::cell
+    set dx [expr {$l / 2.0 + 0.145}]
+    dict create x $x xl [expr {$x - $dx}] xr [expr {$x + $dx}] \
+        y0 [expr {$y - $w / 2.0}] y1 [expr {$y + $w / 2.0}] \
+        py [expr {$y + [magic::i2u [expr {(($f + $h) - ($b + $d)) / 2.0}]]}]
+}
+# a metal1 run a strip wide at x from y0 to y1, with via1 at y1 unless via is 0
+proc run1 {x y0 y1 {via 1}} {
+    rect m1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
+    if {$via} { v1 $x $y1 }
+}
