@@ -15,6 +15,11 @@ rsn sn inn 100
 xdut vdd 0 inp inn outp outn vcm s1 s2 s4 s8 pd s1b s2b s4b s8b pdb wealdamp
 xload outp outn 0 adc_load
 
+* the supply ramp that gives the operating point (optran) integrates with gear: with trapezoidal steps
+* the extracted leaves' capacitors rang on at its end in one mismatch sample of 50 at ss_cold, and
+* newton's fallback took that moving state (0.25 or 0.89 mA against 0.43 mA from a true ramp);
+* no analysis here is a transient, so nothing else moves
+.options method=gear
 .control
 * every operating point comes from a 10 us supply ramp, as at power-up: newton can fail or land in the
 * bias's zero-current state (gains 1 and 2 at ss_cold), and the supply current must show the bias on

@@ -475,8 +475,9 @@ other five leaves from their schematics.
        stays the amplifier's.
      - Row supply_current on VDD at tt (0.715 mA at b0d10d3, the logic not on
        it); the logic's current printed apart by ctrl_flow: 0.72 uA idle and
-       52.2 uA counting at 50 MHz. The pins' levels between VDDD and VDD are
-       open (signoff/pending, gain_pin_levels).
+       52.2 uA counting at 50 MHz. The pins' levels between VDDD and VDD: the
+       level shifters of D3, rows supply_current_split and
+       supply_current_split_rev.
 
 Review of the gains as built
 ----------------------------
@@ -502,11 +503,14 @@ hand and with single-device ngspice checks on the kit.
        leaves gain_drv's first pfet at 0.36 V of VSG, about 18 uA at ff,
        85 C, over the power-down budget.
      - minor
-     - None yet: the control block now drives the pins from VDDD with no
-       shifter. A level shifter on VDD at each pin, fed the pin and its
-       complement, comes with the drawn leaves.
-     - signoff/pending: gain_pin_levels. The benches drive the pins at VDD's
-       levels, ctrl_cosim with VDDD equal to VDD.
+     - Fixed: the pins arrive with their complements (S1B, S2B, S4B, S8B)
+       from the control block on VDDD, and gain_drv shifts each pair to VDD
+       with a cross-coupled stage (input nfets from the pins, latch pfets on
+       VDD), so no pfet's gate sits at a pin's level; see D3.
+     - Rows pin_buffers_awake_split and pin_buffers_awake_split_rev at every
+       corner (0.487 and 0.241 uA at ff_hot, at most 10), supply_current_split
+       and supply_current_split_rev at tt; signoff/gain_drv.toml's row at both
+       splits and with VDDD off.
    * - G2
      - All gain pins low (the control block in reset, or VDDD down) leaves
        the loop open and the outputs rail.
@@ -585,18 +589,23 @@ figures are from the sign-off run at commit b0d10d3.
        stage alone, over the 10 uA budget (the reviewer's single-stage deck;
        0.15 uA at a 0 V split).
      - major once VDDD exists
-     - None yet: the control block drives PD from VDDD with no shifter. A
-       level shifter on VDD, or a power-down that is a low level on every pin,
-       comes with the drawn leaves (as G1 for the gain pins).
-     - signoff/pending: gain_pin_levels. The benches drive PD at VDD's levels,
-       ctrl_cosim with VDDD equal to VDD.
+     - Fixed: PD arrives with its complement PDB, and pd_drv shifts the pair
+       to VDD with a cross-coupled stage; only nfet gates and the fail-safe's
+       long pfets (L 2) see the pins; see D3.
+     - Rows power_down_current_split and power_down_current_split_rev at every
+       corner (0.530 and 0.258 uA at ff_hot, at most 10; at most 1 at tt);
+       signoff/pd_drv.toml's row at both splits.
    * - PD2
      - With VDDD off while VDD is on, the driver leaves PD near VSS or
        floating: the part wakes (0.7 mA) or pd_drv's first stage conducts (59
        uA at tt, 183 uA at ff_hot with PD at mid-rail, the reviewer's deck).
      - minor now
-     - None yet: a fail-safe for VDDD off comes with the level shifters.
-     - signoff/pending: gain_pin_levels.
+     - Fixed: with PD and PDB both low (VDDD off) two series pfets (L 2) pull
+       the shifter into power-down and its latch holds it there.
+     - Rows power_down_vddd_off, power_down_vddd_off_outputs and
+       power_down_vddd_lost at every corner (0.53 uA at ff_hot, outputs at
+       VSS); the fault no_failsafe (signoff/pd_drv.toml), which removes the
+       pair: VDDD lost while awake then leaves the part awake.
    * - PD3
      - The outputs held at VSS pull the summing node to G Vpin/(1 + G) as
        soon as a path closes, below the pair's input range at ss_cold with the
