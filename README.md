@@ -20,10 +20,10 @@ supply still leaves the ADC a 1.6 Vpp differential swing.
                         ^   ^              |
                         |   +-CMC, CLP--[ cmfb_amp ]<-- VCM
                      [ bias ] -- IBN, IBP --> ota ; IBC --> cmfb_amp
-   S1 S2 S4 S8 --> [ gain_drv ] --> path gates (fbnet), boost legs (boost, IBN) --> OUTP, OUTN
-   PD ----------> [ pd_drv ] --> PDN, PDX: pulls in bias, ota, cmfb_amp; gain_drv opens every path
+   S1 S2 S4 S8, S1B..S8B --> [ gain_drv: shifters to VDD ] --> path gates (fbnet), boost legs --> OUTP, OUTN
+   PD, PDB -----------------> [ pd_drv: shifter to VDD ] --> PDN, PDX: pulls in bias, ota, cmfb_amp
 
-   clk, rst_n, en, gain[1:0] --> [ wealdamp_ctrl, on VDDD ] --> PD, S1, S2, S4, S8 (above); ready --> ADC sequencer
+   clk, rst_n, en, gain[1:0] --> [ wealdamp_ctrl, on VDDD ] --> PD, S1..S8 and their complements (above); ready --> ADC sequencer
 ```
 
 OUTP - OUTN = -G (INP - INN), and the outputs' common mode follows the VCM pin.
@@ -140,8 +140,10 @@ so that the chip does not carry the ADC's load twice.
 | INP, INN | input | common mode VCM - 0.2 V to VCM + 0.5 V; 0.4 V peak a side at gain 1 for full scale (0.4/G V at gain G) | through Rin to the OTA's virtual grounds |
 | OUTP, OUTN | output | 0.8 Vpp each around VCM, 1.6 Vpp differential | to the ADC; OUTP - OUTN = -G (INP - INN) |
 | VCM | input (gate) | nominally VDD/2 | the outputs' common mode |
-| S1, S2, S4, S8 | input, logic | VSS or VDD, one-hot: exactly one high | 1 selects the feedback path of gain 1, 2, 4 or 8 (all low: gain 4); driven from the control block's outputs |
-| PD | input, logic | VSS or VDD | 1 powers down: every branch off, the feedback paths open and the outputs held at VSS; wakes within 10 us of its fall |
+| S1, S2, S4, S8 | input, logic | VSS or VDDD, one-hot: exactly one high | 1 selects the feedback path of gain 1, 2, 4 or 8 (all low: gain 4); from the control block, on VDDD |
+| S1B, S2B, S4B, S8B | input, logic | VSS or VDDD | the complement of S1, S2, S4, S8, from the control block |
+| PD | input, logic | VSS or VDDD | 1 powers down: every branch off, the feedback paths open and the outputs held at VSS; wakes within 10 us of its fall |
+| PDB | input, logic | VSS or VDDD | the complement of PD; PD and PDB both low (VDDD off) power the part down |
 
 The control block, wealdamp_ctrl, a macro of its own beside the analog one:
 
@@ -151,15 +153,16 @@ The control block, wealdamp_ctrl, a macro of its own beside the analog one:
 | rst_n | input | reset, active low: PD high, ready low, gain-4 path; released on the second clock |
 | en | input | 1 wakes the driver, 0 powers it down |
 | gain[1:0] | input | 0, 1, 2, 3 for gains 1, 2, 4, 8 |
-| PD, S1, S2, S4, S8 | output | to wealdamp's pins of the same names |
+| PD, S1, S2, S4, S8, PDB, S1B, S2B, S4B, S8B | output | to wealdamp's pins of the same names; each complement from the same flop as its pin |
 | ready | output | to the ADC's sequencer: 1 once the driver has settled, 280 clocks after en rises and 50 after a gain change |
 | VDDD, VSSD | supply | the chip's digital supply, 1.62 to 1.98 V |
 
 ## Design
 
-Rin is one resistor unit a side with an always-on transmission gate (TG); each
-gain has its own feedback path of G units and a TG at the summing node, sized so
-that the gain is a ratio of matched units and gates. With every gain pin low the
+Rin is one resistor unit a side (two half units) with an always-on transmission
+gate (TG); each gain has its own feedback path of G units (2G half units) and a
+TG at the summing node, sized so that the gain is a ratio of matched units and
+gates, every side's Rin and paths drawn on one centroid. With every gain pin low the
 gain-4 path closes, so the loop never opens. At gains 1 and 2, boost legs add
 output current for the heavier feedback load. PD pulls every mirror's gate and
 the output stage's gates to their rails, holds the start-up's latch and opens
@@ -170,8 +173,12 @@ pd_drv) are xschem schematics of kit devices (xschem/), generated from the leaf
 netlists in leaves/ by xschem/sch_from_spice.py; the level above is
 spice/wealdamp.spice, which puts each block on its own supply strap
 (wealdamp_blocks) and joins the straps at VDD.
-ota and cmfb_amp are drawn by Magic Tcl scripts (layout/ota.tcl,
-layout/cmfb_amp.tcl); the other six are not drawn yet. doc/datasheet.md
+All eight are drawn by short Magic Tcl scripts, one a leaf (layout/LEAF.tcl),
+which source the drawing helpers of layout/draw.tcl (the two pin buffers also
+layout/buffer_band.tcl); each leaf has its own configuration signoff/LEAF.toml
+(DRC, LVS, extraction and one row on the block alone). The control pins arrive
+from the control block on VDDD with their complements, and gain_drv and pd_drv
+shift each pair to VDD with a cross-coupled stage. doc/datasheet.md
 describes the design, its sizing and layout, and doc/design_review.rst the
 reviews of the plan, the layout against it and the crossings beyond the locked
 corners.
@@ -189,8 +196,8 @@ d_cosim into the analog side's own pin buffers.
 ## Use
 
 ```
-make sim        # netlists the leaves, draws ota and cmfb_amp, runs the closed-loop transient at tt and prints its figures
-make layout     # draws ota and cmfb_amp with Magic into build/layout/
+make sim        # netlists the leaves, draws them, runs the closed-loop transient at tt and prints its figures
+make layout     # draws the eight leaves with Magic into build/layout/
 make ctrl       # takes the control block through the stock OpenROAD flow into build/ctrl/ (netlist, GDS, LEF)
 make test       # installs requirements.txt, builds the above and the co-simulation's RTL, then pytest beside the placement check and signoff run on every configuration in signoff/
 ```
