@@ -7,7 +7,8 @@ followed, with four cases (R2-1 to R2-4), and the plan as changed by this design
 was reviewed once more by a reviewer who saw only the specification and the
 changed plan (R3-1 to R3-6). The plan's layout and model sections were reviewed
 last (L1 to L9), then the plan's modes (M1 to M7), the gains as built (G1 to
-G6) and the power-down as built (PD1 to PD6). Each table gives the failing case, its severity, the fix or the reason for
+G6), the power-down as built (PD1 to PD6) and the whole macro, drawn (D1 to D6,
+R1 to R4). Each table gives the failing case, its severity, the fix or the reason for
 none, and the run or test that covers it. Runs named ``signoff sim
 BENCH --corner C`` are ``signoff sim signoff/wealdamp.toml BENCH --corner C``;
 "the sign-off run" is ``signoff run signoff/wealdamp.toml``, which CI repeats.
@@ -648,6 +649,151 @@ figures are from the sign-off run at commit b0d10d3.
      - The datasheet states the figure at both ends of the pin range.
      - ``signoff sim pd_supply --corner ff_hot --at
        icm_shift=-0.2,0,0.5`` at commit 97d5a51: 46, 70 and 200 nA.
+
+Review of the whole macro, drawn
+--------------------------------
+
+The plan's section 10 (the six leaves still simulated from their schematics
+drawn, and the whole macro with its LEF) was reviewed by hand against the kit's
+models and the drawn ota and cmfb_amp, with the gains and power-down as landed
+(D1 to D6), and the landed gains and power-down were reviewed from a clean-clone
+CI run and sign-off runs at other amplitudes (R1 to R4). The six leaves are now
+drawn (layout/bias.tcl, cm_sense.tcl, fbnet.tcl, gain_drv.tcl, boost.tcl,
+pd_drv.tcl), each with a configuration of kind analog (signoff/LEAF.toml: DRC,
+LVS, extraction and one row on the block alone), and every row of
+signoff/wealdamp.toml runs on the eight extracted leaves. The top cell, its LEF
+and the macro's configuration are the next step. Figures are from the
+sign-off run of `.ci/run` on a clean clone of commit 66d9fa9 unless an entry
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - One-unit Rin and a one-unit gain-1 path cannot share a centroid, and
+       the gain rows never saw mismatch. The review used a body mismatch of
+       0.0355/sqrt(W L) (3 sigma 1.07 % at gain 1); the kit's models on this
+       machine (libs.tech/combined) carry 0.0206/sqrt(W L) for the body and
+       0.063/sqrt(W) for the head.
+     - serious
+     - Rin of two half units a side and each path of 2G half units (W 2.85 L
+       16.92, 2.07 kohm), every unit of both sides in one array (layout/fbnet.tcl:
+       two rows of 16 columns a side and a dummy at each end, each side's Rin
+       and paths on one centroid, the sides mirrored). By hand: 0.25 % a unit,
+       3 sigma of the gain error 0.74 % at gain 1 and 0.55 % at gain 8; CMRR
+       three-sigma 42.6 and 58.2 dB. The lead capacitors stay: the extraction
+       adds 4.6 to 6.2 % to each (plate-to-plate wiring) and about 5 % to the
+       summing node's capacitance to fixed nets, which cancel in
+       Cf Rf = Cs (Rin || Rf).
+     - Rows gain_error_mm_g1 and _g8 (50 fixed-seed samples at tt and
+       ss_cold, 3 sigma at most 1 %: 0.65 and 0.60 % worst), cmrr_mm_g1 and _g8
+       (worst sample at least 42 and 58 dB: 42.02 dB, and 55.90 dB at ss_cold
+       sample 2, which misses: signoff/pending, the gates' mismatch left out of
+       the limit); the placement check
+       on fbnet's array (`make placement`, offset 0 um) and the fault
+       fbnet_swap in signoff/fbnet.toml (a gain-8 and a gain-4 unit swapped:
+       DRC and LVS pass, placement fails at 0.83 um); signoff/fbnet.toml's
+       gain row at every gain and corner.
+   * - D2
+     - The wires' resistance in series with the units is seen by no run.
+     - serious
+     - The feeds inside fbnet are wide metal4; layout/fbnet.tcl prints each
+       feed's and jumper's resistance from its drawn geometry and fails over
+       0.1 % of a unit (4.14 ohm). Between the blocks, spice/wealdamp.spice's
+       subcircuit feeds puts 2 ohm in series with INP, INN, VIP, VIN and 3 ohm
+       with OUTP and OUTN, so every function row runs with them.
+     - fbnet.tcl's printout at every `make layout` (worst 2.54 ohm, the feed
+       from VOP to the gain-1 path); the function rows on wealdamp_blocks.
+   * - D3
+     - Level shifters in a one-supply logic flow shift nothing (G1, PD1, PD2).
+     - serious
+     - The shifters are transistors in gain_drv and pd_drv: a cross-coupled
+       stage on VDD from the pin and its complement (new pins S1B, S2B, S4B,
+       S8B, PDB from the control block), no pfet gate at a pin's level; with PD
+       and PDB both low two series pfets (L 2) pull pd_drv into power-down.
+     - Rows power_down_current_split(_rev), supply_current_split(_rev),
+       pin_buffers_awake_split(_rev), power_down_vddd_off(_outputs),
+       power_down_vddd_lost(_outputs), ctrl_complements_rtl/gl;
+       signoff/gain_drv.toml and signoff/pd_drv.toml (the block's VDD
+       current at both splits and with VDDD off); the fault no_failsafe.
+   * - D4
+     - The macro's configuration cannot run as planned: spice/wealdamp.spice
+       holds ideal wire capacitors and benches probe hierarchical device names.
+     - minor
+     - Part now: pd_supply no longer reads the bias's devices (the drawn bias
+       renumbers them); its strap meters stand for them. The split of
+       spice/wealdamp.spice into leaves and an include of estimates comes with
+       the top cell.
+     - With the top cell.
+   * - D5
+     - bias's XCA (32 x 32 um) is over the MIM generator's 30 um side.
+     - minor
+     - Two MIM units of 22.6 x 22.6 um (2.08 pF at tt). The bias's three
+       ideal wire capacitors (IBN, IBP, IBC, 50 fF each) moved to
+       spice/wealdamp.spice (bias_wires), since LVS refuses ideal elements.
+     - LVS of signoff/bias.toml (47 devices); wake at ss_cold 2.6182 us before
+       and 2.6152 us after (copies of the tree that differ only in XCA, schematic
+       bias); the wake rows of `.ci/run` on a clean clone of commit 66d9fa9 at ss_cold: 2.84 us at gain 4, 2.88 us worst (limit 10).
+   * - D6
+     - The LEF must block metal5 over the core.
+     - minor
+     - With the top cell.
+     - With the top cell.
+   * - R1
+     - The gains took the noise margin to 5.0 % (19.01 nV/rtHz at ss_hot).
+     - serious
+     - Open. A wider, shorter pair (1000/0.45 at the same gate area, 10 %
+       more pair current) with twice the top sources' gate area read 17.98
+       nV/rtHz at ss_hot on the eight extracted leaves, but is not taken yet:
+       on it, ota_ac's Newton-first operating point landed the bias in its
+       zero-current state on the extracted netlist (the model bench's open-loop
+       gain read -30 dB), and the whole sign-off was not run on it.
+     - signoff/pending: noise_margin; noise_100k reads 19.05 nV/rtHz at ss_hot
+       (limit 20, the aim 18.0).
+   * - R2
+     - The model agrees on the 0.5 V step it is fitted to, not on others.
+     - serious
+     - Open. A first stage that saturates (C dy/dt = -Imax tanh(gm vx / Imax)
+       - y/R1) with the OTA's zero and fourth pole, fitted to loop_dm's loop
+       gain, read the 0.25, 0.5 and 1.6 V steps within 10 % at tt, ss_hot and
+       ff_hot and 11.46 % (0.5 V) at ss_cold: the model has no memory of the
+       fold node's collapse during a slew. Not taken yet: its bench costs 35 to
+       48 CPU-minutes a corner, and the sign-off was not run with it.
+     - signoff/pending: model_steps; model_settling reads 9.27 % worst (tt) (locked
+       limit 15, the aim 10).
+   * - R3
+     - Recorded runs are stale.
+     - minor
+     - Mismatch at gains 1 and 8 is now a row (D1). make crossings whole, make
+       checks and the full-scale step are rerun on the drawn macro, with the top
+       cell.
+     - gain_mm's rows; the rest with the top cell.
+   * - R4
+     - gain_step does not measure the output common mode's return within 25 mV
+       after a change.
+     - minor
+     - The control block's transistor bench does: after each rise of ready the
+       output common mode within 25 mV of VCM.
+     - Row ready_output_cm (bench ctrl_cosim, every corner): 5.83 mV worst (ff_hot).
+
+Found on the way, with the drawn leaves and the mismatch runs:
+
+- At gain 1, ss_cold, three of 50 mismatch samples stayed latched at VSS after
+  a supply ramp (the latch of doc/notes/ota-clamp-crossing.md). The start-up
+  detector's diode in cmfb_amp is now W 1 (was 2), so the clamps are 48x it;
+  doc/notes/cmfb-clamp-ratio-mismatch.md. Covered by gain_mm's rows at ss_cold
+  (every sample must start) and input_seq at every corner.
+- optran's supply ramp with trapezoidal steps left one sample's extracted
+  capacitors ringing, and ngspice's fallback took the moving state as the
+  operating point (offset and psrr at ss_cold, sample 9). The benches that take
+  their operating point from optran and run no transient integrate with gear;
+  doc/notes/optran-trapezoidal-ringing.md.
 
 Layout against the plan
 -----------------------

@@ -10,15 +10,16 @@ Wilson Current Mirrors in CMOS", sections on the high-swing and low-voltage
 super-Wilson mirrors): it needs VGS + 2 VDSsat of supply and leaves 2 VDSsat of
 compliance.
 
-Unless a line names another run, the figures below are from the sign-off run
-`signoff run signoff/wealdamp.toml` at commit b0d10d3, with ota and cmfb_amp
-**extracted** from their Magic layouts (device and wire capacitance) and bias,
-cm_sense, fbnet, gain_drv, boost and pd_drv simulated from their **schematics**
-(the kit's junction areas; the wires between blocks are the `wires`,
-`gain_wires` and `pd_wires` subcircuits of spice/wealdamp.spice). Every row of
-that run was met (37 of 37); its faults check stopped on two planted faults whose
-patches no longer applied to the changed bias and gain_drv, mended in the next
-commit. Lines that name another run say so.
+Figures name their run. The sections Gain matching, Layout and Every row with
+the leaves drawn, and the power-down table at both supply splits, are from the
+sign-off run of `.ci/run` on a clean clone of commit 66d9fa9, with all eight
+leaves **extracted** from their Magic layouts (device and wire capacitance) and
+the wires between blocks estimated in spice/wealdamp.spice (`wires`,
+`gain_wires`, `pd_wires`, `bias_wires`, and the series resistance of fbnet's
+feeds in `feeds`). Every row of that run was met but cmrr_mm_g8 (on
+signoff/pending). Unless a line names another run, the older figures below are
+from the sign-off run at commit b0d10d3, with ota and cmfb_amp extracted and the
+other six leaves simulated from their schematics.
 
 ## Pins
 
@@ -28,8 +29,15 @@ commit. Lines that name another run say so.
 | INP, INN | input | VCM - 0.2 V to VCM + 0.5 V common mode | through Rin to the OTA's virtual grounds |
 | OUTP, OUTN | output | 0.8 Vpp each around VCM | to the ADC; OUTP - OUTN = -G (INP - INN) |
 | VCM | input (gate) | nominally VDD/2 | output common mode, from the ADC's reference |
-| S1, S2, S4, S8 | input, logic | VSS or VDD, one-hot | 1 closes the feedback path of gain 1, 2, 4 or 8; with every pin low the gain-4 path closes |
-| PD | input, logic | VSS or VDD | 1 powers down: every branch off, the feedback paths open, the outputs held at VSS (section Power-down) |
+| S1, S2, S4, S8 | input, logic | VSS or VDDD (1.62 to 1.98 V, either side of VDD), one-hot | 1 closes the feedback path of gain 1, 2, 4 or 8; with every pin low the gain-4 path closes |
+| S1B, S2B, S4B, S8B | input, logic | VSS or VDDD | the complements of S1, S2, S4, S8 |
+| PD | input, logic | VSS or VDDD | 1 powers down: every branch off, the feedback paths open, the outputs held at VSS (section Power-down) |
+| PDB | input, logic | VSS or VDDD | the complement of PD; PD and PDB both low (VDDD off) power the part down |
+
+Each control pin drives one nfet gate (W 1 um, L 0.15 um) of a cross-coupled
+shifter on VDD in gain_drv or pd_drv and draws no DC current; a pin and its
+complement must be complementary while VDDD is on, and any split of VDDD against
+VDD within 1.62 to 1.98 V is allowed.
 
 The ADC's 2 pF sampling capacitor a side is the load that every bench applies
 (spice/adc_load.spice, with 50 fF of wire); it is not part of wealdamp, so the
@@ -77,16 +85,17 @@ and ngspice's transient fallback leaves the bias core off.
 ## Gains
 
 The one-hot pins S1, S2, S4 and S8 choose the feedback path. Rin is one unit
-(~4.0 kohm) a side with an always-on transmission gate of eight units; the path
-of gain G is G units with a gate of 8/G units at the summing node, so that each
+(~4.1 kohm, two half units) a side with an always-on transmission gate of eight
+units; the path of gain G is G units (2G half units) with a gate of 8/G units at
+the summing node, so that each
 gate is the same fraction of its path and the gain is G whatever the gates'
 corner. The gates sit at the summing node, whose voltage does not move with the
 signal. Each path carries a MIM lead capacitor across its units (about 2, 1,
 0.62 and 0.25 pF at gains 1, 2, 4 and 8), which cancels the summing node's pole
 so that every gain keeps its phase margin. At gains 1 and 2 the leaf boost adds
 output current, and with every pin low gain_drv closes the gain-4 path. The
-control block will close the new path one clock before it opens the old one
-(make before break); until it is built, the benches drive the pins.
+control block closes the new path one clock before it opens the old one
+(make before break).
 
 | Figure | Gain 1 | Gain 2 | Gain 4 | Gain 8 | Limit |
 |---|---|---|---|---|---|
@@ -129,11 +138,44 @@ What the gains cost, against the gain-4 amplifier before them: at gain 4 the
 bandwidth fell from 9.85 to 5.94 MHz and THD at ss_cold from -111.4 to -79.6
 dBc, both still far inside their limits, and the noise rose 0.4 %; the supply
 current at gain 4 is unchanged (0.715 mA at tt). Gains 1 and 2 draw 0.24 and
-0.10 mA more at tt. Area, estimated from the schematics (the leaves are not
-drawn yet): 22 more resistor units (32 in all, ~100 um2 each with their
-spacing), 46 gate units (~30 um2 each), about 4,000 um2 of lead capacitors and 1,000
-um2 holding IBN, the boost legs and gain_drv's 24 small devices: about 10,000
-um2, a fifth of the drawn ota.
+0.10 mA more at tt. The drawn fbnet, gain_drv and boost take 31,988 um2 (section
+Layout).
+
+### Gain matching
+
+The gain is a ratio of matched units: Rin is two half units a side and the path
+of gain G is 2G half units, all of res_high_po 2.85/16.92 in one array, each
+side's Rin and paths on one centroid. The kit's models (libs.tech/combined, as
+signoff runs them) give the body a mismatch of 0.0206/sqrt(W L) and each head
+0.063/sqrt(W) of its ~115 ohm: 0.30 % of a half unit's 1,955 ohm body and 3.7 %
+of its head, 7.2 ohm in all, so sigma_u = 10.2 ohm / 4,141 ohm = 0.25 % for a
+unit of two halves. A side's gain G (Rf/Rin) moves by sigma_u sqrt(1 + 1/G), and
+the differential gain, the mean of the two sides, by that over sqrt 2: 0.25 % at
+gain 1 and 0.19 % at gain 8, three sigma 0.74 % and 0.55 %. The pins' common
+mode reaches the differential output through the sides' difference dG,
+A_cm = dG / (1 + G), so CMRR = G (1 + G) / dG, with sigma(dG)/G = 0.49 % at gain
+1 and 0.37 % at gain 8: 52.2 and 67.7 dB at one sigma, 42.6 and 58.2 dB at three.
+The rows' limits at the worst of 50 samples are those three-sigma figures,
+rounded down.
+
+Bench gain_mm (50 fixed-seed mismatch samples at tt and at ss_cold, where the
+gates are weakest; each sample's operating point from a supply ramp; a 0.2 V
+step of the differential output read from the pins' voltage, and the pins'
+common mode driven with 0.1 V at 1 kHz), sign-off run of commit 66d9fa9 (.ci/run on a clean clone):
+
+| Figure | tt | ss_cold | Limit |
+|---|---|---|---|
+| gain error at gain 1, sigma / 3 sigma, % | 0.22 / 0.65 | 0.21 / 0.64 | 3 sigma at most 1 |
+| gain error at gain 8, sigma / 3 sigma, % | 0.16 / 0.47 | 0.20 / 0.60 | 3 sigma at most 1 |
+| CMRR at gain 1, 1 kHz, worst sample, dB | 42.02 | 42.48 | at least 42 |
+| CMRR at gain 8, 1 kHz, worst sample, dB | 58.01 | 55.90 (missed) | at least 58 |
+
+The gain error is within the hand figures. CMRR at gain 8 misses its limit in one
+sample of 100 (sample 2 at ss_cold, 55.9 dB; the same sample reads 58.01 dB at tt
+and 42.02 dB at gain 1): the limit counts the resistors only, and the gates' own
+mismatch is largest at gain 8, where the path's gate is one unit. The row is on
+signoff/pending until the gate-8 unit grows or the limit is derived with the
+gates.
 
 ## Power-down
 
@@ -167,7 +209,6 @@ us; each block's supply strap has its own meter):
 |---|---|---|---|---|
 | VDD, all (rows power_down_current_tt, power_down_current) | 0.0026 | 0.0003 | 0.0053 | 0.530 |
 | bias strap | 0.00017 | 0.00014 | 0.00028 | 0.00042 |
-| of it the start-up's branches (injection, copy, release, sense) | 0.000004 | 0.000003 | 0.000005 | 0.000005 |
 | ota | 0.00015 | 0.00010 | 0.00029 | 0.0011 |
 | cmfb_amp | 0.00003 | 0.00002 | 0.00004 | 0.00005 |
 | boost | 0.00002 | 0.00001 | 0.00002 | 0.00003 |
@@ -176,11 +217,32 @@ us; each block's supply strap has its own meter):
 
 The limits are 1 uA at tt and 10 uA at every corner. Almost all of it is the pin
 buffers' L 0.15 devices at ff, 85 C; the amplifier's own branches leak under 2
-nA. The buffers are fed at VDD levels here: driven from a logic supply VDDD
-below VDD, a high pin leaves a first stage's pfet partly on (about 11 uA in
-pd_drv alone at ff_hot with VDD 1.98 V and VDDD 1.62 V). The control block
-drives these pins from VDDD with no level shifter yet, and its transistor bench
-holds VDDD equal to VDD (signoff/pending, gain_pin_levels).
+nA. (This table is from the run at b0d10d3, with the bias from its schematic; the
+start-up's branches, read there as 3 to 5 pA, are not read one by one now that
+the bias is drawn and its extraction renumbers the devices: the bias strap holds
+them.)
+
+The control pins come from the control block on VDDD with their complements, and
+gain_drv and pd_drv shift each pair to VDD with a cross-coupled stage, so no
+pfet's gate sits at a pin's level whatever the split of VDDD against VDD. With
+PD and PDB both low (VDDD off, from the start or lost while awake) pd_drv's
+fail-safe pulls it into power-down within about 10 ns and its latch holds it.
+VDD's current, sign-off run of commit 66d9fa9 (.ci/run on a clean clone) (rows power_down_current_split*,
+pin_buffers_awake_split*, supply_current_split*, power_down_vddd_off*,
+power_down_vddd_lost*):
+
+| Figure, uA | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| power-down, VDD 1.98 V, VDDD 1.62 V | 0.0038 | 0.0007 | 0.0097 | 0.531 | 1 at tt, 10 |
+| power-down, VDD 1.62 V, VDDD 1.98 V | 0.0020 | 0.0007 | 0.0057 | 0.259 | 1 at tt, 10 |
+| awake at gain 4, the pin buffers' strap, VDD 1.98 V, VDDD 1.62 V | 0.0033 | 0.0001 | 0.0086 | 0.487 | 10 |
+| awake at gain 4, the pin buffers' strap, VDD 1.62 V, VDDD 1.98 V | 0.0015 | 0.0001 | 0.0049 | 0.241 | 10 |
+| VDDD at 0 V from the start | 0.0030 | 0.0006 | 0.0058 | 0.532 | 10 |
+| VDDD lost while awake | 0.0029 | 0.0006 | 0.0056 | 0.531 | 10 |
+
+The outputs sit within 0.2 uV of VSS with VDDD off. The awake supply current at
+tt reads 0.733 mA with VDD 1.98 V and VDDD 1.62 V and 0.692 mA the other way
+(at most 0.8, rows supply_current_split and _rev), against 0.714 mA at 1.8 V.
 
 Wake-up from PD falling (1 ns edge through 1 kohm) to the differential output
 within 0.1 % of its final value and the output common mode within 25 mV of VCM,
@@ -228,6 +290,7 @@ amplifier's VDD.
 | gain[1:0] | input | gain code, below |
 | PD | output | to wealdamp's PD |
 | S1, S2, S4, S8 | output | to wealdamp's gain pins: one high, two high for one clock during a change |
+| PDB, S1B, S2B, S4B, S8B | output | to wealdamp's complement pins: each the inverse of its pin, from the same flop |
 | ready | output | to the ADC's sequencer: 1 once the driver has settled after a wake-up or a gain change |
 | VDDD, VSSD | supply | the chip's 1.8 V digital supply, 1.62 to 1.98 V |
 
@@ -365,24 +428,28 @@ minutes: the clock's edges set the time step.
 
 ## Blocks
 
-| Leaf | Ports | Contents | Source in the sign-off run |
-|---|---|---|---|
-| bias | VDD VSS IBN IBP IBC PDN PDX | constant-gm core (nfet 1:4, RS res_high_po 1.41/61) with a PMOS low-voltage super-Wilson mirror, a latched start-up branch whose sense opens in power-down, IBN as an NMOS super-Wilson (K = 2), IBP and IBC as copies of the core's output stack; power-down pulls on G, SU and IBN (to VDD), on VN, A, GN, AN, IBP and IBC (to VSS) | schematic |
-| ota | VDD VSS VIP VIN VOP VON CMC CLP IBN IBP PDN PDX | nfet_01v8_lvt pair 400/1 on a plain nfet tail 1038.4/4; PMOS super-Wilson top sources; pfet CMC devices; PMOS cascodes; NMOS super-Wilson sinks; two start-up clamps; class-A nfet outputs on PMOS super-Wilson loads (K = 4); Cc 5 pF (four 25 x 25 um MIM units) with Rz ~2 kohm; 21 power-down pulls (W 1 L 0.5) on every mirror's gate, the output stage's gates, the outputs and the tail | extracted, layout/ota.tcl |
-| cmfb_amp | VDD VSS VCMS VCM CMC CLP IBC PDN PDX | lvt pair, nfet tail, two pfet diode loads (CMC is the VCMS side's), and the start-up detector: a copy of the VCM side against 3/4 of the tail, its excess into the diode CLP; power-down pulls on CMC, dvcm and CLP | extracted, layout/cmfb_amp.tcl |
-| cm_sense | VOP VON VCMS VSS | two 100 kohm res_high_po | schematic |
-| fbnet | INP INN VIP VIN VOP VON VDD VSS S1N S1P S2N S2P S4N S4P S8N S8P | a side: Rin, one res_high_po unit 2.85/35.1 (~4.0 kohm), with an always-on transmission gate of eight units to the summing node; one feedback path a gain of G units, a gate of 8/G units at the summing node and a MIM lead capacitor across the units (about 2, 1, 0.5 and 0.25 pF at gains 1, 2, 4, 8); gate unit nfet_01v8_lvt 8/0.15 with pfet_01v8_lvt 24/0.35 | schematic |
-| gain_drv | VDD VSS S1 S2 S4 S8 PDN S1N S1P S2N S2P S4N S4P S8N S8P | a NAND of each pin with PDN and an inverter on VDD, making the gates' drive and its complement; the gain-4 pair takes S4 or none of S1, S2, S8; in power-down every path opens | schematic |
-| pd_drv | VDD VSS PD PDN PDX | two inverters on VDD: PDN low and PDX high in power-down | schematic |
-| boost | VDD VSS VOP VON IBN S1N S2N | two pfet legs a side (12/0.5 at gains 1 and 2, 18/0.5 at gain 1) mirrored from the ota's pfet reference IBN, gates passed from IBN or held at VDD; 2 pF MIM holding IBN | schematic |
+Every leaf is drawn (layout/LEAF.tcl) and runs extracted in every row.
 
-The start-up clamps (nfet 48/2, 24x the detector's diode) are off in operation:
+| Leaf | Ports | Contents |
+|---|---|---|
+| bias | VDD VSS IBN IBP IBC PDN PDX | constant-gm core (nfet 1:4, RS res_high_po 1.41/61) with a PMOS low-voltage super-Wilson mirror, a latched start-up branch whose sense opens in power-down, IBN as an NMOS super-Wilson (K = 2), IBP and IBC as copies of the core's output stack; XCA as two 22.6 x 22.6 um MIM units (2.08 pF); power-down pulls on G, SU and IBN (to VDD), on VN, A, GN, AN, IBP and IBC (to VSS) |
+| ota | VDD VSS VIP VIN VOP VON CMC CLP IBN IBP PDN PDX | nfet_01v8_lvt pair on a plain nfet tail; PMOS super-Wilson top sources; pfet CMC devices; PMOS cascodes; NMOS super-Wilson sinks; two start-up clamps; class-A nfet outputs on PMOS super-Wilson loads (K = 4); Cc 5 pF (four 25 x 25 um MIM units) with Rz ~2 kohm; 21 power-down pulls (W 1 L 0.5) |
+| cmfb_amp | VDD VSS VCMS VCM CMC CLP IBC PDN PDX | lvt pair, nfet tail, two pfet diode loads (CMC is the VCMS side's), and the start-up detector: a copy of the VCM side against 3/4 of the tail, its excess into the diode CLP (W 1 L 2); power-down pulls on CMC, dvcm and CLP |
+| cm_sense | VOP VON VCMS VSS | two 100 kohm res_high_po, each four straight pieces of 0.35/27 |
+| fbnet | INP INN VIP VIN VOP VON VDD VSS S1N S1P S2N S2P S4N S4P S8N S8P | a side: Rin, two half units of res_high_po 2.85/16.92 (2.07 kohm each, ~4.1 kohm), with an always-on transmission gate of eight units to the summing node; one feedback path a gain of 2G half units, a gate of 8/G units at the summing node and a MIM lead capacitor across the units (about 2, 1, 0.62 and 0.25 pF at gains 1, 2, 4, 8); gate unit nfet_01v8_lvt 8/0.15 with pfet_01v8_lvt 24/0.35 |
+| gain_drv | VDD VSS S1 S2 S4 S8 S1B S2B S4B S8B PDN S1N S1P S2N S2P S4N S4P S8N S8P | a pin: a cross-coupled shifter to VDD (input nfets 1/0.15 from the pin and its complement, latch pfets 1/0.5, keepers 0.42/0.15), then a NAND with PDN and an inverter on VDD, making the gates' drive and its complement; the gain-4 pair takes S4 or none of S1, S2, S8; in power-down every path opens |
+| pd_drv | VDD VSS PD PDB PDN PDX | a cross-coupled shifter to VDD from PD and PDB, a fail-safe of two series pfets 0.42/2 that pulls it into power-down with both pins low, and two inverters on VDD: PDN low and PDX high in power-down |
+| boost | VDD VSS VOP VON IBN S1N S2N | two pfet legs a side (12/0.5 at gains 1 and 2, 18/0.5 at gain 1) mirrored from the ota's pfet reference IBN, gates passed from IBN or held at VDD; 2 pF MIM holding IBN |
+
+The start-up clamps (nfet 48/2, 48x the detector's diode) are off in operation:
 CLP sits at 0.086 to 0.120 V after start-up at the four corners (input_seq).
 When the pins are held near VSS while the chip starts, the pair is off and the
 outputs fall to VSS; the detector then turns the clamps on, and once the pins
 return to their range the outputs come back to VCM (input_seq, output common-mode
 error at most 11.6 mV at ss_cold). The clamps were 12x until the crossing ss, -40
-C, 1.62 V with low resistors latched (doc/notes/ota-clamp-crossing.md).
+C, 1.62 V with low resistors latched (doc/notes/ota-clamp-crossing.md), and 24x
+until three of 50 mismatch samples stayed latched at gain 1, ss_cold
+(doc/notes/cmfb-clamp-ratio-mismatch.md).
 
 ## EKV parameters and inversion levels
 
@@ -420,33 +487,132 @@ outside CI).
 
 ## Layout
 
-ota and cmfb_amp are drawn by short Magic Tcl scripts (layout/ota.tcl,
-layout/cmfb_amp.tcl) from the kit's devices (`magic::gencell`); `make layout`
-writes build/layout/*.gds. signoff/ota.toml and signoff/cmfb_amp.toml run DRC,
-LVS and extraction at each run (SIGNOFF PASS on both with the power-down pulls,
-run on the layouts of commit b0d10d3) and one
-row on each block alone: the ota's unloaded DC gain with the bias leaf feeding it
-and its CM loop closed, 91.6 to 96.6 dB (at least 80, its own limit), and
-cmfb_amp's gain from VCMS to CMC, 0.70 to 0.80 V/V.
+Each leaf is drawn by a short Magic Tcl script (layout/LEAF.tcl) from the kit's
+devices (`magic::gencell`) and its own wires; the scripts source the drawing
+helpers of layout/draw.tcl (rectangles, via stacks, pins, a device placed by its
+gate or generated apart and measured, the kit's tap ring), and the two pin
+buffers also layout/buffer_band.tcl (their rows of one-finger devices on metal2
+tracks). `make layout` writes build/layout/*.gds. Each leaf's configuration
+signoff/LEAF.toml runs DRC, LVS and extraction and one row on the block alone at
+the four corners; each ended SIGNOFF PASS in the clean-clone CI run of commit 66d9fa9 (.ci/run on a clean clone).
 
-| Block | Area | Matching |
-|---|---|---|
-| ota | 236.65 x 216.5 um = 51,235 um2 | input pair as two rows A B B A over B A A B (10 fingers a group) with a dummy at each row end, its gate wires of one length crossing once on the axis; the tail as four 22-finger rows centred on the axis; each super-Wilson's M1/M2 in one diffusion and M4/M5 interdigitated; side b drawn as side a mirrored; guard rings round every row; the pair's dummies and rings return on their own net (VSSP) to the VSS label |
-| cmfb_amp | 13.3 x 24.2 um = 322 um2 | pair as a common-centroid quad of 4 um fingers with end dummies, one tap ring with the tail row |
+| Leaf | Size, um | Area, um2 | Matching | Its own row (commit 66d9fa9 (.ci/run on a clean clone), worst corner) |
+|---|---|---|---|---|
+| ota | 236.65 x 216.5 | 51,235 | input pair as two rows A B B A over B A A B with a dummy at each row end, gate wires of one length crossing once on the axis; tail as four rows centred on the axis; each super-Wilson's M1/M2 in one diffusion and M4/M5 interdigitated; side b side a mirrored; the pair's dummies and rings on their own return VSSP | open-loop gain 91.6 dB at ss_hot (at least 80) |
+| cmfb_amp | 13.43 x 24.27 | 322 | pair as a common-centroid quad with end dummies, one tap ring with the tail | gain from VCMS to CMC 0.70 to 0.80 V/V (0.5 to 1) |
+| bias | 87.32 x 93.35 | 8,146 | core nfets 1:4 in one row (dummy, XMN2 x2, XMN1, XMN2 x2, dummy) on one centroid; the core's pfet super-Wilson in one 16-finger diffusion with M1 and M2 on one centroid; RS one straight bar with a dummy bar each side; XCA two MIM units | bias currents 6.80 uA at ss_cold to 13.53 at ff_hot (6.4 to 14.5) |
+| cm_sense | 9.48 x 33.56 | 314 | the two 100 kohm resistors as four pieces each, interleaved D A B B A A B B A D | sensed common mode against the outputs' mean 0.11 mV at ss_hot (within 5) |
+| fbnet | 136.56 x 200.87 | 27,431 | every half unit of both sides in one array of two rows, 16 columns a side and a dummy at each end; each side's Rin and paths on one centroid, the sides mirrored; the gates of a side in one row, fingers in the ratio of their paths; lead capacitors below, mirrored; feeds on metal4, each printed under 0.1 % of a unit (worst 2.54 ohm) | gain error at gains 1 to 8, -0.188 % at ss_cold, gain 8 (within 1) |
+| gain_drv | 31.2 x 83.72 | 2,610 | each shifter's input nfets and latch pfets side by side, mirrored about one axis; pfets in an n-tap ring on the block's own VDD strap | VDD current at both splits and with VDDD off, 0.93 uA at ff_hot (at most 5) |
+| pd_drv | 20.4 x 19.07 | 388 | as gain_drv | VDD current at both splits and with VDDD off, 0.15 uA at ff_hot (at most 5) |
+| boost | 51.78 x 37.6 | 1,947 | the legs in one 10-finger row, Pb Na Nb Pa Pb Nb Nb Pa Pb Na | the legs' current at gain 1 79.5 uA at ss_cold (63 to 250) |
 
-`make placement` reads the drawn pair and tail from the GDS (layout/centroid.py,
-KLayout's Python module): on the drawn ota the VIP and VIN gate-area centroids
-coincide (offset 0 um, limit 0.5 um), the tail halves balance and all four row
-ends have a dummy. The pictures doc/plots/ota_layout.png and
-doc/plots/cmfb_amp_layout.png are written by doc/plots/layout_png.py (`make
-plots`).
+`make placement` reads the drawn layouts back from the GDS (layout/centroid.py,
+KLayout's Python module): the ota's VIP and VIN gate-area centroids coincide
+(offset 0 um, limit 0.5 um), its tail halves balance and every pair row end
+has a dummy; the bias core's XMN1 and XMN2 share one centroid (offset 0 um) at
+a 1:4 area ratio; fbnet's Rin and every path share their side's centroid and
+the sides mirror (offset 0 um, tolerance 0.1 um: one half unit moved one column
+moves a gain-8 centroid by 0.21 um). Two planted slips are caught by it
+(pair_swap, fbnet_swap). The pictures are written by doc/plots/layout_png.py
+(`make plots`).
 
 ![ota layout](plots/ota_layout.png)
+
+![fbnet layout](plots/fbnet_layout.png)
+
+![bias layout](plots/bias_layout.png)
+
+![cmfb_amp layout](plots/cmfb_amp_layout.png) ![cm_sense layout](plots/cm_sense_layout.png)
+
+![boost layout](plots/boost_layout.png)
+
+![gain_drv layout](plots/gain_drv_layout.png) ![pd_drv layout](plots/pd_drv_layout.png)
 
 The ota is 2.8 times the area the plan estimated (~150 x 120 um): its MIM
 capacitors sit in bands above and below the device rows rather than over them,
 and the pair's own return VSSP shares the p-substrate with VSS (design_review.rst,
-section Layout against the plan).
+section Layout against the plan). fbnet is the next largest: 64 half units and
+two dummies in one array, 10 transmission gates and about 3,900 um2 of lead
+capacitors.
+
+## Every row with the leaves drawn
+
+Each row's worst figure in the clean-clone CI run of 2cd992d (ota and cmfb_amp
+extracted, the other six leaves from their schematics) beside the clean-clone CI
+run of 66d9fa9 (all eight extracted). Rows marked new were added with the drawn
+leaves; rows at gains other than 4 run since 95239e7 only at the corners where
+they bind (the configuration names them).
+
+| Row | Limit | Schematic leaves | Where | Extracted leaves | Where |
+|---|---|---|---|---|---|
+| function_tt | at least 3.96, at most 4.04 | 3.99906 V/V | tt | 3.99771 V/V | tt |
+| function | at least 3.96, at most 4.04 | 3.99723 V/V | ss_cold | 3.99493 V/V | ss_cold |
+| output_cm | at most 25 | 5.69777 mV | ff_hot | 5.85275 mV | ff_hot |
+| startup | at most 20 | 11.6005 us | ss_cold | 12.4329 us | ss_cold |
+| noise_100k | at most 20 | 19.00758 nV/rtHz | ss_hot | 19.05097 nV/rtHz | ss_hot |
+| ota_gain | at least 66 | 112.8857 dB | ss_hot | 113.0381 dB | ss_hot |
+| bandwidth | at least 3 | 5.967984 MHz | ss_hot | 5.537976 MHz | ss_hot |
+| pm_dm | at least 55 | 75.6859 deg | ff_hot | 77.9685 deg | ff_hot |
+| pm_cm | at least 45 | 55.5353 deg | ff_hot | 54.0875 deg | ff_hot |
+| thd | at most -60 | -79.58 dBc | ss_cold | -79.34 dBc | ss_cold |
+| offset_sigma | at most 3 | 0.9717729 mV | ss_hot, sigma of 50 samples | 1.116016 mV | ss_cold, sigma of 50 samples |
+| supply_current | at most 0.8 | 0.71503 mA | tt | 0.714494 mA | tt |
+| model_settling | at most 15 | 13.4159 % | ff_hot | 9.2682 % | tt |
+| gain_error_mm_g1 | at most 1 | new |  | 0.6456256 % | tt, |
+| gain_error_mm_g8 | at most 1 | new |  | 0.5997218 % | ss_cold, |
+| cmrr_mm_g1 | at least 42 | new |  | 42.0206 dB | tt sample 2 |
+| cmrr_mm_g8 | at least 58 | new |  | 55.89749 dB | ss_cold sample 2 |
+| function_icm | at least 3.96, at most 4.04 | 3.99848 V/V | ss_hot icm_shift=-0.2 | 3.99712 V/V | ss_hot icm_shift=-0.2 |
+| output_cm_icm | at most 25 | 13.8065 mV | ss_hot icm_shift=0.5 | 13.5954 mV | ss_hot icm_shift=0.5 |
+| input_sequence | at most 25 | 11.596 mV | ss_cold | 11.5845 mV | ss_cold |
+| function_gains | at least -1, at most 1 | -0.0845563 % | ss_cold gset=8 | -0.190551 % | ss_cold gset=8 |
+| function_default | at least -1, at most 1 | -0.0692706 % | ss_cold gset=0 | -0.126852 % | ss_cold gset=0 |
+| output_cm_gains | at most 25 | 5.67422 mV | ff_hot gset=8 | 5.82925 mV | ff_hot gset=8 |
+| function_icm_gains | at least -1, at most 1 | -0.0751468 % | ss_hot gset=8 icm_shift=-0.2 | -0.129743 % | ss_hot gset=8 icm_shift=-0.2 |
+| output_cm_icm_gains | at most 25 | 14.6021 mV | ss_hot gset=8 icm_shift=0.5 | 14.388 mV | ss_hot gset=8 icm_shift=0.5 |
+| bandwidth_gains | at least 3 | 4.160535 MHz | ss_cold gset=8 | 3.758039 MHz | ss_cold gset=8 |
+| pm_dm_gains | at least 55 | 74.7549 deg | ff_hot gset=8 | 78.6788 deg | ff_hot gset=2 |
+| pm_cm_gains | at least 45 | 55.9475 deg | ff_hot gset=8 | 54.4023 deg | ff_hot gset=8 |
+| noise_100k_g1 | at most 28 | 26.62582 nV/rtHz | ss_hot gset=1 | 26.69201 nV/rtHz | ss_hot gset=1 |
+| noise_100k_g2 | at most 23 | 21.61539 nV/rtHz | ss_hot gset=2 | 21.65353 nV/rtHz | ss_hot gset=2 |
+| noise_100k_g8 | at most 19 | 17.68802 nV/rtHz | ss_hot gset=8 | 17.71842 nV/rtHz | ss_hot gset=8 |
+| thd_gains | at most -60 | -77.88 dBc | ss_cold gset=8 | -77.89 dBc | ss_cold gset=8 |
+| gain_change_4to1 | at most 2 | 0.218509 us | ss_cold | 0.231981 us | ss_cold |
+| gain_change_8to1 | at most 2 | 0.268423 us | ss_cold | 0.274921 us | ss_cold |
+| gain_change_1to8 | at most 2 | 0.464389 us | ss_cold | 0.481244 us | ss_cold |
+| switch_ron | at most 5 | 3.179339 % | ss_cold gset=8 | 3.202217 % | ss_cold gset=8 |
+| power_down_current_tt | at most 1 | 0.00260198 uA | tt | 0.0029932 uA | tt |
+| power_down_current | at most 10 | 0.529933 uA | ff_hot | 0.530715 uA | ff_hot |
+| power_down_current_split_tt | at most 1 | new |  | 0.00377087 uA | tt vdd=1.98 vddd=1.62 |
+| power_down_current_split_rev_tt | at most 1 | new |  | 0.00203191 uA | tt vdd=1.62 vddd=1.98 |
+| power_down_current_split | at most 10 | new |  | 0.530874 uA | ff_hot vdd=1.98 vddd=1.62 |
+| power_down_current_split_rev | at most 10 | new |  | 0.258794 uA | ff_hot vdd=1.62 vddd=1.98 |
+| supply_current_split | at most 0.8 | new |  | 0.732577 mA | tt vdd=1.98 vddd=1.62 |
+| supply_current_split_rev | at most 0.8 | new |  | 0.691762 mA | tt vdd=1.62 vddd=1.98 |
+| pin_buffers_awake_split | at most 10 | new |  | 0.487175 uA | ff_hot vdd=1.98 vddd=1.62 |
+| pin_buffers_awake_split_rev | at most 10 | new |  | 0.241151 uA | ff_hot vdd=1.62 vddd=1.98 |
+| power_down_vddd_off | at most 10 | new |  | 0.532409 uA | ff_hot vddd=0 |
+| power_down_vddd_off_outputs | at least -10, at most 10 | new |  | 0.0001665323 mV | ff_hot vddd=0 |
+| power_down_vddd_lost | at most 10 | new |  | 0.530511 uA | ff_hot pd_hi=0 vddd_t0=2e-05 |
+| power_down_vddd_lost_outputs | at least -10, at most 10 | new |  | 0.0001665251 mV | ff_hot pd_hi=0 vddd_t0=2e-05 |
+| wake_up | at most 10 | 2.61816 us | ss_cold | 2.84369 us | ss_cold |
+| wake_up_gains | at most 10 | 2.64752 us | ss_cold gset=8 | 2.87527 us | ss_cold gset=8 |
+| wake_up_icm_gains | at most 10 | 2.65669 us | ss_cold gset=8 icm_shift=-0.2 | 2.88513 us | ss_cold gset=8 icm_shift=-0.2 |
+| ready_gain | at least -1, at most 1 | -0.026623 % | ss_cold | -0.116548 % | ss_cold |
+| ready_output_cm | at most 25 | 5.68074 mV | ff_hot | 5.83426 mV | ff_hot |
+
+What moved them: the extracted fbnet carries its units' and gates' wiring (200
+fF on each summing node within the leaf, 310 to 320 fF on each output) and the
+feeds' series resistance; the gain error at gain 8 doubled (-0.085 to -0.19 %
+at ss_cold) and the bandwidth at gain 8 fell from 4.16 to 3.76 MHz, both far
+inside their limits. The drawn bias starts later at ss_cold (start-up 11.6 to
+12.4 us, wake-up 2.62 to 2.84 us at gain 4), and the detector's smaller diode
+(cmfb_amp) leaves the clamps stronger at start-up. pm_dm rose at gain 4 (75.7
+to 78.0 degrees) and pm_cm fell 1.4 degrees at ff_hot. The noise at 100 kHz
+moved 0.2 % (19.01 to 19.05 nV/rtHz at ss_hot). The offset's sigma rose from
+0.97 to 1.12 mV: the drawn leaves' extracted devices draw other mismatch per
+sample than their schematics.
 
 ## Results by corner
 
