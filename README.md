@@ -34,80 +34,85 @@ settled (5.6 us after en rises, 1.0 us after a gain change, at 50 MHz).
 
 ## Results
 
-Sign-off run `signoff run signoff/wealdamp.toml` at commit b0d10d3, worst over
-tt, ss_cold, ss_hot and ff_hot, ota and cmfb_amp extracted (details below):
-
-| Row | Limit | Worst | Where | Margin |
-|---|---|---|---|---|
-| Closed-loop gain, typical (function_tt) | 3.96 to 4.04 V/V | 3.9991 | tt | 0.039 V/V |
-| Closed-loop gain (function) | 3.96 to 4.04 V/V | 3.9972 | ss_cold | 0.037 V/V |
-| Output common-mode error (output_cm) | at most 25 mV | 5.7 | ff_hot | 19.3 mV |
-| Start-up from a 10 us ramp (startup) | at most 20 us | 11.6 | ss_cold | 8.4 us |
-| Input noise at 100 kHz (noise_100k) | at most 20 nV/rtHz | 19.01 | ss_hot | 5.0 % |
-| OTA DC gain, unloaded (ota_gain) | at least 66 dB | 112.9 | ss_hot | 46.9 dB |
-| Closed-loop bandwidth (bandwidth) | at least 3 MHz | 5.97 | ss_hot | 2.0x |
-| Differential phase margin (pm_dm) | at least 55 deg | 75.7 | ff_hot | 20.7 deg |
-| Common-mode phase margin (pm_cm) | at least 45 deg | 55.5 | ff_hot | 10.5 deg |
-| THD, 1.6 Vpp, 10 kHz (thd) | at most -60 dBc | -79.6 | ss_cold | 19.6 dB |
-| Offset sigma, 50 samples (offset_sigma) | at most 3 mV | 0.97 | ss_hot | 2.03 mV |
-| Supply current (supply_current) | at most 0.8 mA | 0.715 | tt | 0.085 mA |
-| Model against transistors, 0.1 % settling of a 0.5 V step (model_settling) | at most 15 % | 13.4 | ff_hot | 1.6 % |
-| Noise at 1 kHz, stretch (noise_1k) | at most 60 nV/rtHz | 63.1 | ss_hot | missed by 3.1 |
-| PSRR at 100 kHz, stretch (psrr_100k) | at least 40 dB | 61.7 | ss_cold, mismatch sample | 21.7 dB |
-
-The project's own rows, at every corner unless named:
+`signoff run signoff/wealdamp.toml` within `.ci/run` on a clean clone of commit
+66d9fa9, worst over tt, ss_cold, ss_hot and ff_hot (rows with samples: the
+statistic or the worst sample), all eight leaves **extracted** from their
+layouts. Every row was met but cmrr_mm_g8, which is on signoff/pending; the
+stretch row noise_1k (63.3 nV/rtHz at ss_hot, at most 60) gates nothing.
+doc/datasheet.md gives each row beside its figure with six leaves from their
+schematics (the run of 2cd992d), and what moved it.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain error at gains 1, 2, 8 (function_gains) | +-1 % | -0.085 % | ss_cold, gain 8 |
-| Gain error with every gain pin low, held to 4 (function_default) | +-1 % | -0.069 % | ss_cold |
-| Output CM error at gains 1, 2, 8 (output_cm_gains) | at most 25 mV | 5.7 | ff_hot |
-| Gain at gain 4, pins at VCM - 0.2 V and VCM + 0.5 V (function_icm) | 3.96 to 4.04 V/V | 3.9985 | ss_hot |
-| Output CM error, pins at both ends (output_cm_icm) | at most 25 mV | 13.8 | ss_hot |
-| Gain error at gains 1 and 8, pins at both ends (function_icm_gains) | +-1 % | -0.075 % | ss_hot, gain 8 |
-| Output CM error at gains 1 and 8, pins at both ends (output_cm_icm_gains) | at most 25 mV | 14.6 | ss_hot, gain 8 |
-| Bandwidth at gains 1, 2, 8 (bandwidth_gains) | at least 3 MHz | 4.16 | ss_cold, gain 8 |
-| Differential phase margin at gains 1, 2, 8 (pm_dm_gains) | at least 55 deg | 74.8 | ff_hot, gain 8 |
-| Common-mode phase margin at gains 1, 2, 8 (pm_cm_gains) | at least 45 deg | 55.9 | ff_hot, gain 8 |
-| Noise at 100 kHz, gain 1 / 2 / 8 (noise_100k_g1, _g2, _g8) | 28 / 23 / 19 nV/rtHz | 26.63 / 21.62 / 17.69 | ss_hot |
-| THD at gains 1, 2, 8, ss_cold (thd_gains) | at most -60 dBc | -77.9 | gain 8 |
-| Gate on-resistance against its units, gains 1 to 8 (switch_ron) | at most 5 % | 3.18 | ss_cold, gain 8 |
-| Gain change 4 to 1, 0.1 % settling (gain_change_4to1) | at most 2 us | 0.22 | ss_cold |
-| Gain change 1 to 8 (gain_change_1to8) | at most 2 us | 0.46 | ss_cold |
-| Gain change 8 to 1 (gain_change_8to1) | at most 2 us | 0.27 | ss_cold |
-| Recovery from inputs held at 0 V through start-up (input_sequence) | at most 25 mV | 11.6 | ss_cold |
-| Supply current with PD high, tt (power_down_current_tt) | at most 1 uA | 0.0026 | tt |
-| Supply current with PD high (power_down_current) | at most 10 uA | 0.530 | ff_hot |
-| Wake-up from PD, three cycles, gain 4 (wake_up) | at most 10 us | 2.62 | ss_cold |
-| Wake-up at gains 1 and 8 (wake_up_gains) | at most 10 us | 2.65 | ss_cold, gain 8 |
-| Wake-up at gains 1 and 8, pins at both ends (wake_up_icm_gains) | at most 10 us | 2.66 | ss_cold, gain 8 |
-
-The control block's rows, from runs of their benches on the tree committed as
-35d1ee4 (`signoff sim signoff/wealdamp.toml BENCH`: ctrl_cosim at every
-corner, the logic's benches once):
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Gain error at each rise of ready, the control block's RTL driving the transistor circuit (ready_gain) | +-1 % | -0.027 % | ss_cold, gain 8 |
-| Output CM error at each rise of ready (ready_output_cm) | at most 25 mV | 5.68 | ff_hot, gain 4 |
-| Failed checks of the self-checking bench with the model, RTL and routed netlist (ctrl_failures_rtl, ctrl_failures_gl) | 0 | 0 and 0 | of 15,442 checks each |
-| Unknown outputs from reset on, RTL and routed netlist (ctrl_unknown_rtl, ctrl_unknown_gl) | 0 | 0 and 0 | of 587 samples each |
-| Violations of the routed block: router DRC, antenna, max slew, capacitance and fanout (ctrl_drc, ctrl_antenna_nets, ctrl_antenna_pins, ctrl_max_*) | 0 | 0 | |
-| Setup slack at 50 MHz with a 5 % derate (ctrl_setup_slack_slow, ctrl_setup_slack_fast) | at least 0 ns | 9.943 | slow (fast 12.672) |
-| Hold slack with a 5 % derate (ctrl_hold_slack_slow, ctrl_hold_slack_fast) | at least 0 ns | 0.158 | fast (slow 0.643) |
+| function_tt | at least 3.96, at most 4.04 | 3.99771 V/V | tt |
+| function | at least 3.96, at most 4.04 | 3.99493 V/V | ss_cold |
+| output_cm | at most 25 | 5.85275 mV | ff_hot |
+| startup | at most 20 | 12.4329 us | ss_cold |
+| noise_100k | at most 20 | 19.05097 nV/rtHz | ss_hot |
+| ota_gain | at least 66 | 113.0381 dB | ss_hot |
+| bandwidth | at least 3 | 5.537976 MHz | ss_hot |
+| pm_dm | at least 55 | 77.9685 deg | ff_hot |
+| pm_cm | at least 45 | 54.0875 deg | ff_hot |
+| thd | at most -60 | -79.34 dBc | ss_cold |
+| offset_sigma | at most 3 | 1.116016 mV | ss_cold, sigma of 50 samples |
+| supply_current | at most 0.8 | 0.714494 mA | tt |
+| model_settling | at most 15 | 9.2682 % | tt |
+| gain_error_mm_g1 | at most 1 | 0.6456256 % | tt, 3sigma of 50 samples |
+| gain_error_mm_g8 | at most 1 | 0.5997218 % | ss_cold, 3sigma of 50 samples |
+| cmrr_mm_g1 | at least 42 | 42.0206 dB | tt sample 2 |
+| cmrr_mm_g8 | at least 58 | 55.89749 dB (missed; signoff/pending) | ss_cold sample 2 |
+| function_icm | at least 3.96, at most 4.04 | 3.99712 V/V | ss_hot icm_shift=-0.2 |
+| output_cm_icm | at most 25 | 13.5954 mV | ss_hot icm_shift=0.5 |
+| input_sequence | at most 25 | 11.5845 mV | ss_cold |
+| function_gains | at least -1, at most 1 | -0.190551 % | ss_cold gset=8 |
+| function_default | at least -1, at most 1 | -0.126852 % | ss_cold gset=0 |
+| output_cm_gains | at most 25 | 5.82925 mV | ff_hot gset=8 |
+| function_icm_gains | at least -1, at most 1 | -0.129743 % | ss_hot gset=8 icm_shift=-0.2 |
+| output_cm_icm_gains | at most 25 | 14.388 mV | ss_hot gset=8 icm_shift=0.5 |
+| bandwidth_gains | at least 3 | 3.758039 MHz | ss_cold gset=8 |
+| pm_dm_gains | at least 55 | 78.6788 deg | ff_hot gset=2 |
+| pm_cm_gains | at least 45 | 54.4023 deg | ff_hot gset=8 |
+| noise_100k_g1 | at most 28 | 26.69201 nV/rtHz | ss_hot gset=1 |
+| noise_100k_g2 | at most 23 | 21.65353 nV/rtHz | ss_hot gset=2 |
+| noise_100k_g8 | at most 19 | 17.71842 nV/rtHz | ss_hot gset=8 |
+| thd_gains | at most -60 | -77.89 dBc | ss_cold gset=8 |
+| gain_change_4to1 | at most 2 | 0.231981 us | ss_cold |
+| gain_change_8to1 | at most 2 | 0.274921 us | ss_cold |
+| gain_change_1to8 | at most 2 | 0.481244 us | ss_cold |
+| switch_ron | at most 5 | 3.202217 % | ss_cold gset=8 |
+| power_down_current_tt | at most 1 | 0.0029932 uA | tt |
+| power_down_current | at most 10 | 0.530715 uA | ff_hot |
+| power_down_current_split_tt | at most 1 | 0.00377087 uA | tt vdd=1.98 vddd=1.62 |
+| power_down_current_split_rev_tt | at most 1 | 0.00203191 uA | tt vdd=1.62 vddd=1.98 |
+| power_down_current_split | at most 10 | 0.530874 uA | ff_hot vdd=1.98 vddd=1.62 |
+| power_down_current_split_rev | at most 10 | 0.258794 uA | ff_hot vdd=1.62 vddd=1.98 |
+| supply_current_split | at most 0.8 | 0.732577 mA | tt vdd=1.98 vddd=1.62 |
+| supply_current_split_rev | at most 0.8 | 0.691762 mA | tt vdd=1.62 vddd=1.98 |
+| pin_buffers_awake_split | at most 10 | 0.487175 uA | ff_hot vdd=1.98 vddd=1.62 |
+| pin_buffers_awake_split_rev | at most 10 | 0.241151 uA | ff_hot vdd=1.62 vddd=1.98 |
+| power_down_vddd_off | at most 10 | 0.532409 uA | ff_hot vddd=0 |
+| power_down_vddd_off_outputs | at least -10, at most 10 | 0.0001665323 mV | ff_hot vddd=0 |
+| power_down_vddd_lost | at most 10 | 0.530511 uA | ff_hot pd_hi=0 vddd_t0=2e-05 |
+| power_down_vddd_lost_outputs | at least -10, at most 10 | 0.0001665251 mV | ff_hot pd_hi=0 vddd_t0=2e-05 |
+| wake_up | at most 10 | 2.84369 us | ss_cold |
+| wake_up_gains | at most 10 | 2.87527 us | ss_cold gset=8 |
+| wake_up_icm_gains | at most 10 | 2.88513 us | ss_cold gset=8 icm_shift=-0.2 |
+| ctrl_setup_slack_slow | at least 0 | 9.133 ns | tt |
+| ctrl_setup_slack_fast | at least 0 | 12.478 ns | tt |
+| ctrl_hold_slack_slow | at least 0 | 0.65 ns | tt |
+| ctrl_hold_slack_fast | at least 0 | 0.16 ns | tt |
+| ready_gain | at least -1, at most 1 | -0.116548 % | ss_cold |
+| ready_output_cm | at most 25 | 5.83426 mV | ff_hot |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors),
 ss_hot (1.62 V, 85 C, high resistors) and ff_hot (1.98 V, 85 C, low resistors).
-ota and cmfb_amp run **extracted** from their Magic layouts in every row; bias,
-cm_sense, fbnet, gain_drv, boost and pd_drv run from their **schematics**;
-model_settling compares the **model** with those transistors. In a configuration
-of kind models, signoff reads "met on the schematic" for a row as long as any
-cell of the configuration is simulated from its schematic: bias, cm_sense,
-fbnet, gain_drv, boost and pd_drv are not drawn yet (the last line of `signoff
-sim` names them), while every row runs on the extracted ota and cmfb_amp. The
-locked rows run at gain 4 with PD low.
+All eight leaves run **extracted** from their Magic layouts in every row, with
+the wires between the blocks estimated in spice/wealdamp.spice; model_settling
+compares the **model** with those transistors. The locked rows run at gain 4
+with PD low.
 
-Every row of that run was met. Its faults check stopped on two planted faults
+The paragraphs below describe the earlier run at commit b0d10d3 (ota and
+cmfb_amp extracted, the other leaves from their schematics). Every row of that run was met. Its faults check stopped on two planted faults
 (no_startup and gain_swap) whose patches no longer applied to the changed bias
 and gain_drv; the next commit mended them, and each then failed its row on a
 patched copy (`signoff sim tran --corner tt --at gset=1,4`: startup 56 us,

@@ -316,7 +316,7 @@ change:
 
 | Parameter | Value | At 50 MHz | Against |
 |---|---|---|---|
-| WAKE_COUNT | 280 clocks | 5.6 us | wake-up at most 2.66 us (row wake_up_icm_gains, ss_cold, gain 8): 2.1 times |
+| WAKE_COUNT | 280 clocks | 5.6 us | wake-up at most 2.66 us (row wake_up_icm_gains, ss_cold, gain 8) when set: 2.1 times; 2.89 us with every leaf extracted (run of 66d9fa9): 1.94 times |
 | SETTLE_COUNT | 50 clocks | 1.0 us | gain change at most 0.46 us to 0.1 % (row gain_change_1to8, ss_cold): 2.2 times |
 
 The counts are in clocks, so at a slower clock the waits grow in proportion
@@ -333,19 +333,19 @@ their registered values; otherwise no register toggles, in power-down and once
 ready. It has 20 flip-flops.
 
 Routed with the kit's stock OpenROAD flow (platform sky130hd, `make ctrl`,
-flow/ctrl) and read by flow/ctrl_report.py (`python3 flow/ctrl_report.py` on the
-routed block of the tree committed as 35d1ee4):
+flow/ctrl) and read by flow/ctrl_report.py (bench ctrl_flow of the sign-off run
+within `.ci/run` on a clean clone of 66d9fa9, with the complement outputs):
 
 | Figure | Value |
 |---|---|
-| cells, without fill and tap | 146 (20 flip-flops, 1 clock gate) |
-| cell area | 1,463.9 um2 |
-| die | 57.31 x 57.31 um (3,284.4 um2) |
+| cells, without fill and tap | 145 (20 flip-flops, 1 clock gate) |
+| cell area | 1,487.7 um2 |
+| die | 3,248.4 um2 |
 | DRC violations (detailed router), antenna violations, max slew, capacitance and fanout violations at both corners | 0 |
-| worst setup slack at 50 MHz, slow / fast, 5 % derate | 9.943 / 12.672 ns |
-| worst hold slack, slow / fast, 5 % derate | 0.643 / 0.158 ns |
+| worst setup slack at 50 MHz, slow / fast, 5 % derate | 9.133 / 12.478 ns |
+| worst hold slack, slow / fast, 5 % derate | 0.65 / 0.16 ns |
 | current from VDDD at 50 MHz, idle (ready, clock gate closed) | 0.72 uA |
-| current from VDDD at 50 MHz, counting | 52.2 uA |
+| current from VDDD at 50 MHz, counting | 51.9 uA |
 
 The slow corner is the kit's ss Liberty at -40 C and 1.60 V, below VDDD's 1.62
 V and slower than ss at 100 C on this layout (9.64 against 10.32 ns of setup
@@ -412,7 +412,10 @@ post script benches/cosim_ready.py reads the gain against its code's and the
 output common mode against VCM (rows ready_gain, at most +-1 %, and
 ready_output_cm, at most 25 mV, every corner; `signoff sim
 signoff/wealdamp.toml ctrl_cosim --corner C` on the tree committed as
-35d1ee4):
+35d1ee4). The run within `.ci/run` on a clean clone of 66d9fa9, with every leaf extracted
+and the pins from VDDD through the shifters, reads ready_gain -0.044, -0.117,
+-0.047 and -0.049 % and ready_output_cm 2.17, 3.45, 5.26 and 5.83 mV at tt,
+ss_cold, ss_hot and ff_hot (the table below is the earlier run's):
 
 | Rise of ready, at | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
