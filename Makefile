@@ -13,6 +13,7 @@ export HOME := $(CURDIR)/build/home
 endif
 
 .PHONY: all netlist layout placement plots sim test requirements ekv checks crossings characterise clean
+.PHONY: bias-states
 .PHONY: ctrl ctrl-report ctrl-clean
 
 all: netlist layout ctrl cosim
@@ -91,6 +92,14 @@ checks: netlist
 	done
 	signoff sim signoff/wealdamp.toml headroom --corner ss_cold
 	signoff sim signoff/wealdamp.toml headroom_vdsat --corner ss_cold --schematic
+
+# the bias's start-up from 72 held states of its floating nodes, at tt, ss and ff, 1.62 and 1.98 V,
+# -40, 27 and 85 C: 1296 runs of the extracted leaf, outside CI (about 5 minutes on 8 cores); the
+# rows bias_states of signoff/bias.toml hold 24 of the states at its corners in CI
+bias-states: netlist layout
+	signoff sim signoff/bias.toml bias_states --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 \
+		--at temp=-40,27,85 --at g_drop=0,0.35,0.7 --at vn0=0,0.2,0.35 --at b0=0,1 --at a0=0,0.6 \
+		--at su_drop=0,0.65
 
 # the crossings beyond the signed-off corners, once, outside CI; figures go to doc/design_review.rst
 CROSSINGS = ss_cold_low ff_hot_1v62 ff_cold ss_hot_1v98

@@ -5,13 +5,15 @@
 # Floorplan (y down the page), each band a row of items packed from the left:
 #   band 0  XCA1 XCA2 (A's lead-lag capacitor, two 22.6 um units) and XCAN
 #   band 1  pfets gated by G: the core super-Wilson, the IBP/IBC copies, the IBN copy,
-#           the copies feeding the nfet super-Wilson and the start-up's release
+#           the copies feeding the nfet super-Wilson and the start-up's release; the floor's switch
 #   band 2  pfets gated by A: the cascodes of the core and of each copy; the start-up's
 #           pfets; the pulls to VDD
 #   band 3  nfets: the core nfets 1:4 with their dummies in one ring, the A and G sinks,
 #           the start-up's hold mirror, the nfet super-Wilson of IBN and its output
 #   band 4  RS with a dummy either side; the pulls to VSS
 #   band 5  RA and RAN
+#   bands 6 and 7  the start-up's floor: eight long pfets in series, as two devices of four
+#           fingers whose inner strips stay unconnected
 # Every band has a wiring channel below it: each pin (a source/drain strip, a gate bar,
 # a resistor's end, a tap ring's corner) drops on metal2 to its net's metal3 track in
 # that channel, a MIM's plates on metal4; a net in several channels joins its tracks
@@ -44,7 +46,8 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # ---------------------------------------------------------------- items
 # {mos DEV PARAMS GATE STRIPS BULK}: one kit transistor with its own tap ring; STRIPS is
-#   the net of each source/drain strip, left to right; gate contacts on top
+#   the net of each source/drain strip, left to right ('-' for a strip left unconnected, inside
+#   a series stack); gate contacts on top
 # {grp SUBS BULK}: transistors without rings of their own (SUBS: mos items) side by side
 #   in one tap ring
 # {res DEV PARAMS BARS BULK}: one kit resistor of nx straight bars, turned to lie along x;
@@ -69,7 +72,8 @@ set bands [list \
     [mos $pmos 6 1 16 G {A B VDD X G X VDD B A B VDD X G X VDD B A} VDD] \
     [mos $pmos 5 1 16 G {VDD XP VDD XC VDD XP VDD XC VDD XP VDD XC VDD XP VDD XC VDD} VDD] \
     [mos $pmos 4.75 1 4 G {VDD XI VDD XI VDD} VDD] \
-    [mos $pmos 4 1 4 G {XA VDD XG VDD SUX} VDD]] \
+    [mos $pmos 4 1 4 G {XA VDD XG VDD SUX} VDD] \
+    [mos $pmos 1 0.5 1 PDX {VDD SF0} VDD]] \
   [list \
     [mos $pmos 5 0.5 4 A {X VN X VN X} VDD] \
     [mos $pmos 5 0.5 8 A {XP IBP XP IBP XP IBP XP IBP XP} VDD] \
@@ -99,6 +103,8 @@ set bands [list \
     [mos $nmos 1 0.5 2 PDX {IBP VSS IBC}]] \
   [list \
     [list res res_high_po_0p35 {w 0.35 l 80 nx 2 guard 1} {{A AZ} {AN ANZ}} VSS]] \
+  [list [mos $pmos 0.5 20 4 VSS {SF0 - - - SF4} VDD]] \
+  [list [mos $pmos 0.5 20 4 VSS {SF4 - - - SUH} VDD]] \
 ]
 set ports {VDD VSS IBN IBP IBC PDN PDX}
 
@@ -163,6 +169,7 @@ proc draw_mos {it m ox oy} {
     # source/drain strips: a via at the strip's bottom end
     set y [expr {$oy + $gb + 0.16}]
     foreach x $sx n $strips {
+        if {$n eq "-"} continue
         if {!$::dry} { v1 $x $y }
         lappend pins [list $x $y $n 2]
     }
