@@ -12,8 +12,8 @@
 #           the start-up's hold mirror, the nfet super-Wilson of IBN and its output
 #   band 4  RS with a dummy either side; the pulls to VSS
 #   band 5  RA and RAN
-#   bands 6 and 7  the start-up's floor: eight long pfets in series, as two devices of four
-#           fingers whose inner strips stay unconnected
+#   band 6  the start-up's floor: four long pfets in series, as one device of four fingers
+#           whose inner strips stay unconnected
 # Every band has a wiring channel below it: each pin (a source/drain strip, a gate bar,
 # a resistor's end, a tap ring's corner) drops on metal2 to its net's metal3 track in
 # that channel, a MIM's plates on metal4; a net in several channels joins its tracks
@@ -103,8 +103,7 @@ set bands [list \
     [mos $nmos 1 0.5 2 PDX {IBP VSS IBC}]] \
   [list \
     [list res res_high_po_0p35 {w 0.35 l 80 nx 2 guard 1} {{A AZ} {AN ANZ}} VSS]] \
-  [list [mos $pmos 0.5 20 4 VSS {SF0 - - - SF4} VDD]] \
-  [list [mos $pmos 0.5 20 4 VSS {SF4 - - - SUH} VDD]] \
+  [list [mos $pmos 0.5 20 4 VSS {SF0 - - - SUH} VDD]] \
 ]
 set ports {VDD VSS IBN IBP IBC PDN PDX}
 

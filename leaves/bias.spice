@@ -48,19 +48,16 @@ XMSH SU SUH VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1
 XMSR SUX G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
 * cascode at A as XMP3, so XMSR sees X's vsd
 XMSC SU A SUX VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
-* floor: eight W 0.5 L 20 pfets in series into the hold diode while awake, 43 to 132 nA. Through the
+* floor: four W 0.5 L 20 pfets in series into the hold diode while awake, 85 to 265 nA. Through the
 * hold mirror it sets the latch whenever the release copy carries less, wherever the floating nodes sit:
-* the G - VN sense alone left a zero-current state at 1.62 V and -40 C
+* the G - VN sense alone left a zero-current state at 1.62 V and -40 C. Eight pfets (half the current)
+* left the core starved for 25 us after a step of VDD from 1.98 to 1.62 V at ss, 85 C
 * its switch, open in power-down
 XMSFW SF0 PDX VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
 XMSF1 SF1 VSS SF0 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
 XMSF2 SF2 VSS SF1 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
 XMSF3 SF3 VSS SF2 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
-XMSF4 SF4 VSS SF3 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
-XMSF5 SF5 VSS SF4 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
-XMSF6 SF6 VSS SF5 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
-XMSF7 SF7 VSS SF6 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
-XMSF8 SUH VSS SF7 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
+XMSF4 SUH VSS SF3 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
 
 * ibp and ibc
 * 10 uA at tt: XMP2 density times 40 um
