@@ -781,6 +781,11 @@ names another run.
      - The control block's transistor bench does: after each rise of ready the
        output common mode within 25 mV of VCM.
      - Row ready_output_cm (bench ctrl_cosim, every corner): 5.83 mV worst (ff_hot).
+   * - R5
+     - Bias kept a zero-current state at tt, 1.62 V, -40 C; under the first fix a 1.98 to 1.62 V step starved it 25 us.
+     - serious
+     - Start-up floor of four long pfets; doc/notes/bias-zero-current-state.md.
+     - Rows restart, zero_state, bias_states.
 
 Found on the way, with the drawn leaves and the mismatch runs:
 

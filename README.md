@@ -126,11 +126,18 @@ start-up and common-mode rows at four crossings beyond the locked corners
 (doc/design_review.rst).
 
 Every bench that starts from an operating point takes it from a 10 us supply
-ramp (ngspice's transient operating point, `optran`), because Newton's method
-can fail or land in the bias core's zero-current state (gains 1 and 2 at
-ss_cold); each prints the supply current and gives no figure unless it shows the
-bias on. signoff notes each such bench ("an operating point converged only by
-ngspice's transient fallback").
+ramp (ngspice's transient operating point, `optran`), so that the bias starts
+as it does on the chip; each prints the supply current and gives no figure
+unless it shows the bias on. signoff notes each such bench ("an operating point
+converged only by ngspice's transient fallback"). The bias core has a real
+zero-current state, with its gates floating on leakage. The start-up's floor
+sets the start-up's latch whenever the core is off, so the bias leaves that
+state at every corner: after a 10 us cut of VDD the driver holds its outputs
+within 11.7 us of the ramp's start (row restart), and within 3.0 us once let go
+from the state itself (zero_state); the bias alone starts from each of 72 held
+states of its floating nodes within 4.8 us at tt, ss and ff, 1.62 and 1.98 V,
+-40, 27 and 85 C (`make bias-states`). Figures from `signoff sim` at commit
+64152fd.
 
 The ADC's 2 pF sampling capacitor a side is not inside wealdamp, as the
 specification's description of the feedback network has it: the benches load the
@@ -171,7 +178,7 @@ gates, every side's Rin and paths drawn on one centroid. With every gain pin low
 gain-4 path closes, so the loop never opens. At gains 1 and 2, boost legs add
 output current for the heavier feedback load. PD pulls every mirror's gate and
 the output stage's gates to their rails, holds the start-up's latch and opens
-its sense, so that on PD's fall the bias starts as from a supply ramp.
+its sense and floor, so that on PD's fall the bias starts as from a supply ramp.
 
 The eight leaf cells (bias, ota, cmfb_amp, cm_sense, fbnet, gain_drv, boost,
 pd_drv) are xschem schematics of kit devices (xschem/), generated from the leaf

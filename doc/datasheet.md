@@ -107,7 +107,7 @@ control block closes the new path one clock before it opens the old one
 | THD at ss_cold, 1.6 Vpp, 10 kHz, dBc | -103.4 | -83.4 | -79.6 | -77.9 | at most -60 |
 | gate on-resistance against its units, %, ss_cold | 3.13 | 3.16 | 3.17 | 3.18 | at most 5 |
 | supply current at tt, mA | 0.953 | 0.810 | 0.715 | 0.715 | 0.8 at gain 4 |
-| wake-up from PD, us, worst corner (ss_cold) | 2.58 | | 2.62 | 2.65 | at most 10 |
+| wake-up from PD, us, worst corner (ss_cold; commit 64152fd) | 2.78 | | 2.81 | 2.84 | at most 10 |
 
 Gain 4's gain error is the function row's (3.9972 V/V at ss_cold). The supply
 current at gains 1 and 2 is from `signoff sim signoff/wealdamp.toml
@@ -184,10 +184,10 @@ power-down) and PDX (high), and W 1 L 0.5 pulls hold every gate of a mirror and
 of the output stage at its off rail: the bias core's G at VDD and VN at VSS,
 both super-Wilsons of the bias, IBN at VDD, IBP and IBC at VSS, every mirror of
 the ota and cmfb_amp, the ota's output stage and its tail. The start-up's latch
-SU is held at VDD and its sense opened by a series pfet, so that it draws
-nothing against the held core (the plan's review, M3), and all of them let go on
-PD's one edge: the core is then in the zero-current state that the sense
-detects, and the start-up fires as on a supply ramp. The one gate held at the
+SU is held at VDD and its sense and floor opened by series pfets, so that
+neither draws against the held core (the plan's review, M3), and all of them let
+go on PD's one edge: the core is then in the zero-current state, and the
+start-up fires as on a supply ramp. The one gate held at the
 other rail is A, the bias core's pfet cascodes' gate: it goes to VSS, where a
 supply ramp starts it, while G at VDD holds their mirrors off; held at VDD it
 came down on the starved core's copies and the wake-up took 10.5 us at ss_cold
@@ -248,17 +248,16 @@ Wake-up from PD falling (1 ns edge through 1 kohm) to the differential output
 within 0.1 % of its final value and the output common mode within 25 mV of VCM,
 with a held input that makes 0.4 V differential at the outputs: three power-down
 cycles in one run, 6 us down, the worst of the three (bench wake, post
-benches/wake.py). The sign-off run at b0d10d3 ran 16 us awake at reltol 1e-5;
-the bench now runs 10 us awake at reltol 1e-4, which read the same seven
-figures at ss_cold within 0.01 us (`signoff sim signoff/wealdamp.toml wake
---corner ss_cold`, commit 05fbc2a):
+benches/wake.py), 10 us awake a cycle at reltol 1e-4. Figures from `signoff sim
+signoff/wealdamp.toml wake` at commit 64152fd, every leaf extracted; the rows
+at gains 1 and 8 run at ss_cold, where the wake-up binds:
 
 | Wake-up, us | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| gain 4 (wake_up) | 1.35 | 2.62 | 1.87 | 1.01 | at most 10 |
-| gain 1 (wake_up_gains) | 1.27 | 2.58 | 1.47 | 1.01 | at most 10 |
-| gain 8 (wake_up_gains) | 1.37 | 2.65 | 1.92 | 1.01 | at most 10 |
-| gains 1 and 8, pins at VCM - 0.2 V and VCM + 0.5 V (wake_up_icm_gains) | 1.37 | 2.66 | 1.92 | 1.16 | at most 10 |
+| gain 4 (wake_up) | 1.37 | 2.81 | 1.97 | 1.07 | at most 10 |
+| gain 1 (wake_up_gains) | | 2.78 | | | at most 10 |
+| gain 8 (wake_up_gains) | | 2.84 | | | at most 10 |
+| gains 1 and 8, pins at VCM - 0.2 V and VCM + 0.5 V (wake_up_icm_gains) | | 2.85 | | | at most 10 |
 
 The three cycles of a run agree within 0.03 us except at tt, gain 1, where the
 first (after the supply ramp) settles its differential output in 0.87 us and the
@@ -316,7 +315,7 @@ change:
 
 | Parameter | Value | At 50 MHz | Against |
 |---|---|---|---|
-| WAKE_COUNT | 280 clocks | 5.6 us | wake-up at most 2.66 us (row wake_up_icm_gains, ss_cold, gain 8) when set: 2.1 times; 2.89 us with every leaf extracted (run of 66d9fa9): 1.94 times |
+| WAKE_COUNT | 280 clocks | 5.6 us | wake-up at most 2.66 us (row wake_up_icm_gains, ss_cold, gain 8) when set: 2.1 times; 2.85 us with every leaf extracted and the start-up's floor (commit 64152fd): 1.96 times |
 | SETTLE_COUNT | 50 clocks | 1.0 us | gain change at most 0.46 us to 0.1 % (row gain_change_1to8, ss_cold): 2.2 times |
 
 The counts are in clocks, so at a slower clock the waits grow in proportion
@@ -435,7 +434,7 @@ Every leaf is drawn (layout/LEAF.tcl) and runs extracted in every row.
 
 | Leaf | Ports | Contents |
 |---|---|---|
-| bias | VDD VSS IBN IBP IBC PDN PDX | constant-gm core (nfet 1:4, RS res_high_po 1.41/61) with a PMOS low-voltage super-Wilson mirror, a latched start-up branch whose sense opens in power-down, IBN as an NMOS super-Wilson (K = 2), IBP and IBC as copies of the core's output stack; XCA as two 22.6 x 22.6 um MIM units (2.08 pF); power-down pulls on G, SU and IBN (to VDD), on VN, A, GN, AN, IBP and IBC (to VSS) |
+| bias | VDD VSS IBN IBP IBC PDN PDX | constant-gm core (nfet 1:4, RS res_high_po 1.41/61) with a PMOS low-voltage super-Wilson mirror, a latched start-up branch set by a G - VN sense and by a floor (four pfets W 0.5 L 20 in series), both opened in power-down, IBN as an NMOS super-Wilson (K = 2), IBP and IBC as copies of the core's output stack; XCA as two 22.6 x 22.6 um MIM units (2.08 pF); power-down pulls on G, SU and IBN (to VDD), on VN, A, GN, AN, IBP and IBC (to VSS) |
 | ota | VDD VSS VIP VIN VOP VON CMC CLP IBN IBP PDN PDX | nfet_01v8_lvt pair on a plain nfet tail; PMOS super-Wilson top sources; pfet CMC devices; PMOS cascodes; NMOS super-Wilson sinks; two start-up clamps; class-A nfet outputs on PMOS super-Wilson loads (K = 4); Cc 5 pF (four 25 x 25 um MIM units) with Rz ~2 kohm; 21 power-down pulls (W 1 L 0.5) |
 | cmfb_amp | VDD VSS VCMS VCM CMC CLP IBC PDN PDX | lvt pair, nfet tail, two pfet diode loads (CMC is the VCMS side's), and the start-up detector: a copy of the VCM side against 3/4 of the tail, its excess into the diode CLP (W 1 L 2); power-down pulls on CMC, dvcm and CLP |
 | cm_sense | VOP VON VCMS VSS | two 100 kohm res_high_po, each four straight pieces of 0.35/27 |
@@ -443,6 +442,31 @@ Every leaf is drawn (layout/LEAF.tcl) and runs extracted in every row.
 | gain_drv | VDD VSS S1 S2 S4 S8 S1B S2B S4B S8B PDN S1N S1P S2N S2P S4N S4P S8N S8P | a pin: a cross-coupled shifter to VDD (input nfets 1/0.15 from the pin and its complement, latch pfets 1/0.5, keepers 0.42/0.15), then a NAND with PDN and an inverter on VDD, making the gates' drive and its complement; the gain-4 pair takes S4 or none of S1, S2, S8; in power-down every path opens |
 | pd_drv | VDD VSS PD PDB PDN PDX | a cross-coupled shifter to VDD from PD and PDB, a fail-safe of two series pfets 0.42/2 that pulls it into power-down with both pins low, and two inverters on VDD: PDN low and PDX high in power-down |
 | boost | VDD VSS VOP VON IBN S1N S2N | two pfet legs a side (12/0.5 at gains 1 and 2, 18/0.5 at gain 1) mirrored from the ota's pfet reference IBN, gates passed from IBN or held at VDD; 2 pF MIM holding IBN |
+
+The bias core, like any self-biased reference, has a zero-current state in
+which its gates float on leakage. Its start-up is a latch on SU, the gate of a
+pfet that injects 4 to 8 uA into the core nfet's gate VN. Two things set it: a
+sense pfet that conducts while G - VN exceeds its threshold (nodes discharged,
+as on a supply ramp or after power-down), and a floor, four pfets W 0.5 L 20 in
+series from VDD into the hold mirror's diode (85 to 265 nA), whose mirrored
+share pulls SU down. Only the release copy of a running core (XMSR) outweighs
+that pull, by 11 times or more, so the latch sets whenever the core is off,
+wherever its floating nodes sit. Awake, the branch draws 114 nA at ss_cold, 206
+nA at tt and 320 nA at ff_hot (365 nA at ff, 1.98 V, -40 C) and injects
+nothing. The figures below are from `signoff sim signoff/wealdamp.toml tran
+restart zero_state` and `signoff run signoff/bias.toml` at commit 64152fd,
+every leaf extracted.
+
+| Start-up, us | tt | ss_cold | ss_hot | ff_hot | tt, 1.62 V, -40 C | Limit |
+|---|---|---|---|---|---|---|
+| from a 10 us supply ramp (row startup) | 9.57 | 12.10 | 10.10 | 8.40 | | 20 |
+| after a 10 us cut of VDD, from the ramp's start (restart, restart_tt_cold) | 9.92 | 11.73 | 10.70 | 9.92 | 11.23 | 20 |
+| let go from the zero-current state (zero_state, zero_state_tt_cold) | 1.40 | 3.03 | 1.88 | 1.09 | 2.36 | 20 |
+| the bias alone, worst of 24 held states (bias_states, signoff/bias.toml) | 0.61 | 1.71 | 3.22 | 0.83 | 1.27 | 10 |
+
+`make bias-states` lets the bias go from 72 held states at tt, ss and ff, 1.62 and
+1.98 V, -40, 27 and 85 C (1296 runs): at commit 64152fd it was running within
+4.79 us in every one (ss, 1.62 V, 85 C worst).
 
 The start-up clamps (nfet 48/2, 48x the detector's diode) are off in operation:
 CLP sits at 0.086 to 0.120 V after start-up at the four corners (input_seq).
@@ -503,7 +527,7 @@ the four corners; each ended SIGNOFF PASS in the clean-clone CI run of commit 66
 |---|---|---|---|---|
 | ota | 236.65 x 216.5 | 51,235 | input pair as two rows A B B A over B A A B with a dummy at each row end, gate wires of one length crossing once on the axis; tail as four rows centred on the axis; each super-Wilson's M1/M2 in one diffusion and M4/M5 interdigitated; side b side a mirrored; the pair's dummies and rings on their own return VSSP | open-loop gain 91.6 dB at ss_hot (at least 80) |
 | cmfb_amp | 13.43 x 24.27 | 322 | pair as a common-centroid quad with end dummies, one tap ring with the tail | gain from VCMS to CMC 0.70 to 0.80 V/V (0.5 to 1) |
-| bias | 87.32 x 93.35 | 8,146 | core nfets 1:4 in one row (dummy, XMN2 x2, XMN1, XMN2 x2, dummy) on one centroid; the core's pfet super-Wilson in one 16-finger diffusion with M1 and M2 on one centroid; RS one straight bar with a dummy bar each side; XCA two MIM units | bias currents 6.80 uA at ss_cold to 13.53 at ff_hot (6.4 to 14.5) |
+| bias | 87.32 x 100.09 | 8,734 | core nfets 1:4 in one row (dummy, XMN2 x2, XMN1, XMN2 x2, dummy) on one centroid; the core's pfet super-Wilson in one 16-finger diffusion with M1 and M2 on one centroid; RS one straight bar with a dummy bar each side; XCA two MIM units; the start-up's floor one four-finger device, its inner strips unconnected | bias currents 6.80 uA at ss_cold to 13.53 at ff_hot (6.4 to 14.5), and bias_states 3.22 us at most (ss_hot, at most 10), at commit 64152fd |
 | cm_sense | 9.48 x 33.56 | 314 | the two 100 kohm resistors as four pieces each, interleaved D A B B A A B B A D | sensed common mode against the outputs' mean 0.11 mV at ss_hot (within 5) |
 | fbnet | 136.56 x 200.87 | 27,431 | every half unit of both sides in one array of two rows, 16 columns a side and a dummy at each end; each side's Rin and paths on one centroid, the sides mirrored; the gates of a side in one row, fingers in the ratio of their paths; lead capacitors below, mirrored; feeds on metal4, each printed under 0.1 % of a unit (worst 2.54 ohm) | gain error at gains 1 to 8, -0.188 % at ss_cold, gain 8 (within 1) |
 | gain_drv | 31.2 x 83.72 | 2,610 | each shifter's input nfets and latch pfets side by side, mirrored about one axis; pfets in an n-tap ring on the block's own VDD strap | VDD current at both splits and with VDDD off, 0.93 uA at ff_hot (at most 5) |
@@ -621,13 +645,16 @@ sample than their schematics.
 
 Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
 capacitors), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low).
-Sign-off run at commit b0d10d3, ota and cmfb_amp extracted, gain 4.
+Sign-off run at commit b0d10d3, ota and cmfb_amp extracted, gain 4, but for
+the start-up, supply-current and wake-up rows, which are from `signoff sim
+signoff/wealdamp.toml tran supply pd_supply wake` at commit 64152fd with every
+leaf extracted and the start-up's floor.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | gain, V/V | 3.9991 | 3.9972 | 3.9983 | 3.9994 | 3.96 to 4.04 |
 | output common-mode error, mV | 2.2 | 3.3 | 5.5 | 5.7 | at most 25 |
-| start-up, us | 9.1 | 11.6 | 10.4 | 8.2 | at most 20 |
+| start-up, us | 9.6 | 12.1 | 10.1 | 8.4 | at most 20 |
 | noise at 100 kHz, nV/rtHz | 15.99 | 14.91 | 19.01 | 16.41 | at most 20 |
 | OTA DC gain, dB | 116.3 | 117.3 | 112.9 | 115.2 | at least 66 |
 | bandwidth, MHz | 8.07 | 5.99 | 5.97 | 11.01 | at least 3 |
@@ -635,9 +662,9 @@ Sign-off run at commit b0d10d3, ota and cmfb_amp extracted, gain 4.
 | phase margin, common mode, deg | 60.3 | 63.9 | 63.6 | 55.5 | at least 45 |
 | offset sigma, 50 samples, mV | 0.95 | 0.96 | 0.97 | 0.95 | at most 3 |
 | THD, dBc | | -79.6 | | | at most -60 |
-| supply current, mA | 0.715 | 0.520 | 0.666 | 0.983 | at most 0.8 at tt |
-| supply current in power-down, uA | 0.0026 | 0.0003 | 0.0053 | 0.530 | at most 1 at tt, 10 at every corner |
-| wake-up from PD, us, worst of three cycles, gain 4 | 1.35 | 2.62 | 1.87 | 1.01 | at most 10 |
+| supply current, mA | 0.715 | 0.512 | 0.659 | 0.992 | at most 0.8 at tt |
+| supply current in power-down, uA | 0.0033 | 0.0009 | 0.0060 | 0.531 | at most 1 at tt, 10 at every corner |
+| wake-up from PD, us, worst of three cycles, gain 4 | 1.37 | 2.81 | 1.97 | 1.07 | at most 10 |
 | noise at 1 kHz, nV/rtHz (stretch) | 57.4 | 51.2 | 63.1 | 62.5 | at most 60 |
 | PSRR at 100 kHz, worst of 20 mismatch samples, dB (stretch) | 65.8 | 61.7 | 62.3 | 69.4 | at least 40 |
 | gm1, mS (ota_ac) | 1.59 | 1.21 | 1.19 | 2.14 | |
@@ -672,7 +699,7 @@ which raises their flicker noise (doc/notes/ota-noise-100k-margin.md).
 
 The supply current is a row at tt only, as the specification states it (`make
 characterise` repeats the supply deck at every corner). At ff_hot the bias core's constant-gm current rises with the fast process and
-the 1.98 V supply, and the amplifier draws 0.983 mA.
+the 1.98 V supply, and the amplifier draws 0.992 mA.
 
 The PSRR row runs 20 fixed-seed mismatch samples at each corner; without
 mismatch the balanced circuit passes no supply signal to the differential
