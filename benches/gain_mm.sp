@@ -28,8 +28,7 @@ xload outp outn 0 adc_load
 foreach g 1 8
   alterparam gset = $g
   reset
-  * every operating point comes from a 10 us supply ramp, as at power-up (reset clears optran: newton
-  * alone lands one sample of 50 at ss_cold, gain 1, in the bias's zero-current state)
+  * every operating point comes from a 10 us supply ramp, as at power-up (reset clears optran)
   optran 0 0 0 100n 40u 10u
   * a 0.2 V step of the differential output: 0.2 V over G at the sources, half either side of zero
   * (each analysis opens a plot of its own: what crosses them is held in variables)

@@ -34,8 +34,8 @@ iinjn 0 outn dc 0 ac 0
 * no analysis here is a transient, so nothing else moves
 .options method=gear
 .control
-* every operating point comes from a 10 us supply ramp, as at power-up: newton can fail or land in the
-* bias's zero-current state (gains 1 and 2 at ss_cold), and the supply current must show the bias on
+* every operating point comes from a 10 us supply ramp, as at power-up, and the supply current must
+* show the bias on
 optran 0 0 0 100n 40u 10u
 op
 let vocm_err_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))

@@ -369,7 +369,8 @@ def main():
         model[name] = both_steps(t, v)
 
     # 4. the transistors
-    folder, step = ngspice(env, "model_step.sp", "model_step", minutes=25)
+    # 11.5 minutes at tt on one idle core; a loaded machine takes up to twice that and more
+    folder, step = ngspice(env, "model_step.sp", "model_step", minutes=40)
     m3a, m3b = need(step, "model_step", "m3a_vsd_min", "m3b_vsd_min")
     t, v, cm = settle.read_trace(folder / "step_trace.txt", columns=3)
     trans = both_steps(t, v, cm)

@@ -8,7 +8,7 @@ was reviewed once more by a reviewer who saw only the specification and the
 changed plan (R3-1 to R3-6). The plan's layout and model sections were reviewed
 last (L1 to L9), then the plan's modes (M1 to M7), the gains as built (G1 to
 G6), the power-down as built (PD1 to PD6) and the whole macro, drawn (D1 to D6,
-R1 to R4). Each table gives the failing case, its severity, the fix or the reason for
+R1 to R5). Each table gives the failing case, its severity, the fix or the reason for
 none, and the run or test that covers it. Runs named ``signoff sim
 BENCH --corner C`` are ``signoff sim signoff/wealdamp.toml BENCH --corner C``;
 "the sign-off run" is ``signoff run signoff/wealdamp.toml``, which CI repeats.
@@ -657,7 +657,8 @@ The plan's section 10 (the six leaves still simulated from their schematics
 drawn, and the whole macro with its LEF) was reviewed by hand against the kit's
 models and the drawn ota and cmfb_amp, with the gains and power-down as landed
 (D1 to D6), and the landed gains and power-down were reviewed from a clean-clone
-CI run and sign-off runs at other amplitudes (R1 to R4). The six leaves are now
+CI run and sign-off runs at other amplitudes (R1 to R4), and the bias's start-up
+from the specification, the changed plan and the bias leaf (R5). The six leaves are now
 drawn (layout/bias.tcl, cm_sense.tcl, fbnet.tcl, gain_drv.tcl, boost.tcl,
 pd_drv.tcl), each with a configuration of kind analog (signoff/LEAF.toml: DRC,
 LVS, extraction and one row on the block alone), and every row of
