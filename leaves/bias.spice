@@ -49,9 +49,9 @@ XMSR SUX G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
 * cascode at A as XMP3, so XMSR sees X's vsd
 XMSC SU A SUX VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
 * floor: four W 0.5 L 20 pfets in series into the hold diode while awake, 85 to 265 nA. Through the
-* hold mirror it sets the latch whenever the release copy carries less, wherever the floating nodes sit:
-* the G - VN sense alone left a zero-current state at 1.62 V and -40 C. Eight pfets (half the current)
-* left the core starved for 25 us after a step of VDD from 1.98 to 1.62 V at ss, 85 C
+* hold mirror it sets the latch whenever the release copy carries less, wherever the floating nodes sit,
+* since leakage can leave G - VN far under the sense's threshold at 1.62 V and -40 C. Four and not more:
+* after a step of VDD from 1.98 to 1.62 V at ss, 85 C the pull must set the latch fully (6.7 us back)
 * its switch, open in power-down
 XMSFW SF0 PDX VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
 XMSF1 SF1 VSS SF0 VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1

@@ -35,7 +35,7 @@ settled (5.6 us after en rises, 1.0 us after a gain change, at 50 MHz).
 ## Results
 
 `signoff run signoff/wealdamp.toml` within `.ci/run` on a clean clone of commit
-66d9fa9, worst over tt, ss_cold, ss_hot and ff_hot (rows with samples: the
+75cb5f1, worst over tt, ss_cold, ss_hot and ff_hot (rows with samples: the
 statistic or the worst sample), all eight leaves **extracted** from their
 layouts. Every row was met but cmrr_mm_g8, which is on signoff/pending; the
 stretch row noise_1k (63.3 nV/rtHz at ss_hot, at most 60) gates nothing.
@@ -46,63 +46,82 @@ schematics (the run of 2cd992d), and what moved it.
 |---|---|---|---|
 | function_tt | at least 3.96, at most 4.04 | 3.99771 V/V | tt |
 | function | at least 3.96, at most 4.04 | 3.99493 V/V | ss_cold |
-| output_cm | at most 25 | 5.85275 mV | ff_hot |
-| startup | at most 20 | 12.4329 us | ss_cold |
-| noise_100k | at most 20 | 19.05097 nV/rtHz | ss_hot |
+| output_cm | at most 25 | 5.85278 mV | ff_hot |
+| startup | at most 20 | 12.098 us | ss_cold |
+| noise_100k | at most 20 | 19.05096 nV/rtHz | ss_hot |
 | ota_gain | at least 66 | 113.0381 dB | ss_hot |
-| bandwidth | at least 3 | 5.537976 MHz | ss_hot |
+| bandwidth | at least 3 | 5.537977 MHz | ss_hot |
 | pm_dm | at least 55 | 77.9685 deg | ff_hot |
 | pm_cm | at least 45 | 54.0875 deg | ff_hot |
 | thd | at most -60 | -79.34 dBc | ss_cold |
-| offset_sigma | at most 3 | 1.116016 mV | ss_cold, sigma of 50 samples |
-| supply_current | at most 0.8 | 0.714494 mA | tt |
+| offset_sigma | at most 3 | 1.154401 mV | ss_cold, sigma of 50 samples |
+| supply_current | at most 0.8 | 0.714701 mA | tt |
 | model_settling | at most 15 | 9.2682 % | tt |
-| gain_error_mm_g1 | at most 1 | 0.6456256 % | tt, 3sigma of 50 samples |
-| gain_error_mm_g8 | at most 1 | 0.5997218 % | ss_cold, 3sigma of 50 samples |
-| cmrr_mm_g1 | at least 42 | 42.0206 dB | tt sample 2 |
-| cmrr_mm_g8 | at least 58 | 55.89749 dB (missed; signoff/pending) | ss_cold sample 2 |
+| gain_error_mm_g1 | at most 1 | 0.687909 % | tt, 3sigma of 50 samples |
+| gain_error_mm_g8 | at most 1 | 0.7566364 % | ss_cold, 3sigma of 50 samples |
+| cmrr_mm_g1 | at least 42 | 45.01723 dB | ss_cold sample 21 |
+| cmrr_mm_g8 | at least 58 | 57.2588 dB (missed; signoff/pending) | ss_cold sample 37 |
 | function_icm | at least 3.96, at most 4.04 | 3.99712 V/V | ss_hot icm_shift=-0.2 |
 | output_cm_icm | at most 25 | 13.5954 mV | ss_hot icm_shift=0.5 |
-| input_sequence | at most 25 | 11.5845 mV | ss_cold |
+| input_sequence | at most 25 | 11.5844 mV | ss_cold |
+| restart | at most 20 | 11.7265 us | ss_cold |
+| restart_tt_cold | at most 20 | 11.2306 us | tt temp=-40 vdd=1.62 |
+| zero_state | at most 20 | 3.03224 us | ss_cold |
+| zero_state_tt_cold | at most 20 | 2.36497 us | tt temp=-40 vdd=1.62 |
 | function_gains | at least -1, at most 1 | -0.190551 % | ss_cold gset=8 |
 | function_default | at least -1, at most 1 | -0.126852 % | ss_cold gset=0 |
-| output_cm_gains | at most 25 | 5.82925 mV | ff_hot gset=8 |
+| output_cm_gains | at most 25 | 5.82927 mV | ff_hot gset=8 |
 | function_icm_gains | at least -1, at most 1 | -0.129743 % | ss_hot gset=8 icm_shift=-0.2 |
 | output_cm_icm_gains | at most 25 | 14.388 mV | ss_hot gset=8 icm_shift=0.5 |
-| bandwidth_gains | at least 3 | 3.758039 MHz | ss_cold gset=8 |
-| pm_dm_gains | at least 55 | 78.6788 deg | ff_hot gset=2 |
-| pm_cm_gains | at least 45 | 54.4023 deg | ff_hot gset=8 |
-| noise_100k_g1 | at most 28 | 26.69201 nV/rtHz | ss_hot gset=1 |
+| bandwidth_gains | at least 3 | 3.758041 MHz | ss_cold gset=8 |
+| pm_dm_gains | at least 55 | 78.6789 deg | ff_hot gset=2 |
+| pm_cm_gains | at least 45 | 54.4022 deg | ff_hot gset=8 |
+| noise_100k_g1 | at most 28 | 26.692 nV/rtHz | ss_hot gset=1 |
 | noise_100k_g2 | at most 23 | 21.65353 nV/rtHz | ss_hot gset=2 |
 | noise_100k_g8 | at most 19 | 17.71842 nV/rtHz | ss_hot gset=8 |
 | thd_gains | at most -60 | -77.89 dBc | ss_cold gset=8 |
-| gain_change_4to1 | at most 2 | 0.231981 us | ss_cold |
-| gain_change_8to1 | at most 2 | 0.274921 us | ss_cold |
-| gain_change_1to8 | at most 2 | 0.481244 us | ss_cold |
-| switch_ron | at most 5 | 3.202217 % | ss_cold gset=8 |
-| power_down_current_tt | at most 1 | 0.0029932 uA | tt |
-| power_down_current | at most 10 | 0.530715 uA | ff_hot |
-| power_down_current_split_tt | at most 1 | 0.00377087 uA | tt vdd=1.98 vddd=1.62 |
-| power_down_current_split_rev_tt | at most 1 | 0.00203191 uA | tt vdd=1.62 vddd=1.98 |
-| power_down_current_split | at most 10 | 0.530874 uA | ff_hot vdd=1.98 vddd=1.62 |
-| power_down_current_split_rev | at most 10 | 0.258794 uA | ff_hot vdd=1.62 vddd=1.98 |
-| supply_current_split | at most 0.8 | 0.732577 mA | tt vdd=1.98 vddd=1.62 |
-| supply_current_split_rev | at most 0.8 | 0.691762 mA | tt vdd=1.62 vddd=1.98 |
-| pin_buffers_awake_split | at most 10 | 0.487175 uA | ff_hot vdd=1.98 vddd=1.62 |
+| gain_change_4to1 | at most 2 | 0.23198 us | ss_cold |
+| gain_change_8to1 | at most 2 | 0.27492 us | ss_cold |
+| gain_change_1to8 | at most 2 | 0.481243 us | ss_cold |
+| switch_ron | at most 5 | 3.202218 % | ss_cold gset=8 |
+| power_down_current_tt | at most 1 | 0.00332058 uA | tt |
+| power_down_current | at most 10 | 0.531099 uA | ff_hot |
+| power_down_current_split_tt | at most 1 | 0.00410281 uA | tt vdd=1.98 vddd=1.62 |
+| power_down_current_split_rev_tt | at most 1 | 0.00239769 uA | tt vdd=1.62 vddd=1.98 |
+| power_down_current_split | at most 10 | 0.531083 uA | ff_hot vdd=1.98 vddd=1.62 |
+| power_down_current_split_rev | at most 10 | 0.25908 uA | ff_hot vdd=1.62 vddd=1.98 |
+| supply_current_split | at most 0.8 | 0.732875 mA | tt vdd=1.98 vddd=1.62 |
+| supply_current_split_rev | at most 0.8 | 0.691893 mA | tt vdd=1.62 vddd=1.98 |
+| pin_buffers_awake_split | at most 10 | 0.487174 uA | ff_hot vdd=1.98 vddd=1.62 |
 | pin_buffers_awake_split_rev | at most 10 | 0.241151 uA | ff_hot vdd=1.62 vddd=1.98 |
-| power_down_vddd_off | at most 10 | 0.532409 uA | ff_hot vddd=0 |
+| power_down_vddd_off | at most 10 | 0.53244 uA | ff_hot vddd=0 |
 | power_down_vddd_off_outputs | at least -10, at most 10 | 0.0001665323 mV | ff_hot vddd=0 |
-| power_down_vddd_lost | at most 10 | 0.530511 uA | ff_hot pd_hi=0 vddd_t0=2e-05 |
+| power_down_vddd_lost | at most 10 | 0.530882 uA | ff_hot pd_hi=0 vddd_t0=2e-05 |
 | power_down_vddd_lost_outputs | at least -10, at most 10 | 0.0001665251 mV | ff_hot pd_hi=0 vddd_t0=2e-05 |
-| wake_up | at most 10 | 2.84369 us | ss_cold |
-| wake_up_gains | at most 10 | 2.87527 us | ss_cold gset=8 |
-| wake_up_icm_gains | at most 10 | 2.88513 us | ss_cold gset=8 icm_shift=-0.2 |
+| wake_up | at most 10 | 2.81033 us | ss_cold |
+| wake_up_gains | at most 10 | 2.84143 us | ss_cold gset=8 |
+| wake_up_icm_gains | at most 10 | 2.85137 us | ss_cold gset=8 icm_shift=-0.2 |
+| ctrl_failures_rtl | at most 0 | 0 | tt |
+| ctrl_failures_gl | at most 0 | 0 | tt |
+| ctrl_unknown_rtl | at most 0 | 0 | tt |
+| ctrl_unknown_gl | at most 0 | 0 | tt |
+| ctrl_complements_rtl | at most 0 | 0 | tt |
+| ctrl_complements_gl | at most 0 | 0 | tt |
+| ctrl_drc | at most 0 | 0 | tt |
+| ctrl_antenna_nets | at most 0 | 0 | tt |
+| ctrl_antenna_pins | at most 0 | 0 | tt |
+| ctrl_max_slew_slow | at most 0 | 0 | tt |
+| ctrl_max_cap_slow | at most 0 | 0 | tt |
+| ctrl_max_fanout_slow | at most 0 | 0 | tt |
+| ctrl_max_slew_fast | at most 0 | 0 | tt |
+| ctrl_max_cap_fast | at most 0 | 0 | tt |
+| ctrl_max_fanout_fast | at most 0 | 0 | tt |
 | ctrl_setup_slack_slow | at least 0 | 9.133 ns | tt |
 | ctrl_setup_slack_fast | at least 0 | 12.478 ns | tt |
 | ctrl_hold_slack_slow | at least 0 | 0.65 ns | tt |
 | ctrl_hold_slack_fast | at least 0 | 0.16 ns | tt |
 | ready_gain | at least -1, at most 1 | -0.116548 % | ss_cold |
-| ready_output_cm | at most 25 | 5.83426 mV | ff_hot |
+| ready_output_cm | at most 25 | 5.83443 mV | ff_hot |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors),
 ss_hot (1.62 V, 85 C, high resistors) and ff_hot (1.98 V, 85 C, low resistors).
